@@ -1,0 +1,334 @@
+# Magic layout of the cells: kit devices from the device library, our own
+# wiring, rails and pins. The procs here run inside Magic.
+
+namespace eval odcml::layout {
+    variable geometry {}
+    variable shapes {}
+
+    # Metal current limits at 105 C (process specification section 2.15), A/um
+    variable density {metal1 1.0e-3 metal2 2.0e-3 metal3 2.0e-3 metal4 2.0e-3 metal5 2.0e-3}
+    variable via_current 0.4e-3
+}
+
+# Device library keys
+
+proc odcml::layout::number {value} {
+    string map {. p} [format %.2f $value]
+}
+
+proc odcml::layout::device_key {device} {
+    set parameters [dict get $device parameters]
+    switch -- [dict get $device model] {
+        npn13G2 {return "odcml_npn13G2_nx[dict get $parameters Nx]"}
+        npn13G2v {return "odcml_npn13G2v_nx[dict get $parameters Nx]_el[number [dict get $parameters El]]"}
+        rppd - rsil - ptap1 {
+            set w [expr {[dict get $parameters w] * 1e6}]
+            set l [expr {[dict get $parameters l] * 1e6}]
+            return "odcml_[dict get $device model]_w[number $w]_l[number $l]"
+        }
+    }
+    error "odcml: no device library entry for model [dict get $device model]"
+}
+
+# One line per device for scripts/devices.py: key model then name value pairs
+proc odcml::layout::device_line {device} {
+    set parameters [dict get $device parameters]
+    set values {}
+    foreach name {Nx El w l} {
+        if {[dict exists $parameters $name]} {
+            lappend values $name [dict get $parameters $name]
+        }
+    }
+    return [list [device_key $device] [dict get $device model] {*}$values]
+}
+
+proc odcml::layout::tap_device {width} {
+    dict create name T1 model ptap1 parameters [dict create w [expr {$width * 1e-6}] l 1.0e-6]
+}
+
+proc odcml::layout::load_geometry {path} {
+    variable geometry
+    uplevel #0 [list source $path]
+    set geometry $::odcml_device_geometry
+}
+
+proc odcml::layout::info {key} {
+    variable geometry
+    if {![dict exists $geometry $key]} {
+        error "odcml: device $key is not in the device library; run make devices"
+    }
+    dict get $geometry $key
+}
+
+# Drawing primitives (um)
+
+proc odcml::layout::snap {value} {
+    expr {round($value / 0.005) * 0.005}
+}
+
+proc odcml::layout::rect {layer x1 y1 x2 y2} {
+    variable shapes
+    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    lappend shapes [list $layer $x1 $y1 $x2 $y2]
+}
+
+# A via array over a rectangle; Magic cuts it into squares on output.
+proc odcml::layout::via {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# A via area centred on (x, y) with the given metal width
+proc odcml::layout::via_at {layers x y width height} {
+    via $layers [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc odcml::layout::place {key x y} {
+    box 0 0 0 0
+    getcell $key child 0 0 parent [snap $x]um [snap $y]um
+}
+
+# The Metal1 rectangle of a device that holds a point (device coordinates)
+proc odcml::layout::metal_at {key layer x y} {
+    foreach shape [dict get [info $key] $layer] {
+        lassign $shape x1 y1 x2 y2
+        if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
+            return $shape
+        }
+    }
+    error "odcml: $key has no $layer at ($x, $y)"
+}
+
+proc odcml::layout::terminal {key name} {
+    set labels [dict get [info $key] labels]
+    if {![dict exists $labels $name]} {
+        error "odcml: $key has no terminal $name"
+    }
+    lassign [dict get $labels $name] x y
+    set layer metal1
+    if {$name eq "E"} {
+        set layer metal2
+    }
+    metal_at $key $layer $x $y
+}
+
+proc odcml::layout::moved {shape dx dy} {
+    lassign $shape x1 y1 x2 y2
+    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+# Resistor heads in device coordinates: the lower and the upper Metal1 pad
+proc odcml::layout::heads {key} {
+    set pads [lsort -real -index 1 [dict get [info $key] metal1]]
+    if {[llength $pads] != 2} {
+        error "odcml: $key has [llength $pads] Metal1 pads, expected 2"
+    }
+    return $pads
+}
+
+proc odcml::layout::label_pin {name layer x1 y1 x2 y2 index use direction} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make $index
+    port use $use
+    port class $direction
+}
+
+# Rails and the bias rail
+
+proc odcml::layout::stack_positions {width} {
+    set pitch $odcml::template::stack_pitch
+    set first 1.2
+    set last [expr {$width - 1.2}]
+    set gaps [expr {max(1, int(ceil(($last - $first) / $pitch - 1e-9)))}]
+    set step [expr {($last - $first) / $gaps}]
+    set positions {}
+    for {set index 0} {$index <= $gaps} {incr index} {
+        lappend positions [expr {$first + $index * $step}]
+    }
+    return $positions
+}
+
+proc odcml::layout::rails {width} {
+    set height $odcml::template::height
+    set half [expr {$odcml::template::rail_width / 2.0}]
+    foreach {y} [list 0 $height] {
+        rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        rect metal5 0 [expr {$y - $half}] $width [expr {$y + $half}]
+    }
+
+    # Via stacks stay 0.4 um inside the edge, so stacks of the cell across
+    # the shared rail never come closer than a metal spacing.
+    foreach x [stack_positions $width] {
+        foreach y [list 0.75 [expr {$height - 0.75}]] {
+            foreach layers {{metal2} {metal3} {metal4}} {
+                rect $layers [expr {$x - 0.4}] [expr {$y - 0.35}] [expr {$x + 0.4}] [expr {$y + 0.35}]
+            }
+            foreach cut {via1 via2 via3 via4} {
+                rect $cut [expr {$x - 0.35}] [expr {$y - 0.3}] [expr {$x + 0.35}] [expr {$y + 0.3}]
+            }
+        }
+    }
+
+    set vb [odcml::template::vb_y]
+    set vb_half [expr {$odcml::template::vb_width / 2.0}]
+    rect metal3 0 [expr {$vb - $vb_half}] $width [expr {$vb + $vb_half}]
+}
+
+proc odcml::layout::tap_strip {width} {
+    set key [device_key [tap_device [expr {$width - 1.2}]]]
+    place $key 0.6 0.25
+}
+
+proc odcml::layout::wire_width {layer current} {
+    variable density
+    expr {max(0.3, ceil($current / [dict get $density $layer] / 0.05 - 1e-9) * 0.05)}
+}
+
+proc odcml::layout::device {description name} {
+    foreach entry [dict get $description devices] {
+        if {[dict get $entry name] eq $name} {
+            return $entry
+        }
+    }
+    error "odcml: [dict get $description name] has no device $name"
+}
+
+proc odcml::layout::cell_width {description} {
+    set pair [device_key [device $description Q1]]
+    lassign [dict get [info $pair] box] x1 y1 x2 y2
+    set sites [expr {int(ceil((2 * ($x2 - $x1) + 2 * $odcml::template::edge_clearance) / $odcml::template::site_width - 1e-9))}]
+    incr sites [expr {$sites % 2}]
+    expr {$sites * $odcml::template::site_width}
+}
+
+# CML buffer. The pair sits side by side on the cell's centre line with the
+# tail under it and the loads over it. Inputs and outputs come to the two
+# Metal2 tracks either side of the centre, inputs below the pair's emitters
+# and outputs above.
+proc odcml::layout::cml_buffer {description} {
+    set height $odcml::template::height
+    set width [cell_width $description]
+    set centre [expr {$width / 2.0}]
+    set left_track [expr {$centre - $odcml::template::site_width / 2.0}]
+    set right_track [expr {$centre + $odcml::template::site_width / 2.0}]
+    set tail_current [dict get $description stack tail_a]
+
+    set pair [device_key [device $description Q1]]
+    set tail [device_key [device $description Q3]]
+    set load [device_key [device $description R1]]
+    set degeneration [device_key [device $description R3]]
+    lassign [dict get [info $pair] box] pair_x1 pair_y1 pair_x2 pair_y2
+    lassign [dict get [info $tail] box] tail_x1 tail_y1 tail_x2 tail_y2
+
+    rails $width
+    tap_strip $width
+
+    # Tail and its emitter resistor
+    set tail_collector [terminal $tail C]
+    set tail_x [expr {$centre - ([lindex $tail_collector 0] + [lindex $tail_collector 2]) / 2.0}]
+    set tail_y [expr {1.62 - $tail_y1}]
+    place $tail $tail_x $tail_y
+
+    # Pair
+    set emitter_y [expr {$tail_y + $tail_y2 + 0.35 - $pair_y1}]
+    set q1_x [expr {$centre - $pair_x2}]
+    set q2_x [expr {$centre - $pair_x1}]
+    place $pair $q1_x $emitter_y
+    place $pair $q2_x $emitter_y
+
+    # Emitter bar on Metal2 and the tail riser on Metal1
+    set emitter_pad [terminal $pair E]
+    lassign [moved $emitter_pad $q1_x $emitter_y] e1x1 e1y1 e1x2 e1y2
+    lassign [moved $emitter_pad $q2_x $emitter_y] e2x1 e2y1 e2x2 e2y2
+    rect metal2 $e1x2 $e1y1 $e2x1 $e1y2
+    set riser [expr {[wire_width metal1 $tail_current] / 2.0}]
+    lassign [moved $tail_collector $tail_x $tail_y] cx1 cy1 cx2 cy2
+    rect metal1 [expr {$centre - $riser}] [expr {$cy2 - 0.6}] [expr {$centre + $riser}] [expr {$e1y2 - 0.05}]
+    via via1 [expr {$centre - $riser}] [expr {$e1y1 + 0.05}] [expr {$centre + $riser}] [expr {$e1y2 - 0.05}]
+
+    # Inputs: base strips to the centre tracks on Metal2, pins below
+    foreach {device x track name index} [list Q1 $q1_x $left_track A 1 Q2 $q2_x $right_track A_N 2] {
+        lassign [moved [terminal $pair B] $x $emitter_y] bx1 by1 bx2 by2
+        set y [expr {($by1 + $by2) / 2.0}]
+        set end [expr {$device eq "Q1" ? $bx2 - 0.25 : $bx1 + 0.25}]
+        via_at via1 $end $y 0.3 0.24
+        rect metal2 [expr {min($end - 0.15, $track - 0.1)}] [expr {$y - 0.1}] [expr {max($end + 0.15, $track + 0.1)}] [expr {$y + 0.1}]
+        rect metal2 [expr {$track - 0.1}] [expr {$y - 1.4}] [expr {$track + 0.1}] [expr {$y + 0.1}]
+        label_pin $name metal2 [expr {$track - 0.1}] [expr {$y - 1.4}] [expr {$track + 0.1}] [expr {$y - 0.3}] $index signal input
+    }
+
+    # Loads over the collectors, outputs to the centre tracks, pins above
+    lassign [heads $load] load_low load_high
+    lassign [dict get [info $load] box] load_x1 load_y1 load_x2 load_y2
+    set load_width [expr {[lindex $load_low 2] - [lindex $load_low 0]}]
+    set feed [expr {max($load_width + 0.04, [wire_width metal1 $tail_current]) / 2.0}]
+    foreach {device x track name index} [list Q1 $q1_x $left_track Y_N 4 Q2 $q2_x $right_track Y 3] {
+        lassign [moved [terminal $pair C] $x $emitter_y] kx1 ky1 kx2 ky2
+        set middle [expr {($kx1 + $kx2) / 2.0}]
+        set load_x [expr {$middle - ([lindex $load_low 0] + [lindex $load_low 2]) / 2.0}]
+        set load_y [expr {$emitter_y + $pair_y2 + 0.35 - $load_y1}]
+        place $load $load_x $load_y
+        lassign [moved $load_low $load_x $load_y] lx1 ly1 lx2 ly2
+        lassign [moved $load_high $load_x $load_y] hx1 hy1 hx2 hy2
+        rect metal1 [expr {$middle - $feed}] $ky1 [expr {$middle + $feed}] $ly2
+        rect metal1 [expr {$middle - $feed}] $hy1 [expr {$middle + $feed}] [expr {$height - 1.0}]
+
+        set y [expr {($ky1 + $ky2) / 2.0}]
+        set end [expr {$device eq "Q1" ? $kx2 - 0.25 : $kx1 + 0.25}]
+        via_at via1 $end $y 0.3 0.24
+        rect metal2 [expr {min($end - 0.15, $track - 0.1)}] [expr {$y - 0.1}] [expr {max($end + 0.15, $track + 0.1)}] [expr {$y + 0.1}]
+        rect metal2 [expr {$track - 0.1}] [expr {$y - 0.1}] [expr {$track + 0.1}] [expr {$y + 1.4}]
+        label_pin $name metal2 [expr {$track - 0.1}] [expr {$y + 0.3}] [expr {$track + 0.1}] [expr {$y + 1.4}] $index signal output
+    }
+
+    # Emitter resistor right of the tail, emitter pad to its upper head on Metal2
+    lassign [heads $degeneration] re_low re_high
+    lassign [dict get [info $degeneration] box] re_x1 re_y1 re_x2 re_y2
+    set re_x [expr {$tail_x + $tail_x2 + 0.4 - $re_x1}]
+    set re_y [expr {$tail_y + 2.4}]
+    place $degeneration $re_x $re_y
+    lassign [moved $re_low $re_x $re_y] rx1 ry1 rx2 ry2
+    lassign [moved $re_high $re_x $re_y] sx1 sy1 sx2 sy2
+    rect metal1 $rx1 0.0 $rx2 $ry2
+    lassign [moved [terminal $tail E] $tail_x $tail_y] tx1 ty1 tx2 ty2
+    set strap [expr {[wire_width metal2 $tail_current] / 2.0}]
+    set strap_y [expr {($sy1 + $sy2) / 2.0}]
+    rect metal2 $tx1 [expr {$strap_y - $strap}] $sx2 [expr {$strap_y + $strap}]
+    via via1 [expr {$sx1 + 0.05}] $sy1 [expr {$sx2 - 0.05}] $sy2
+
+    # Tail base up to the bias rail on Metal3
+    lassign [moved [terminal $tail B] $tail_x $tail_y] ux1 uy1 ux2 uy2
+    set base_x [expr {($ux1 + $ux2) / 2.0}]
+    set base_y [expr {$uy1 + 0.3}]
+    via_at {via1 via2} $base_x $base_y 0.5 0.4
+    set vb [odcml::template::vb_y]
+    rect metal3 [expr {$base_x - 0.25}] [expr {$base_y - 0.2}] [expr {$base_x + 0.25}] $vb
+
+    label_pin VB metal3 [expr {$width / 2.0 - 1.0}] [expr {$vb - 0.4}] [expr {$width / 2.0 + 1.0}] [expr {$vb + 0.4}] 5 signal input
+    label_pin VCC metal1 0 [expr {$height - 1.4}] $width [expr {$height - 0.1}] 6 power inout
+    label_pin VEE metal1 0 0.1 $width 1.4 7 ground inout
+    return $width
+}
+
+# Build one cell in the current Magic session and write its GDS
+proc odcml::layout::build {description gds_path lef_path} {
+    variable shapes
+    set shapes {}
+    set name [dict get $description name]
+    if {[lsearch [cellname list allcells] $name] >= 0} {
+        error "odcml: $name is already loaded"
+    }
+    load $name -silent
+    set width [[dict get $description topology] $description]
+    property FIXED_BBOX [list 0 0 [snap $width] [snap $odcml::template::height]]
+    property LEFclass "CORE"
+    property LEFsite odcml_site
+    property LEFsymmetry "X Y"
+    gds write $gds_path
+    lef write $lef_path
+    return $width
+}
