@@ -217,6 +217,12 @@ proc odcml::layout::cml_buffer {description} {
     set right_track [expr {$centre + $odcml::template::site_width / 2.0}]
     set tail_current [dict get $description stack tail_a]
 
+    foreach entry [dict get $description devices] {
+        if {[dict exists $entry segments] && [dict get $entry segments] > 1} {
+            error "odcml: [dict get $description name]: loads of more than one segment are not drawn yet"
+        }
+    }
+
     set pair [device_key [device $description Q1]]
     set tail [device_key [device $description Q3]]
     set load [device_key [device $description R1]]

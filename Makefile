@@ -1,0 +1,51 @@
+# odcml: every view of every cell into build/, committed views refreshed by `make update`
+
+SHELL := /bin/bash
+TCLSH ?= tclsh
+SIGNOFF ?= signoff
+STAGE := scripts/stage.sh
+
+CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
+SOURCES := $(wildcard cells/*.tcl tcl/odcml/*.tcl)
+COMMITTED := xschem netlists lef verilog
+
+.PHONY: all devices layout schematic verilog update test unit signoff clean
+
+all: devices layout schematic verilog
+
+build/devices/odcml_devices.gds: $(SOURCES) scripts/devices.tcl scripts/devices.py
+	$(STAGE) devices $(TCLSH) scripts/devices.tcl
+
+devices: build/devices/odcml_devices.gds
+
+build/layout.stamp: build/devices/odcml_devices.gds scripts/layout.tcl
+	$(STAGE) layout sh -c 'scripts/magic.sh scripts/layout.tcl > build/layout.log'
+	@grep -E '^(wrote|layout of)' build/layout.log
+	@! grep -q '^layout of' build/layout.log
+	touch $@
+
+layout: build/layout.stamp
+
+build/schematic.stamp: $(SOURCES) scripts/schematic.tcl
+	$(STAGE) schematic $(TCLSH) scripts/schematic.tcl
+	touch $@
+
+schematic: build/schematic.stamp
+
+verilog:
+	$(STAGE) verilog $(TCLSH) scripts/verilog.tcl
+
+# Copy the rebuilt views over the committed ones; commit the result.
+update: all
+	for view in xschem netlists verilog lef; do mkdir -p $$view; cp build/$$view/* $$view/; done
+
+unit:
+	$(STAGE) unit $(TCLSH) tests/all.tcl
+
+signoff: all
+	$(STAGE) signoff $(SIGNOFF) run signoff/odcml.toml
+
+test: all unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,356 @@
+# Parameter and headroom checks. Run from the project root: tclsh tests/checks.test
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require odcml
+
+proc buffer {args} {
+    dict merge {nx 1 tail_ma 1.0 load rppd swing 0.3} $args
+}
+
+# The error message, or "accepted"
+proc refusal {parameters} {
+    if {[catch {odcml::check::parameters buf_test cml_buffer $parameters} message]} {
+        return $message
+    }
+    return accepted
+}
+
+proc headroom_refusal {description} {
+    if {[catch {odcml::check::headroom buf_test $description} message]} {
+        return $message
+    }
+    return accepted
+}
+
+proc stack_of {description args} {
+    dict set description stack [dict merge [dict get $description stack] $args]
+}
+
+proc figure {device quantity value limit} {
+    dict create device $device quantity $quantity value $value limit $limit corner "hbt_bcs, 2.94 V, 125 C"
+}
+
+proc find_figure {figures device quantity} {
+    foreach figure $figures {
+        if {[dict get $figure device] eq $device && [dict get $figure quantity] eq $quantity} {
+            return $figure
+        }
+    }
+    error "no $quantity figure for $device"
+}
+
+proc figure_values {figures} {
+    lsort [lmap figure $figures {
+        list [dict get $figure device] [dict get $figure quantity] [format %.4f [dict get $figure value]]
+    }]
+}
+
+proc figure_keys {figures} {
+    lsort [lmap figure $figures {
+        list [dict get $figure device] [dict get $figure quantity] [format %.4f [dict get $figure value]] [dict get $figure corner]
+    }]
+}
+
+set buf_1 [odcml::describe odcml_buf_1]
+
+# Pair size
+
+test nx-10 {nx 10 is the top of the model range} -body {
+    refusal [buffer nx 10]
+} -result accepted
+
+test nx-11 {nx 11 is refused} -body {
+    refusal [buffer nx 11]
+} -match glob -result {odcml: buf_test: parameter nx = '11' *1 to 10*}
+
+test nx-0 {nx 0 is refused} -body {
+    refusal [buffer nx 0]
+} -match glob -result {odcml: buf_test: parameter nx *}
+
+test nx-fraction {nx must be an integer} -body {
+    refusal [buffer nx 2.5]
+} -match glob -result {odcml: buf_test: parameter nx = '2.5' must be an integer*}
+
+# Tail current
+
+test tail-icmax {3.5 mA per Nx passes} -body {
+    refusal [buffer tail_ma 3.5]
+} -result accepted
+
+test tail-over-icmax {3.6 mA per Nx is refused} -body {
+    refusal [buffer tail_ma 3.6]
+} -match glob -result {odcml: buf_test: parameter tail_ma = 3.6 mA is over the specification's ICMAX of 3.5 mA per Nx*}
+
+test tail-not-number {a non-numeric tail is refused} -body {
+    list [refusal [buffer tail_ma 1mA]] [refusal [buffer tail_ma NaN]] [refusal [buffer tail_ma {}]]
+} -match glob -result {{odcml: buf_test: parameter tail_ma = '1mA' *} {odcml: buf_test: parameter tail_ma = 'NaN' *} {odcml: buf_test: parameter tail_ma = '' *}}
+
+test tail-not-positive {zero and negative tails are refused} -body {
+    list [refusal [buffer tail_ma 0]] [refusal [buffer tail_ma -1.0]]
+} -match glob -result {{*parameter tail_ma = '0' must be a positive number*} {*parameter tail_ma = '-1.0' must be a positive number*}}
+
+test tail-nx-4 {5 mA is the most an Nx 4 npn13G2v carries} -body {
+    list [odcml::check::tail_nx 5.0e-3] [refusal [buffer nx 2 tail_ma 5.0]]
+} -result {4 accepted}
+
+test tail-nx-5 {a tail needing an Nx 5 npn13G2v is refused} -body {
+    list [odcml::check::tail_nx 5.1e-3] [refusal [buffer nx 2 tail_ma 5.1]]
+} -match glob -result {5 {odcml: buf_test: parameter tail_ma = 5.1 mA is over the 5 mA an npn13G2v tail carries*}}
+
+# Load
+
+test load-kinds {both load kinds are known} -body {
+    list [refusal [buffer load rppd]] [refusal [buffer load rsil swing 0.15]]
+} -result {accepted accepted}
+
+test load-unknown {an unknown load kind is refused} -body {
+    refusal [buffer load rhigh]
+} -match glob -result {odcml: buf_test: parameter load = 'rhigh' is not a load kind*}
+
+test load-too-long {a load that does not fit the height is refused} -body {
+    refusal [buffer load rsil swing 0.4]
+} -match glob -result {odcml: buf_test: parameter load = rsil *does not fit the cell height*}
+
+# Swing
+
+test swing-at-vbc-limit {swing 0.5 V puts Vbc exactly at the limit and passes} -body {
+    refusal [buffer swing 0.5]
+} -result accepted
+
+test swing-over-vbc-limit {swing 0.51 V saturates the on device} -body {
+    refusal [buffer swing 0.51]
+} -match glob -result {odcml: buf_test: parameter swing = 0.51 V puts Vbc of the on npn13G2 at 0.51 V, over the specification's 0.5 V}
+
+test swing-minimum {swing 0.15 V passes} -body {
+    refusal [buffer swing 0.15]
+} -result accepted
+
+test swing-too-small {swing 0.14 V does not switch the pair} -body {
+    refusal [buffer swing 0.14]
+} -match glob -result {odcml: buf_test: parameter swing = 0.14 V is below 0.15 V*}
+
+test swing-not-number {a non-numeric swing is refused} -body {
+    refusal [buffer swing 300mV]
+} -match glob -result {odcml: buf_test: parameter swing = '300mV' *}
+
+# Parameter names
+
+test parameter-unknown {an unknown parameter is refused} -body {
+    refusal [buffer gain 3]
+} -match glob -result {odcml: buf_test: unknown parameter 'gain' *}
+
+test parameter-missing {a missing parameter is refused} -body {
+    refusal [dict remove [buffer] swing]
+} -result {odcml: buf_test: parameter swing is missing}
+
+test parameter-odd {an odd parameter list is refused} -body {
+    refusal {nx 1 tail_ma}
+} -match glob -result {odcml: buf_test: *}
+
+test topology-unknown {a topology without checks is refused} -body {
+    catch {odcml::check::parameters buf_test cml_widget [buffer]} message
+    set message
+} -match glob -result {odcml: buf_test: topology 'cml_widget' *}
+
+test parameters-returned {the checked dict comes back in order} -body {
+    odcml::check::parameters buf_test cml_buffer {swing 0.3 load rppd tail_ma 1.0 nx 1}
+} -result {nx 1 tail_ma 1.0 load rppd swing 0.3}
+
+# Vbe table
+
+test table-header {the table says it is generated, and by what} -body {
+    set channel [open [file join $root tcl odcml vbe_table.tcl]]
+    set line [gets $channel]
+    close $channel
+    list [string match "# Generated by scripts/vbe_table.tcl *" $line] $odcml::check::vbe_kit
+} -result {1 ihp-sg13g2}
+
+test table-reference {the typical model agrees with the reference points at 1 mA} -body {
+    lmap {temperature expected} {-40 0.93 0 0.90 25 0.88 125 0.80} {
+        expr {abs([odcml::check::vbe npn13G2 hbt_typ $temperature 1e-3] - $expected) < 0.01}
+    }
+} -result {1 1 1 1}
+
+test table-fast-reference {the fast model at 125 C and 1 mA gives about 0.782 V} -body {
+    expr {abs([odcml::check::vbe npn13G2 hbt_bcs 125 1e-3] - 0.782) < 0.003}
+} -result 1
+
+test table-corner-order {Vbe rises from fast to typical to slow} -body {
+    set vbe [lmap corner {hbt_bcs hbt_typ hbt_wcs} {odcml::check::vbe npn13G2 $corner 0 1e-3}]
+    expr {[lindex $vbe 0] < [lindex $vbe 1] && [lindex $vbe 1] < [lindex $vbe 2]}
+} -result 1
+
+test table-interpolation {a point between two rows lies between them} -body {
+    set low [odcml::check::vbe npn13G2 hbt_typ 25 1.0e-3]
+    set high [odcml::check::vbe npn13G2 hbt_typ 25 1.8e-3]
+    set middle [odcml::check::vbe npn13G2 hbt_typ 25 [expr {sqrt(1.0e-3 * 1.8e-3)}]]
+    expr {abs($middle - ($low + $high) / 2) < 1e-9}
+} -result 1
+
+test table-above-range {a current over the table raises} -body {
+    odcml::check::vbe npn13G2 hbt_typ 25 3.5e-3
+} -returnCodes error -match glob -result {*outside the Vbe table*}
+
+test table-below-range {a current under the table raises} -body {
+    odcml::check::vbe npn13G2 hbt_typ 25 0.05e-3
+} -returnCodes error -match glob -result {*outside the Vbe table*}
+
+test table-tail-rating {the npn13G2v stops at its rated current per Nx} -body {
+    list [expr {[odcml::check::vbe npn13G2v hbt_typ 25 1.25e-3] > 0}] \
+        [catch {odcml::check::vbe npn13G2v hbt_typ 25 1.3e-3}]
+} -result {1 1}
+
+test table-temperature {a temperature between rows raises} -body {
+    odcml::check::vbe npn13G2 hbt_typ 50 1e-3
+} -returnCodes error -match glob -result {*no Vbe table for npn13G2 at 50 C*}
+
+test table-corner-nokit {a wrong corner name raises} -body {
+    odcml::check::vbe npn13G2 nokit 25 1e-3
+} -returnCodes error -match glob -result {*no Vbe table for corner 'nokit'*}
+
+test table-device-nokit {a wrong device name raises} -body {
+    odcml::check::vbe nokit hbt_typ 25 1e-3
+} -returnCodes error -match glob -result {*no Vbe table for device 'nokit'*}
+
+test table-current-garbled {a garbled current raises} -body {
+    odcml::check::vbe npn13G2 hbt_typ 25 1mA
+} -returnCodes error -result {odcml: npn13G2 current '1mA' is not a number}
+
+test generator-nokit {the generator refuses a wrong kit and writes nothing} -setup {
+    close [file tempfile output vbe_table_test]
+    file delete $output
+} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root scripts vbe_table.tcl] -kit nokit -output $output} message]
+    list $status [file exists $output] [string match "*kit 'nokit'*" $message]
+} -cleanup {
+    file delete $output
+} -result {1 0 1}
+
+# Headroom of the cells
+
+test headroom-buf-1 {odcml_buf_1 passes with the tail Vce worst at the fast corner} -body {
+    set figures [odcml::check::headroom odcml_buf_1 $buf_1]
+    set q3 [find_figure $figures Q3 Vce]
+    list [llength $figures] [dict get $q3 corner] [dict get $q3 limit] [expr {[dict get $q3 value] > 1.9 && [dict get $q3 value] < 2.1}]
+} -result {9 {hbt_bcs, 2.94 V, 125 C} 2.2 1}
+
+test headroom-buf-2 {odcml_buf_2 passes} -body {
+    llength [odcml::check::headroom odcml_buf_2 [odcml::describe odcml_buf_2]]
+} -result 9
+
+test headroom-density {odcml_buf_2 runs both devices at the current per Nx of odcml_buf_1} -body {
+    expr {[figure_values [odcml::check::headroom odcml_buf_1 $buf_1]] eq
+        [figure_values [odcml::check::headroom odcml_buf_2 [odcml::describe odcml_buf_2]]]}
+} -result 1
+
+test headroom-tail-vce {a supply that pushes the tail just past 2.2 V fails, one just under passes} -setup {
+    set saved $odcml::check::supply
+    set edge [expr {2.2 + [odcml::check::vbe npn13G2 hbt_bcs 125 1e-3] + $odcml::template::v_re}]
+} -body {
+    set odcml::check::supply [list 2.66 [expr {$edge - 0.005}]]
+    set under [headroom_refusal $buf_1]
+    set odcml::check::supply [list 2.66 [expr {$edge + 0.005}]]
+    list $under [headroom_refusal $buf_1]
+} -cleanup {
+    set odcml::check::supply $saved
+} -match glob -result {accepted {odcml: buf_test: Vce of Q3 (npn13G2v) 2.205 V over the specification's 2.2 V at hbt_bcs, 3.1* V, 125 C}}
+
+test headroom-vbc {a stack whose swing saturates the on device fails on Vbc} -body {
+    headroom_refusal [stack_of $buf_1 swing 0.55]
+} -result {odcml: buf_test: Vbc of Q1 (npn13G2) 0.550 V over the specification's 0.5 V at hbt_wcs, 2.66 V, 0 C (2 limits fail)}
+
+test headroom-vbc-limit {a swing of exactly 0.5 V passes the headroom} -body {
+    headroom_refusal [stack_of $buf_1 swing 0.5]
+} -result accepted
+
+# Several figures do not depend on every condition (Vbc of the pair is the
+# swing everywhere), so ties may land on another condition. We compare the
+# values, and the conditions of the tail figures that have no tie.
+test headroom-order {the worst condition does not depend on the order of the range} -setup {
+    set saved [list $odcml::check::supply $odcml::check::temperatures $odcml::check::corners]
+} -body {
+    set forward [odcml::check::headroom buf_test $buf_1]
+    set odcml::check::supply [lreverse $odcml::check::supply]
+    set odcml::check::temperatures [lreverse $odcml::check::temperatures]
+    set odcml::check::corners [lreverse $odcml::check::corners]
+    set backward [odcml::check::headroom buf_test $buf_1]
+    list [expr {[figure_values $forward] eq [figure_values $backward]}] \
+        {*}[lmap quantity {Vce Vbc} {
+            expr {[dict get [find_figure $forward Q3 $quantity] corner] eq [dict get [find_figure $backward Q3 $quantity] corner]}
+        }]
+} -cleanup {
+    lassign $saved odcml::check::supply odcml::check::temperatures odcml::check::corners
+} -result {1 1 1}
+
+test headroom-device-order {listing the pair in the other order gives the same figures} -body {
+    set swapped $buf_1
+    dict set swapped devices [lreverse [dict get $buf_1 devices]]
+    expr {[figure_keys [odcml::check::headroom buf_test $buf_1]] eq [figure_keys [odcml::check::headroom buf_test $swapped]]}
+} -result 1
+
+test worst-tail {the tail, further over its limit, is named in both orders} -body {
+    set pair [figure Q1 Vce 1.70 1.6]
+    set tail [figure Q3 Vce 2.35 2.2]
+    list [dict get [odcml::check::worst [list $pair $tail]] device] [dict get [odcml::check::worst [list $tail $pair]] device]
+} -result {Q3 Q3}
+
+test worst-pair {with the margins swapped, the pair is named in both orders} -body {
+    set pair [figure Q1 Vce 1.75 1.6]
+    set tail [figure Q3 Vce 2.30 2.2]
+    list [dict get [odcml::check::worst [list $pair $tail]] device] [dict get [odcml::check::worst [list $tail $pair]] device]
+} -result {Q1 Q1}
+
+test worst-message {the worst figure is reported with the specification's limit} -body {
+    odcml::check::figure_message [figure Q3 Vce 2.31 2.2] npn13G2v
+} -result {Vce of Q3 (npn13G2v) 2.310 V over the specification's 2.2 V at hbt_bcs, 2.94 V, 125 C}
+
+# Garbled descriptions
+
+test headroom-no-stack {a description without a stack fails} -body {
+    headroom_refusal [dict remove $buf_1 stack]
+} -result {odcml: buf_test: description has no stack}
+
+test headroom-not-dict {a description that is not a dict fails} -body {
+    headroom_refusal {name buf_test stack}
+} -result {odcml: buf_test: description has no stack}
+
+test headroom-stack-key {a stack without its tail current fails} -body {
+    set description $buf_1
+    dict unset description stack tail_a
+    headroom_refusal $description
+} -result {odcml: buf_test: stack has no tail_a}
+
+test headroom-stack-garbled {a non-numeric stack entry fails} -body {
+    headroom_refusal [stack_of $buf_1 tail_a 1mA]
+} -match glob -result {odcml: buf_test: stack tail_a = '1mA' is not a positive number}
+
+test headroom-levels {a stack of unknown depth fails} -body {
+    headroom_refusal [stack_of $buf_1 levels 3]
+} -result {odcml: buf_test: stack of 3 levels is not checked yet}
+
+test headroom-no-tail {a single-level stack without its tail device fails} -body {
+    set description $buf_1
+    dict set description devices [lrange [dict get $buf_1 devices] 0 1]
+    headroom_refusal $description
+} -match glob -result {odcml: buf_test: a single-level stack needs one npn13G2v tail*}
+
+test headroom-outside-table {a pair current under the table fails instead of extrapolating} -body {
+    headroom_refusal [stack_of $buf_1 nx 10 tail_a 0.5e-3]
+} -result {odcml: buf_test: npn13G2 current 0.05 mA per Nx is outside the Vbe table (0.1 to 3 mA)}
+
+test headroom-corner-nokit {a wrong corner name in the range fails} -setup {
+    set saved $odcml::check::corners
+} -body {
+    set odcml::check::corners {hbt_typ nokit}
+    headroom_refusal $buf_1
+} -cleanup {
+    set odcml::check::corners $saved
+} -match glob -result {odcml: buf_test: no Vbe table for corner 'nokit'*}
+
+set failed [expr {$tcltest::numTests(Failed) > 0}]
+tcltest::cleanupTests
+exit $failed

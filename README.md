@@ -1,0 +1,54 @@
+# odcml
+
+odcml generates SiGe HBT current-mode logic cells for the IHP SG13G2 PDK: clock
+and data buffers, latches and dividers that run far above what CMOS rows reach. Each
+cell is described once in Tcl (`cells/NAME.tcl`: npn13G2 Nx, tail current, rppd or
+rsil load and swing), and from that description we write the xschem schematic and its
+netlist, the Magic layout with its LEF, and the Verilog model. Long wires will use Ha
+and Brewer's transimpedance-transconductance logic (ZGL).
+
+The library runs from one supply, VCC = 2.8 V +/- 5 % (2.66 to 2.94 V), with VEE = 0 V
+on the substrate. Logic pins are at CML levels, high at VCC and low at VCC - 0.3 V.
+Switching devices are npn13G2 and current sources are npn13G2V, biased from a shared
+rail VB. doc/design.rst explains the supply, the levels and the slice template, and
+doc/design_review.rst holds the review of the plan.
+
+## Cells
+
+| cell | function | state |
+| --- | --- | --- |
+| odcml_buf_1 | CML buffer, Nx = 1, 1 mA | layout, LVS and DRC clean |
+| odcml_buf_2 | CML buffer, Nx = 2, 2 mA | layout, LVS and DRC clean |
+
+Every other cell of the library is still on the open list, `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | device PCells, models, DRC and LVS decks |
+| xschem 3.4 | schematics and their netlists |
+| Magic 8.3 | layout and LEF |
+| netgen | LVS (run by `signoff`) |
+| KLayout with its Python module | the kit's PCells and DRC deck |
+| ngspice 45 | simulation with the kit's models |
+| OpenROAD | the routed block (not built yet) |
+| `signoff` | the sign-off command |
+| tclsh 8.6 with tcltest, GNU make | the generator and its tests |
+
+`signoff` is the project's sign-off. It is configured in `signoff/odcml.toml`, which
+includes the specification's locked limits (`signoff/odcml.limits.toml`, copied from
+the shared lock and never edited). Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. Until every cell and bench exists the run ends
+`SIGNOFF OPEN`, with each open item named in `signoff/pending`.
+
+## Set-up
+
+```
+make        # builds every view of every cell into build/
+make test   # runs the project's tests and signoff run
+```
+
+`make update` copies the rebuilt schematics, netlists, LEF and Verilog over the
+committed ones. `signoff run` fails when a committed view differs from the rebuilt one,
+so run it and commit after changing a cell or the generator.
