@@ -14,6 +14,13 @@ namespace eval odcml::template {
 
     # Longest straight load segment that fits between the pair and the VCC rail
     variable load_length_max 1.6e-6
+
+    # Block straps. Every rail via stack has a Metal4 landing at some x in the
+    # rail band, so a vertical Metal4 strap would short VB to VCC or VEE. VB is
+    # strapped on TopMetal1 beside the supply straps instead, and drops to its
+    # Metal3 rail only at mid-row, where no cell draws Metal4 or Metal5.
+    variable supply_strap_layer TopMetal1
+    variable bias_strap_layer TopMetal1
 }
 
 proc odcml::template::track_x {index} {
