@@ -1,0 +1,247 @@
+odcml design
+============
+
+odcml cells are SiGe HBT current-mode gates for the IHP SG13G2 PDK. A cell steers
+a fixed tail current between two npn13G2 devices into resistor loads, so its outputs
+swing a few hundred millivolts below VCC and never saturate anything. This document
+explains the supply and levels, the slice template that every row cell is drawn on,
+and the generator that turns one Tcl description into the schematic, layout, LEF and
+Verilog of a cell. The review of the plan is in doc/design_review.rst.
+
+Supply and levels
+-----------------
+
+The library runs from one supply, VCC = 2.8 V +/- 5 % (2.66 to 2.94 V), with VEE =
+0 V on the substrate, over a die temperature of 0 to 125 C with the models'
+self-heating on. Two device kinds are used, each held to its own breakdown limit.
+
+========== ============================================= ========= =============================================
+device     where                                         Vce limit source
+========== ============================================= ========= =============================================
+npn13G2    switching pairs, emitter followers, cascodes  1.6 V     the model's vce_max
+npn13G2V   tails and follower pull-downs                 2.2 V     BVceo minimum, process specification 3.3
+========== ============================================= ========= =============================================
+
+Every HBT also keeps Vbc <= 0.5 V and a reverse Vbe of at most 1.0 V (BVEBO minimum,
+process specification 3.1). Tails are npn13G2V with an emitter resistor, biased from
+the shared rail VB, and every tail drops V_Re = 0.15 V across its resistor. A cell
+sets its current by its resistor and device size, never by its own VB.
+
+===== ================================================== =========== ===============
+level used by                                            high        low
+===== ================================================== =========== ===============
+L1    every logic pin, CML buffer, ZGL driver input       VCC         VCC - 0.3 V
+L2    ECL buffer, lower pairs of two-level cells          L1 - Vbe    L1 low - Vbe
+===== ================================================== =========== ===============
+
+Headroom of the buffers
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The generator refuses any description whose stack breaks a limit (see Parameter
+checks). For the two buffers it computes these worst cases from its table of Vbe
+against current, corner and temperature, over 2.66 and 2.94 V, 0 and 125 C and the
+typical, fast and slow HBT models (`odcml::check::headroom`, run by tests/checks.test
+in `make test`):
+
+============ ========= ============ ========= ============================
+device       quantity  worst        limit     where
+============ ========= ============ ========= ============================
+Q1, Q2       Vce       0.913 V      1.6 V     hbt_wcs, 2.66 V, 0 C
+Q1, Q2       Vbc       0.300 V      0.5 V     on device, equals the swing
+Q3 (tail)    Vce       2.009 V      2.2 V     hbt_bcs, 2.94 V, 125 C
+Q3 (tail)    Vbc       -0.733 V     0.5 V     hbt_wcs, 2.66 V, 0 C
+============ ========= ============ ========= ============================
+
+Both buffers run 1 mA per Nx, so their figures are the same. The tail's 2.009 V was
+compared with an ngspice operating point of the same stack at hbt_bcs, 2.94 V and
+125 C (tests/headroom_sim.test), which gives 1.999 V. The 10 mV gap is the
+self-heating of the tail at 2 V, which the table (taken at Vce = 1 V) does not see.
+No npn13G2V passes 2.2 V even at the fast model, which the sign-off corners do not
+include.
+
+Slice template
+--------------
+
+Every row cell sits on one site and one height, so any two cells abut in any flip.
+
+===================== =====================================================================
+item                  rule
+===================== =====================================================================
+site                  ``odcml_site``, 0.48 um (the Metal2 pitch) by 22.68 um, CLASS CORE,
+                      SYMMETRY X Y
+cell width            a multiple of 0.48 um, and an even number of sites so that the
+                      centre line falls between two Metal2 tracks
+cell height           22.68 um = 54 x 0.42 um (the Metal1 pitch)
+supply rails          VCC along the top edge and VEE along the bottom edge, Metal1 and
+                      Metal5, each 3.0 um wide and centred on the edge
+rail via stacks       Via1 to Via4 with Metal2 to Metal4 landings of 0.8 by 0.7 um, at most
+                      4.8 um apart, the first and last 1.2 um from the sides, and 0.4 um
+                      clear of the edge so that stacks of the row across never meet
+bias rail             VB on Metal3, 0.96 um wide, centred at half height (11.34 um), so
+                      flipped rows keep it in place; inside a cell Metal3 carries only VB
+                      and the rails' landings
+signal pins           Metal2 on the vertical tracks x = 0.24 + k x 0.48 um; each
+                      differential pair on two neighbouring tracks
+substrate taps        one ptap1 strip on VEE under the bottom rail of every cell, 0.6 um
+                      in from each side; there are no tap cells
+edges                 nothing but the rails within 0.5 um of a left or right edge
+block straps          VCC, VEE and VB all strapped on TopMetal1; Metal4 carries no strap
+===================== =====================================================================
+
+The height comes from the tallest device column, which in the buffers is the tail
+under the pair under the loads:
+
+========================================== =========
+part                                        height
+========================================== =========
+half of the VEE rail                         1.50 um
+npn13G2V (Nx = 1, El = 2.5 um) with gap      8.82 um
+pSD spacing (pSD.b, 0.31 um) and margin      0.35 um
+npn13G2                                      7.11 um
+gap to the load's EXTBlock                   0.35 um
+rppd load with its heads and EXTBlock        2.11 um
+Metal1 feed to the VCC rail                  0.94 um
+half of the VCC rail                         1.50 um
+========================================== =========
+
+Two-level cells (latch, mux, XOR, AND) cannot stack a third row of devices in that
+height, so their lower pair will sit beside the tail rather than under the upper pairs.
+
+Rails carry every tail's current. The process specification (2.15, 11 years at
+105 C) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA per via. A
+3 um Metal5 rail carries 6 mA, and Metal1 adds 3 mA. The rails bench, which comes with
+the bias cell, measures the VEE shift and the density on real rows.
+
+VB straps
+~~~~~~~~~
+
+Every rail via stack has a Metal4 landing, and stacks sit wherever the cells put them,
+so a vertical Metal4 strap across a row's rails would short VB to VCC or VEE
+somewhere. VB is therefore strapped on TopMetal1, between the VCC and VEE straps, and
+its strap drops through Metal5 and Metal4 only onto the Metal3 VB rail at mid-row,
+where no cell draws Metal4 or Metal5. signoff's routed check (LVS of the whole block)
+will show any such short once the block exists.
+
+Generator
+---------
+
+One description per cell, ``cells/NAME.tcl``, names the topology and its parameters:
+
+.. code-block:: tcl
+
+   odcml::cell odcml_buf_1 cml_buffer {
+       nx 1
+       tail_ma 1.0
+       load rppd
+       swing 0.3
+   }
+
+``odcml::describe NAME`` checks the parameters, sizes every device and returns the
+device list with its nets, the ports in order, and the stack that the headroom check
+reads. The schematic and the layout are both built from that list, so they share
+device names and nets.
+
+============ ======================================== ========================== ================================
+view         written by                               committed                  path
+============ ======================================== ========================== ================================
+schematic    tcl/odcml/schematic.tcl (xschem 3.4)     yes                        ``xschem/NAME.sch``, ``.sym``
+netlist      ``xschem -n`` from the schematic         yes                        ``netlists/NAME.spice``
+devices      scripts/devices.py, the kit's PCells     no                         ``build/devices/``
+layout       tcl/odcml/layout.tcl in Magic            no                         ``build/gds/NAME.gds``
+LEF          Magic ``lef write``; site from Tcl       yes                        ``lef/NAME.lef``, ``lef/odcml_site.lef``
+Verilog      tcl/odcml/verilog.tcl                    yes                        ``verilog/NAME.v``
+============ ======================================== ========================== ================================
+
+``make`` writes every view into ``build/``, and ``make update`` copies the committed
+kinds over ``xschem/``, ``netlists/``, ``lef/`` and ``verilog/``. signoff's rebuilt
+check fails when a committed view differs from the one just built.
+
+Devices come from the kit's KLayout PCells, written once into a device library GDS
+together with a Tcl file of each device's box and terminal metal. Magic reads that
+GDS with ``gds readonly true``, places the devices by their origin and draws the
+wiring, rails and pins around them. Magic's own npn generator is not used, because
+its GDS fails the kit's DRC deck.
+
+Parameter checks
+~~~~~~~~~~~~~~~~
+
+A description is refused, with a message naming the cell and the parameter, and
+nothing is written when:
+
+- nx is not an integer from 1 to 10 (the npn13G2 model's range);
+- tail_ma is not positive, is above ICMAX (3.5 mA per Nx, process specification
+  3.1), or needs an npn13G2V tail above Nx = 4 (0.5 mA per Nx per um of El, El = 2.5 um);
+- load is neither rppd nor rsil, or its resistor does not fit the cell height;
+- swing is below 0.15 V (the pair does not switch fully) or above 0.5 V (the on device's
+  Vbc equals the swing);
+- any device of the stack breaks its headroom: Vbc at the slow model, 2.66 V and 0 C,
+  Vce at the fast model, 2.94 V and 125 C, and reverse Vbe, taken as the worst over the
+  whole range.
+
+Resistor sizing
+~~~~~~~~~~~~~~~
+
+A resistor's width is set by the current it must carry continuously, at 1 mA per um of
+width, which is what the Metal1 on its heads allows (the poly itself carries more).
+Its length then follows from the kit's own equation, R = 2 R_head / w + R_sheet x l /
+(w + dw), with R_sheet = 260 ohm and R_head = 35 ohm um for rppd (7 ohm and 4.5 ohm um
+for rsil). A resistor too short for the PCell's 0.5 um minimum is widened. For the
+buffers:
+
+=========== ====== ================ ============== ==============
+cell        device resistance       w              l
+=========== ====== ================ ============== ==============
+odcml_buf_1 R1, R2 300 ohm (load)   1.0 um         0.89 um
+odcml_buf_1 R3     150 ohm (V_Re)   1.4 um         0.54 um
+odcml_buf_2 R1, R2 150 ohm (load)   2.0 um         0.89 um
+odcml_buf_2 R3     75 ohm (V_Re)    2.7 um         0.51 um
+=========== ====== ================ ============== ==============
+
+An rsil load of CML swing is tens of microns long (300 ohm at 1 mA is about 43 um
+at 1 um width), so it fits neither straight nor in the eight segments the sizing
+allows, and the check refuses it. Segmented loads are not drawn yet either. This stays
+on the open list.
+
+CML buffer layout
+~~~~~~~~~~~~~~~~~
+
+The pair sits side by side on the centre line, with the tail and its emitter resistor
+below and the loads above. The emitters are joined by a Metal2 bar across the full pad
+height, and the tail's collector rises to it on Metal1 at the centre. The bases and
+collectors are brought on Metal2 to the two tracks beside the centre line, where the
+pins A and A_N point down and Y_N and Y point up. The tail's base climbs on Metal3 to
+the VB rail. Every wire and via array on the tail, load and supply paths is sized from
+the tail current at the limits above (for example the tail riser is 1.0 um of Metal1 in
+odcml_buf_1 and 2.0 um in odcml_buf_2).
+
+=========== ============== =========== ============ ================
+cell        size           area        Nx (pair)    tail
+=========== ============== =========== ============ ================
+odcml_buf_1 14.40 x 22.68  326.6 um2   1            1 mA, npn13G2V Nx 1
+odcml_buf_2 18.24 x 22.68  413.7 um2   2            2 mA, npn13G2V Nx 2
+=========== ============== =========== ============ ================
+
+Both pass signoff's drc, lvs, pex, lef, original and abutment checks (`make test`).
+
+CI
+--
+
+``.ci/run`` installs its Debian packages, checks that the machine's EDA tools and the
+PDK are there, runs ``make test`` and prints ``signoff/pending``. Each stage prints its
+wall time. The stages of ``.ci/run`` on a fresh clone of commit 1c71d4b, measured on
+2 cores (``taskset -c 0,1``):
+
+================ ======
+stage            time
+================ ======
+install          3 s
+devices          7 s
+layout           1 s
+schematic        0 s
+unit tests       0 s
+signoff run      28 s
+whole run        39 s
+================ ======
+
+Characterisation and the benches are not in CI yet. Their budget is measured when
+they are built.

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and
+saw only the requirements and the plan. Each fault below was shown with a concrete
+case, and the plan was changed before the first cell was drawn. A second reading of
+the plan and the specification later found four more cases (S1 to S4), which were
+checked by hand arithmetic against the plan. "Not run yet" means that the part or
+bench that covers the case does not exist, and its row is in ``signoff/pending``.
+
+First review
+------------
+
+== ================================================ ======== ====================================================== ======================================================
+#  failing case                                     severity fix                                                    covered by
+== ================================================ ======== ====================================================== ======================================================
+1  Two-level tail at 2.375 V, 0 C, slow model:      high     VCC raised to 2.8 V +/- 5 % with npn13G2V tails. The    tests/checks.test (run; a two-level stack is refused
+   Vbc 0.514 V static and 0.63 V at the clock                generator evaluates every stack at the slow model and   until its check exists). headroom bench rows: not run
+   crossing, over 0.5 V                                      0 C before any layout exists                            yet
+2  ECL buffer with its input at L2: the off input   high     No npn13G2 has its base at L2 and its collector at     headroom Vce rows and LVS of the ECL buffer and AND2:
+   device has Vce = 1.75 V at 25 C, over 1.6 V;              VCC or L1. The ECL input pair is cascoded and the       not run yet (cells not built)
+   the same in the AND2's B_N branch                         AND2's B_N branch gets a dummy upper device
+3  ZGL driver with its L1 input on the output pair  high     The output pair switches at L2 behind input emitter     line_zgl errors and swing rows, headroom: not run yet
+   into a common-base receiver: the on device                followers; the receiver's input bias is stated as a
+   saturates and the receiver's swing halves                 number
+4  0.96 um Metal1 rails carry 0.96 mA, while a row  high     Rails on Metal1 doubled by Metal5, 3 um wide, via       template built: lef and abutment pass on both buffers
+   draws 6 mA or more; far tails lose 23 to 45 %             stacks at most 4.8 um apart, TopMetal1 straps every     (run). rails bench with its VEE shift and density rows:
+   of their current                                          40 um; a rails bench measures the VEE shift and         not run yet
+                                                             density
+5  Characterisation on 2 cores takes 94 min before  high     One transient per complementary pair, one ngspice       stage times printed by .ci/run (run, budget table in
+   any signoff check                                         process per cell and corner, 4 x 4 and 3 x 3 grids,     doc/design.rst); characterisation not built yet
+                                                             a stage budget measured on 2 cores
+6  L1 cells with no levels: signoff drives inputs   medium-  Every pin gets its levels, VB comes from the bias cell  reverse Vbe in the generator's headroom check (run).
+   0 V to VCC and wants outputs within 10 % of a    high     as a fixture, and headroom adds reverse Vbe (1.0 V)     logic at L1 levels: not run yet (pending row)
+   rail, and a 0 V input reverse-biases the off
+   emitter by 1.62 V
+7  Liberty has one pair of slew thresholds per      medium   The ZGL pair's timing view is decided when it is        not run yet (cells not built)
+   library, and the ZGL driver and receiver need             built; what Liberty can't state becomes a pending row
+   different bands on their two sides                        that names the format's limit
+8  ZGL receiver driven by ideal voltages: one Vbe   medium   The receiver is driven through a ZGL driver or a        not run yet (cells not built)
+   shift of 63 mV pushes about 2 mA of common-mode           source with the line's impedance
+   current into its input
+9  Offset hand figure sqrt(2) VT x 0.1 = 3.7 mV is  medium-  Hand figure 0.1 x (VT + Ic x Rs) per device, 5.7 mV     independent offset deck: not run yet
+   1.7 times below a Monte Carlo of one pair (6.2   low      for a pair
+   mV), too loose to catch a factor of 2
+10 95 % observed in 200 samples leaves a 91.7 %     medium   The study prints the Clopper-Pearson bound beside the   offset yield row and tests of the bound: not run yet.
+   lower bound, so a 93 % cell passes 17 % of the            fraction. The threshold is no longer chosen from the
+   time                                                      spread (see S3)
+11 The highest Vce is at the fast model (0.782 V    medium-  An own headroom run at hbt_bcs, 2.94 V and 125 C        the generator's headroom check covers hbt_bcs, 2.94 V
+   Vbe at 125 C), which no signoff corner has       low      beside the signoff figures, with self-heating stated    and 125 C: tail Vce 2.009 V against 2.2 V, and
+                                                                                                                     tests/headroom_sim.test gives 1.999 V in ngspice (run).
+                                                                                                                     Extracted-netlist run (make headroom): not run yet
+12 A straight 300 ohm rsil load is about 20 um      low      Height set by the tallest device column, rsil loads     height 22.68 um holds the buffers (drc run). At 1 mA
+   long, and two npn13G2 fit a 15.12 um height               bent                                                    per um of width an rsil load of CML swing is about
+   only when rotated                                                                                                 43 um, which the fit check refuses (tests/checks.test);
+                                                                                                                     segmented rsil loads are not drawn (pending row)
+== ================================================ ======== ====================================================== ======================================================
+
+Second review
+-------------
+
+== ================================================ ======== ====================================================== ======================================================
+#  failing case                                     severity fix                                                    covered by
+== ================================================ ======== ====================================================== ======================================================
+S1 A ZGL line carries the driver's tail current as  high     Inside cells every tail, load and supply wire and via   buffers: sized by rule (lvs and drc run). Z nets and
+   DC: 1 mA on one wire while the clock stops,               array is sized from the tail current (1 mA/um Metal1,   the measured check: own row wire_density, not run yet
+   against about 0.4 mA for a minimum Metal2 wire            2 mA/um Metal2 to Metal5, 0.4 mA per via). Z nets get   (rails bench)
+   or a single via, and nothing checks it                    a wide-wire, multi-via routing rule, and the rails
+                                                             bench measures every such wire
+S2 The termination has no stated line or value. A   medium   T and T_N terminate the far end of an ECL line only.    own row term_ohm (58 to 70 ohm), line_ecl with the
+   matched 64 ohm across a ZGL receiver of about             A ZGL line is terminated by its receiver's low input    extracted termination: not run yet (bias cell not
+   100 ohm input takes 61 % of the signal current,           impedance and gets no termination. line_ecl connects    built)
+   and the receiver swing falls to about 117 mV              the extracted termination, and a row bounds its value
+S3 A yield threshold chosen for 99 % expected       medium   The threshold is the library's minimum swing, 200 mV,   offset bench: not run yet
+   yield follows the spread: a cell at 205 mV with           fixed before any Monte Carlo. A low yield changes the
+   10 mV sigma misses 200 mV in 31 % of parts and            design, never the threshold
+   still reports 99 %
+S4 Vertical Metal4 VB straps cross the rails, whose high     VB is strapped on TopMetal1 and drops to its Metal3     template rule in tcl/odcml/template.tcl. signoff's
+   via stacks put a Metal4 landing at least every            rail only at mid-row, where no cell draws Metal4 or     routed LVS shows any such short: not run yet (block
+   4.8 um at any x, so some strap shorts VB to VCC           Metal5. Metal4 carries no strap                         not built)
+   or VEE
+== ================================================ ======== ====================================================== ======================================================
