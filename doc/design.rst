@@ -186,16 +186,17 @@ width, which is what the Metal1 on its heads allows (the poly itself carries mor
 Its length then follows from the kit's own equation, R = 2 R_head / w + R_sheet x l /
 (w + dw), with R_sheet = 260 ohm and R_head = 35 ohm um for rppd (7 ohm and 4.5 ohm um
 for rsil). A resistor too short for the PCell's 0.5 um minimum is widened. For the
-buffers:
+buffers, with the resistance that ngspice finds for the kit's model at res_typ and
+27 C with 1 mA through it (tests/devices.test holds each within 2 %):
 
-=========== ====== ================ ============== ==============
-cell        device resistance       w              l
-=========== ====== ================ ============== ==============
-odcml_buf_1 R1, R2 300 ohm (load)   1.0 um         0.89 um
-odcml_buf_1 R3     150 ohm (V_Re)   1.4 um         0.54 um
-odcml_buf_2 R1, R2 150 ohm (load)   2.0 um         0.89 um
-odcml_buf_2 R3     75 ohm (V_Re)    2.7 um         0.51 um
-=========== ====== ================ ============== ==============
+=========== ====== ================ ====== ======= =========
+cell        device resistance       w      l       ngspice
+=========== ====== ================ ====== ======= =========
+odcml_buf_1 R1, R2 300 ohm (load)   1.0 um 0.89 um 298.7 ohm
+odcml_buf_1 R3     150 ohm (V_Re)   1.4 um 0.54 um 149.4 ohm
+odcml_buf_2 R1, R2 150 ohm (load)   2.0 um 0.89 um 150.0 ohm
+odcml_buf_2 R3     75 ohm (V_Re)    2.7 um 0.51 um 74.8 ohm
+=========== ====== ================ ====== ======= =========
 
 An rsil load of CML swing is tens of microns long (300 ohm at 1 mA is about 43 um
 at 1 um width), so it fits neither straight nor in the eight segments the sizing

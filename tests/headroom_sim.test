@@ -67,34 +67,9 @@ proc deck {} {
         ".end"] \n
 }
 
-proc simulate {text} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    close [file tempfile folder headroom_sim]
-    file delete $folder
-    file mkdir $folder
-    try {
-        file copy $spiceinit [file join $folder .spiceinit]
-        set channel [open [file join $folder deck.sp] w]
-        puts $channel $text
-        close $channel
-        set env(PDK) ihp-sg13g2
-        set here [pwd]
-        cd $folder
-        try {
-            exec timeout 60 ngspice -b deck.sp 2>@1
-        } finally {
-            cd $here
-        }
-    } finally {
-        file delete -force $folder
-    }
-}
+source [file join $root tests ngspice.tcl]
 
-set log [simulate [deck]]
+set log [ngspice_run [deck]]
 if {![regexp -line {^headroom_row (\S+) (\S+) (\S+) (\S+)\s*$} $log -> v_tail v_degeneration v_y_n v_y]} {
     error "no operating point in the ngspice output:\n$log"
 }
