@@ -6,7 +6,8 @@ a fixed tail current between two npn13G2 devices into resistor loads, so its out
 swing a few hundred millivolts below VCC and never saturate anything. This document
 explains the supply and levels, the slice template that every row cell is drawn on,
 and the generator that turns one Tcl description into the schematic, layout, LEF and
-Verilog of a cell. The review of the plan is in doc/design_review.rst.
+Verilog of a cell. The findings of the plan's review and how each is covered are in
+the Design review document beside this one.
 
 Supply and levels
 -----------------
@@ -19,11 +20,11 @@ self-heating on. Two device kinds are used, each held to its own breakdown limit
 device     where                                         Vce limit source
 ========== ============================================= ========= =============================================
 npn13G2    switching pairs, emitter followers, cascodes  1.6 V     the model's vce_max
-npn13G2V   tails and follower pull-downs                 2.2 V     BVceo minimum, process specification 3.3
+npn13G2V   tails and follower pull-downs                 2.2 V     BVceo minimum (process specification, 3.3)
 ========== ============================================= ========= =============================================
 
 Every HBT also keeps Vbc <= 0.5 V and a reverse Vbe of at most 1.0 V (BVEBO minimum,
-process specification 3.1). Tails are npn13G2V with an emitter resistor, biased from
+SG13G2 process specification, section 3.1). Tails are npn13G2V with an emitter resistor, biased from
 the shared rail VB, and every tail drops V_Re = 0.15 V across its resistor. A cell
 sets its current by its resistor and device size, never by its own VB.
 
@@ -107,8 +108,8 @@ half of the VCC rail                         1.50 um
 Two-level cells (latch, mux, XOR, AND) cannot stack a third row of devices in that
 height, so their lower pair will sit beside the tail rather than under the upper pairs.
 
-Rails carry every tail's current. The process specification (2.15, 11 years at
-105 C) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA per via. A
+Rails carry every tail's current. The SG13G2 process specification (section 2.15, 11 years
+at 105 C) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA per via. A
 3 um Metal5 rail carries 6 mA, and Metal1 adds 3 mA. The rails bench, which comes with
 the bias cell, measures the VEE shift and the density on real rows.
 
@@ -170,7 +171,7 @@ nothing is written when:
 
 - nx is not an integer from 1 to 10 (the npn13G2 model's range);
 - tail_ma is not positive, is above ICMAX (3.5 mA per Nx, process specification
-  3.1), or needs an npn13G2V tail above Nx = 4 (0.5 mA per Nx per um of El, El = 2.5 um);
+  section 3.1), or needs an npn13G2V tail above Nx = 4 (0.5 mA per Nx per um of El, El = 2.5 um);
 - load is neither rppd nor rsil, or its resistor does not fit the cell height;
 - swing is below 0.15 V (the pair does not switch fully) or above 0.5 V (the on device's
   Vbc equals the swing);

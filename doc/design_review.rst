@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and
-saw only the requirements and the plan. Each fault below was shown with a concrete
-case, and the plan was changed before the first cell was drawn. A second reading of
-the plan and the specification later found four more cases (S1 to S4), which were
-checked by hand arithmetic against the plan. "Not run yet" means that the part or
-bench that covers the case does not exist, and its row is in ``signoff/pending``.
+The first table carries the findings of the "Design review of the odcml plan", which
+was made before any design work and changed the plan before the first cell was drawn.
+The second holds the cases of "Cases from a second review of the plan", which were
+found by reading the plan and the specification. Their figures were recomputed here
+from the plan's numbers, and none of them was simulated, because every part they
+concern except the slice template is not built yet. Each row says how this project
+covers the case. "Not run yet" means that the part or bench that covers it does not
+exist, and its row is in ``signoff/pending``.
 
 First review
 ------------
