@@ -73,8 +73,8 @@ S2 The termination has no stated line or value. A   medium   T and T_N terminate
    matched 64 ohm across a ZGL receiver of about             A ZGL line is terminated by its receiver's low input    extracted termination: not run yet (bias cell not
    100 ohm input takes 61 % of the signal current,           impedance and gets no termination. line_ecl connects    built)
    and the receiver swing falls to about 117 mV              the extracted termination, and a row bounds its value
-S3 A yield threshold chosen for 99 % expected       medium   The threshold is the library's minimum swing, 200 mV,   offset bench: not run yet
-   yield follows the spread: a cell at 205 mV with           fixed before any Monte Carlo. A low yield changes the
+S3 A yield threshold chosen for 99 % expected       medium   The threshold is the library's minimum swing, 200 mV,   own row swing_threshold (at least 200 mV) and the
+   yield follows the spread: a cell at 205 mV with           fixed before any Monte Carlo. A low yield changes the    offset bench: not run yet
    10 mV sigma misses 200 mV in 31 % of parts and            design, never the threshold
    still reports 99 %
 S4 Vertical Metal4 VB straps cross the rails, whose high     VB is strapped on TopMetal1 and drops to its Metal3     template rule in tcl/odcml/template.tcl. signoff's
