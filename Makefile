@@ -9,9 +9,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 SOURCES := $(wildcard cells/*.tcl tcl/odcml/*.tcl)
 COMMITTED := xschem netlists lef verilog
 
-.PHONY: all devices layout schematic verilog update test unit signoff clean
+.PHONY: all devices layout schematic verilog table update test unit signoff clean
 
-all: devices layout schematic verilog
+all: devices layout schematic verilog table
 
 build/devices/odcml_devices.gds: $(SOURCES) scripts/devices.tcl scripts/devices.py
 	$(STAGE) devices $(TCLSH) scripts/devices.tcl
@@ -34,6 +34,11 @@ schematic: build/schematic.stamp
 
 verilog:
 	$(STAGE) verilog $(TCLSH) scripts/verilog.tcl
+
+# The Vbe table is committed under tcl/odcml; this copy lets signoff compare them.
+table:
+	mkdir -p build
+	$(STAGE) table $(TCLSH) scripts/vbe_table.tcl -output build/vbe_table.tcl
 
 # Copy the rebuilt views over the committed ones; commit the result.
 update: all

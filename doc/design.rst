@@ -151,10 +151,13 @@ devices      scripts/devices.py, the kit's PCells     no                        
 layout       tcl/odcml/layout.tcl in Magic            no                         ``build/gds/NAME.gds``
 LEF          Magic ``lef write``; site from Tcl       yes                        ``lef/NAME.lef``, ``lef/odcml_site.lef``
 Verilog      tcl/odcml/verilog.tcl                    yes                        ``verilog/NAME.v``
+Vbe table    scripts/vbe_table.tcl (ngspice)          yes                        ``tcl/odcml/vbe_table.tcl``
 ============ ======================================== ========================== ================================
 
 ``make`` writes every view into ``build/``, and ``make update`` copies the committed
-kinds over ``xschem/``, ``netlists/``, ``lef/`` and ``verilog/``. signoff's rebuilt
+kinds over ``xschem/``, ``netlists/``, ``lef/`` and ``verilog/``. The Vbe table that
+the headroom check reads is written by ``tclsh scripts/vbe_table.tcl`` and committed,
+and ``make`` writes a second copy into ``build/`` for the same comparison. signoff's rebuilt
 check fails when a committed view differs from the one just built.
 
 Devices come from the kit's KLayout PCells, written once into a device library GDS
