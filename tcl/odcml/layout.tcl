@@ -52,7 +52,7 @@ proc odcml::layout::load_geometry {path} {
     set geometry $::odcml_device_geometry
 }
 
-proc odcml::layout::info {key} {
+proc odcml::layout::device_geometry {key} {
     variable geometry
     if {![dict exists $geometry $key]} {
         error "odcml: device $key is not in the device library; run make devices"
@@ -93,7 +93,7 @@ proc odcml::layout::place {key x y} {
 
 # The Metal1 rectangle of a device that holds a point (device coordinates)
 proc odcml::layout::metal_at {key layer x y} {
-    foreach shape [dict get [info $key] $layer] {
+    foreach shape [dict get [device_geometry $key] $layer] {
         lassign $shape x1 y1 x2 y2
         if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
             return $shape
@@ -103,7 +103,7 @@ proc odcml::layout::metal_at {key layer x y} {
 }
 
 proc odcml::layout::terminal {key name} {
-    set labels [dict get [info $key] labels]
+    set labels [dict get [device_geometry $key] labels]
     if {![dict exists $labels $name]} {
         error "odcml: $key has no terminal $name"
     }
@@ -122,7 +122,7 @@ proc odcml::layout::moved {shape dx dy} {
 
 # Resistor heads in device coordinates: the lower and the upper Metal1 pad
 proc odcml::layout::heads {key} {
-    set pads [lsort -real -index 1 [dict get [info $key] metal1]]
+    set pads [lsort -real -index 1 [dict get [device_geometry $key] metal1]]
     if {[llength $pads] != 2} {
         error "odcml: $key has [llength $pads] Metal1 pads, expected 2"
     }
@@ -199,7 +199,7 @@ proc odcml::layout::device {description name} {
 
 proc odcml::layout::cell_width {description} {
     set pair [device_key [device $description Q1]]
-    lassign [dict get [info $pair] box] x1 y1 x2 y2
+    lassign [dict get [device_geometry $pair] box] x1 y1 x2 y2
     set sites [expr {int(ceil((2 * ($x2 - $x1) + 2 * $odcml::template::edge_clearance) / $odcml::template::site_width - 1e-9))}]
     incr sites [expr {$sites % 2}]
     expr {$sites * $odcml::template::site_width}
@@ -227,8 +227,8 @@ proc odcml::layout::cml_buffer {description} {
     set tail [device_key [device $description Q3]]
     set load [device_key [device $description R1]]
     set degeneration [device_key [device $description R3]]
-    lassign [dict get [info $pair] box] pair_x1 pair_y1 pair_x2 pair_y2
-    lassign [dict get [info $tail] box] tail_x1 tail_y1 tail_x2 tail_y2
+    lassign [dict get [device_geometry $pair] box] pair_x1 pair_y1 pair_x2 pair_y2
+    lassign [dict get [device_geometry $tail] box] tail_x1 tail_y1 tail_x2 tail_y2
 
     rails $width
     tap_strip $width
@@ -269,7 +269,7 @@ proc odcml::layout::cml_buffer {description} {
 
     # Loads over the collectors, outputs to the centre tracks, pins above
     lassign [heads $load] load_low load_high
-    lassign [dict get [info $load] box] load_x1 load_y1 load_x2 load_y2
+    lassign [dict get [device_geometry $load] box] load_x1 load_y1 load_x2 load_y2
     set load_width [expr {[lindex $load_low 2] - [lindex $load_low 0]}]
     set feed [expr {max($load_width + 0.04, [wire_width metal1 $tail_current]) / 2.0}]
     foreach {device x track name index} [list Q1 $q1_x $left_track Y_N 4 Q2 $q2_x $right_track Y 3] {
@@ -293,7 +293,7 @@ proc odcml::layout::cml_buffer {description} {
 
     # Emitter resistor right of the tail, emitter pad to its upper head on Metal2
     lassign [heads $degeneration] re_low re_high
-    lassign [dict get [info $degeneration] box] re_x1 re_y1 re_x2 re_y2
+    lassign [dict get [device_geometry $degeneration] box] re_x1 re_y1 re_x2 re_y2
     set re_x [expr {$tail_x + $tail_x2 + 0.4 - $re_x1}]
     set re_y [expr {$tail_y + 2.4}]
     place $degeneration $re_x $re_y
