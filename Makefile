@@ -7,11 +7,12 @@ STAGE := scripts/stage.sh
 
 CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 SOURCES := $(wildcard cells/*.tcl tcl/odcml/*.tcl)
-COMMITTED := xschem netlists lef verilog
+COMMITTED := xschem netlists lef lib verilog
+JOBS ?= $(shell nproc)
 
-.PHONY: all devices layout schematic verilog table update test unit signoff clean
+.PHONY: all devices layout schematic extract characterise verilog table update test unit signoff clean
 
-all: devices layout schematic verilog table
+all: devices layout schematic extract characterise verilog table
 
 build/devices/odcml_devices.gds: $(SOURCES) scripts/devices.tcl scripts/devices.py
 	$(STAGE) devices $(TCLSH) scripts/devices.tcl
@@ -32,7 +33,20 @@ build/schematic.stamp: $(SOURCES) scripts/schematic.tcl
 
 schematic: build/schematic.stamp
 
-verilog:
+# The netlists that signoff checks are the ones we characterise
+build/extract.stamp: build/layout.stamp build/schematic.stamp
+	$(STAGE) extract $(SIGNOFF) extract signoff/odcml.toml
+	touch $@
+
+extract: build/extract.stamp
+
+build/characterise.stamp: build/extract.stamp tcl/odcml/characterise.tcl tcl/odcml/liberty.tcl scripts/characterise.tcl
+	$(STAGE) characterise $(TCLSH) scripts/characterise.tcl -jobs $(JOBS)
+	touch $@
+
+characterise: build/characterise.stamp
+
+verilog: build/characterise.stamp
 	$(STAGE) verilog $(TCLSH) scripts/verilog.tcl
 
 # The Vbe table is committed under tcl/odcml; this copy lets signoff compare them.
@@ -42,7 +56,7 @@ table:
 
 # Copy the rebuilt views over the committed ones; commit the result.
 update: all
-	for view in xschem netlists verilog lef; do mkdir -p $$view; cp build/$$view/* $$view/; done
+	for view in $(COMMITTED); do mkdir -p $$view; cp build/$$view/* $$view/; done
 
 unit:
 	$(STAGE) unit $(TCLSH) tests/all.tcl

@@ -9,6 +9,9 @@ namespace eval odcml::template {
     variable track_offset 0.24
     variable edge_clearance 0.5
 
+    # Logic levels as offsets from VCC (V)
+    variable levels {L1 {low -0.3 high 0.0}}
+
     # Emitter degeneration drop of every tail and follower pull-down
     variable v_re 0.15
 

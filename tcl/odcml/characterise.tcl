@@ -1,0 +1,582 @@
+# Characterisation of the extracted cells in ngspice
+
+namespace eval odcml::characterise {
+    # Corners of the specification, with the kit's corner library sections
+    variable corners {
+        tt {vdd 2.8 temp 25 mos mos_tt res res_typ cap cap_typ hbt hbt_typ dio dio_tt}
+        ss {vdd 2.66 temp 125 mos mos_ss res res_wcs cap cap_wcs hbt hbt_wcs dio dio_ss}
+    }
+
+    # Table grid: input slew (20 to 80 % of the L1 swing) and output load
+    variable slews_ps {5 10 20 40}
+    variable loads_ff {1 4 10 25}
+
+    # Stand-in for the bias cell: an npn13G2V replica with the tails' emitter
+    # resistor, fed by an ideal 1 mA from ground so that the reference current
+    # is not counted in the cell's supply current. signoff/odcml.toml carries
+    # the same lines as the cells' fixture.
+    variable fixture {
+Iref 0 VB 1m
+XQref VB VB eref VEE npn13g2v nx=1 le=2.5e-06
+XRref eref VEE VEE rppd l=0.54u w=1.4u b=0
+}
+
+    # A table must interpolate each point between its grid points within
+    # this much of ngspice (per cent, or ps where that is more), half the
+    # allowance of signoff's arcs check; a miss asks for another grid point.
+    variable interpolation_percent 2.5
+    variable interpolation_ps 1.0
+
+    # Stimulus timing (s)
+    variable rise_at 200e-12
+    variable fall_at 700e-12
+    variable stop_at 1200e-12
+    variable step_max 1e-12
+    variable settle 50e-12
+    variable energy_window 400e-12
+    variable charge_window 100e-12
+
+    variable options "noinit klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
+}
+
+proc odcml::characterise::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "odcml: unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    }
+    dict get $corners $name
+}
+
+# Level of an L1 pin at a share of its swing, in volts
+proc odcml::characterise::level {vdd share} {
+    set low [expr {$vdd + [dict get $odcml::template::levels L1 low]}]
+    set high [expr {$vdd + [dict get $odcml::template::levels L1 high]}]
+    expr {$low + $share * ($high - $low)}
+}
+
+proc odcml::characterise::point_name {slew_index load_index} {
+    return "s[expr {$slew_index + 1}]l[expr {$load_index + 1}]"
+}
+
+# The input pair that switches and the outputs that follow it. Cells with
+# more than one input pair need side states, which are not written yet.
+proc odcml::characterise::arcs {description} {
+    set pins [dict get $description pins]
+    set inputs {}
+    set outputs {}
+    foreach port [dict get $description ports] {
+        set pin [dict get $pins $port]
+        if {[dict exists $pin use]} {
+            continue
+        }
+        if {[dict get $pin direction] eq "input"} {
+            lappend inputs $port
+        } elseif {[dict exists $pin function]} {
+            lappend outputs $port [dict get $pin function]
+        }
+    }
+    set drivers [lmap port $inputs {
+        if {![dict exists $pins $port pair] || [string match *_N $port]} continue
+        set port
+    }]
+    if {[llength $drivers] != 1 || [llength $inputs] != 2} {
+        error "odcml: [dict get $description name]: only cells with one complementary input pair are characterised so far"
+    }
+    set driver [lindex $drivers 0]
+    set arcs {}
+    foreach {output function} $outputs {
+        set low [evaluate $function $driver 0]
+        set high [evaluate $function $driver 1]
+        if {$low == $high} {
+            error "odcml: [dict get $description name]: $output does not follow $driver"
+        }
+        lappend arcs [dict create input $driver complement [dict get $pins $driver pair] \
+            output $output sense [expr {$high ? "positive_unate" : "negative_unate"}]]
+    }
+    return $arcs
+}
+
+proc odcml::characterise::evaluate {function pin value} {
+    if {![regexp {^[!&|^A-Za-z_ ()]+$} $function]} {
+        error "odcml: function '$function' is not a single-input function"
+    }
+    set text [string map [list $pin $value] $function]
+    if {[regexp {[A-Za-z_]} $text]} {
+        error "odcml: function '$function' depends on more than $pin"
+    }
+    expr $text
+}
+
+proc odcml::characterise::node {port point} {
+    return "[string tolower $port]_$point"
+}
+
+# One deck holds the whole grid: an instance per slew and load, each with
+# its own supply source, so that one transient gives every arc at once.
+proc odcml::characterise::deck {description netlist corner_name} {
+    variable fixture
+    variable rise_at
+    variable fall_at
+    variable stop_at
+    variable step_max
+    variable settle
+    variable energy_window
+    variable charge_window
+    variable options
+
+    set name [dict get $description name]
+    set corner [corner $corner_name]
+    dict with corner {}
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set arcs [arcs $description]
+    set input [dict get [lindex $arcs 0] input]
+    set complement [dict get [lindex $arcs 0] complement]
+
+    set low [level $vdd 0.0]
+    set high [level $vdd 1.0]
+    set middle [level $vdd 0.5]
+
+    set lines [list "* $name characterisation at $corner_name, $vdd V, $temp C"]
+    foreach {file section} [list cornerMOSlv $mos cornerMOShv $mos cornerRES $res \
+            cornerCAP $cap cornerHBT $hbt cornerDIO $dio] {
+        lappend lines ".lib [file join $models $file.lib] $section"
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd" ".include \"[file normalize $netlist]\""
+
+    # The bias port is driven inside the wrapper, by the fixture
+    set ports {}
+    foreach port [dict get $description ports] {
+        if {![dict exists $description pins $port use] || [dict get $description pins $port use] ne "bias"} {
+            lappend ports $port
+        }
+    }
+    lappend lines ".subckt point [join $ports]" \
+        "xdut [join [dict get $description ports]] $name" \
+        {*}[split [string trim $fixture] \n] ".ends"
+
+    set measures {}
+    set levels {}
+    foreach {point slew load} [points] {
+        set ramp [expr {$slew * 1e-12 / 0.6}]
+        set on_grid [string match s* $point]
+        set a [node $input $point]
+        set a_n [node $complement $point]
+        set supply [node VCC $point]
+        set rising [format "0 %g %g %g %g %g %g %g %g %g" $low $rise_at $low \
+            [expr {$rise_at + $ramp}] $high $fall_at $high [expr {$fall_at + $ramp}] $low]
+        set falling [format "0 %g %g %g %g %g %g %g %g %g" $high $rise_at $high \
+            [expr {$rise_at + $ramp}] $low $fall_at $low [expr {$fall_at + $ramp}] $high]
+        lappend lines "* slew $slew ps, load $load fF" \
+            "v$supply $supply 0 $vdd" \
+            "v$a $a 0 pwl($rising)" \
+            "v$a_n $a_n 0 pwl($falling)"
+        set connections {}
+        foreach port $ports {
+            switch -- $port {
+                VEE {lappend connections 0}
+                default {lappend connections [node $port $point]}
+            }
+        }
+        lappend lines "x$point [join $connections] point"
+        foreach arc $arcs {
+            set output [node [dict get $arc output] $point]
+            lappend lines "c$output $output 0 ${load}f"
+            set first [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
+            set second [expr {$first eq "rise" ? "fall" : "rise"}]
+            set out [string tolower [dict get $arc output]]
+
+            # Output thresholds are shares of the output's own settled
+            # swing, which differs from the nominal L1 swing at ss.
+            set low_state [expr {$first eq "rise" ? $rise_at : $fall_at}]
+            set high_state [expr {$first eq "rise" ? $fall_at : $rise_at}]
+            set low_level "level_${out}_low_$point"
+            set high_level "level_${out}_high_$point"
+            lappend measures "$low_level find v($output) at=$low_state" \
+                "$high_level find v($output) at=$high_state"
+            foreach {share threshold} {0.5 middle 0.2 lower 0.8 upper} {
+                lappend levels "let ${threshold}_${out}_$point = $low_level + $share * ($high_level - $low_level)"
+            }
+            lappend measures \
+                "delay_${out}_${first}_$point trig v($a) val=$middle rise=1 targ v($output) val=\$&middle_${out}_$point $first=1" \
+                "delay_${out}_${second}_$point trig v($a) val=$middle fall=1 targ v($output) val=\$&middle_${out}_$point $second=1" \
+                "slew_${out}_rise_$point trig v($output) val=\$&lower_${out}_$point rise=1 targ v($output) val=\$&upper_${out}_$point rise=1" \
+                "slew_${out}_fall_$point trig v($output) val=\$&upper_${out}_$point fall=1 targ v($output) val=\$&lower_${out}_$point fall=1"
+        }
+
+        if {!$on_grid} {
+            continue
+        }
+
+        # Supply and input charge around each edge, and the static currents
+        foreach {edge start} [list up $rise_at down $fall_at] {
+            set stop [expr {$start + $energy_window}]
+            set pin_stop [expr {$start + $ramp + $charge_window}]
+            lappend measures \
+                "charge_vcc_${edge}_$point integ i(v$supply) from=$start to=$stop" \
+                "charge_[string tolower $input]_${edge}_$point integ i(v$a) from=$start to=$pin_stop" \
+                "charge_[string tolower $complement]_${edge}_$point integ i(v$a_n) from=$start to=$pin_stop"
+        }
+        foreach {state stop} [list low $rise_at high $fall_at end $stop_at] {
+            set start [expr {$stop - $settle}]
+            lappend measures \
+                "current_vcc_${state}_$point avg i(v$supply) from=$start to=$stop" \
+                "current_[string tolower $input]_${state}_$point avg i(v$a) from=$start to=$stop" \
+                "current_[string tolower $complement]_${state}_$point avg i(v$a_n) from=$start to=$stop"
+        }
+    }
+
+    lappend lines ".option $options" ".control" "set num_threads=1" \
+        [format "tran %g %g 0 %g" [expr {$step_max / 10}] $stop_at $step_max]
+    foreach measure [lsearch -all -inline $measures level_*] {
+        lappend lines "meas tran $measure"
+    }
+    lappend lines {*}$levels
+    foreach measure [lsearch -all -inline -not $measures level_*] {
+        lappend lines "meas tran $measure"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Grid points s1l1 ... and, between each two slews and two loads, the points
+# m1n1 ... that test the tables' interpolation: name, slew (ps), load (fF)
+proc odcml::characterise::points {} {
+    variable slews_ps
+    variable loads_ff
+    set points {}
+    foreach slew $slews_ps slew_index [range [llength $slews_ps]] {
+        foreach load $loads_ff load_index [range [llength $loads_ff]] {
+            lappend points [point_name $slew_index $load_index] $slew $load
+        }
+    }
+    foreach slew_index [range [expr {[llength $slews_ps] - 1}]] {
+        set slew [expr {([lindex $slews_ps $slew_index] + [lindex $slews_ps [expr {$slew_index + 1}]]) / 2.0}]
+        foreach load_index [range [expr {[llength $loads_ff] - 1}]] {
+            set load [expr {([lindex $loads_ff $load_index] + [lindex $loads_ff [expr {$load_index + 1}]]) / 2.0}]
+            lappend points "m[expr {$slew_index + 1}]n[expr {$load_index + 1}]" $slew $load
+        }
+    }
+    return $points
+}
+
+proc odcml::characterise::range {count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values $index
+    }
+    return $values
+}
+
+# Every name that a deck of this description measures, in order
+proc odcml::characterise::expected {description} {
+    set deck [deck $description /dev/null tt]
+    lmap {line name} [regexp -all -inline -line {^meas tran (\S+)} $deck] {set name}
+}
+
+# Values of the meas lines: name = number. A name that is missing or whose
+# value is not a number stops the run, naming the arc and grid point.
+proc odcml::characterise::parse {log names label} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "odcml: $label: no value for [describe_measure $name]"
+        }
+        set value [dict get $values $name]
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "odcml: $label: value '$value' of [describe_measure $name] is not a number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc odcml::characterise::describe_measure {name} {
+    variable slews_ps
+    variable loads_ff
+    if {![regexp {^(\w+?)_(\w+)_(\w+)_([sm])(\d+)[ln](\d+)$} $name -> kind what edge grid slew load]} {
+        return "measurement $name"
+    }
+    if {$grid eq "s"} {
+        set slew [lindex $slews_ps [expr {$slew - 1}]]
+        set load [lindex $loads_ff [expr {$load - 1}]]
+    } else {
+        set slew [expr {([lindex $slews_ps [expr {$slew - 1}]] + [lindex $slews_ps $slew]) / 2.0}]
+        set load [expr {([lindex $loads_ff [expr {$load - 1}]] + [lindex $loads_ff $load]) / 2.0}]
+    }
+    switch -- $kind {
+        delay - slew {set subject "[string toupper $what] $edge $kind"}
+        charge {set subject "charge from [string toupper $what] at the $edge edge"}
+        current {set subject "[string toupper $what] current in the $edge state"}
+        default {set subject $name}
+    }
+    return "$subject at slew $slew ps, load $load fF ($name)"
+}
+
+# ngspice on each deck, one thread each, at most `limit` at once. Each job is
+# a folder holding deck.sp; the log goes to deck.log beside it.
+proc odcml::characterise::run_decks {folders limit} {
+    variable running
+    variable finished
+    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    set queue $folders
+    set running 0
+    set finished {}
+    set here [pwd]
+    while {[llength $queue] || $running} {
+        while {$running < $limit && [llength $queue]} {
+            set queue [lassign $queue folder]
+            file copy -force $spiceinit [file join $folder .spiceinit]
+            cd $folder
+            try {
+                set channel [open "|ngspice -b deck.sp 2>@1" r]
+            } finally {
+                cd $here
+            }
+            set log [open [file join $folder deck.log] w]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list odcml::characterise::collect $channel $log $folder]
+            incr running
+        }
+        vwait odcml::characterise::running
+    }
+    return $finished
+}
+
+proc odcml::characterise::collect {channel log folder} {
+    variable running
+    variable finished
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    close $log
+    dict set finished $folder [expr {$status ? $message : ""}]
+    incr running -1
+}
+
+# Characterise cells at one or more corners. Returns a dict corner -> cell ->
+# results, where results hold the tables and figures for the Liberty writer.
+proc odcml::characterise::run {names corner_names netlist_pattern folder limit} {
+    set jobs {}
+    set descriptions {}
+    foreach name $names {
+        set description [odcml::describe $name]
+        dict set descriptions $name $description
+        set netlist [string map [list {{cell}} $name] $netlist_pattern]
+        if {![file exists $netlist]} {
+            error "odcml: $name: no extracted netlist $netlist (run signoff extract first)"
+        }
+        foreach corner_name $corner_names {
+            set run_folder [file join $folder $corner_name $name]
+            file delete -force $run_folder
+            file mkdir $run_folder
+            set out [open [file join $run_folder deck.sp] w]
+            puts -nonewline $out [deck $description $netlist $corner_name]
+            close $out
+            lappend jobs $run_folder [list $name $corner_name]
+        }
+    }
+
+    set errors [run_decks [dict keys $jobs] $limit]
+    set results {}
+    dict for {run_folder job} $jobs {
+        lassign $job name corner_name
+        set label "$name at $corner_name"
+        set log [read_file [file join $run_folder deck.log]]
+        if {[dict get $errors $run_folder] ne ""} {
+            error "odcml: $label: ngspice failed: [dict get $errors $run_folder]"
+        }
+        set description [dict get $descriptions $name]
+        set values [parse $log [expected $description] $label]
+        dict set results $corner_name $name [tables $description $values $corner_name $label]
+    }
+    return $results
+}
+
+proc odcml::characterise::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Liberty figures from the measured values: delay and slew tables in ns,
+# energy tables in fJ, pin capacitance in fF and leakage in uW.
+proc odcml::characterise::tables {description values corner_name {label ""}} {
+    variable slews_ps
+    variable loads_ff
+    variable energy_window
+    variable charge_window
+    set vdd [dict get [corner $corner_name] vdd]
+    set swing [expr {[level $vdd 1.0] - [level $vdd 0.0]}]
+    set arcs [arcs $description]
+    set input [string tolower [dict get [lindex $arcs 0] input]]
+    set complement [string tolower [dict get [lindex $arcs 0] complement]]
+
+    set result [dict create slews_ps $slews_ps loads_ff $loads_ff vdd $vdd arcs {}]
+    foreach arc $arcs {
+        set out [string tolower [dict get $arc output]]
+        set tables {}
+        foreach {table kind edge} {cell_rise delay rise cell_fall delay fall
+                rise_transition slew rise fall_transition slew fall} {
+            dict set tables $table [grid {
+                expr {[dict get $values ${kind}_${out}_${edge}_$point] * 1e9}
+            }]
+            set between [between {
+                expr {[dict get $values ${kind}_${out}_${edge}_$point] * 1e9}
+            }]
+            set miss [worst_miss [dict get $tables $table] $between]
+            dict set result misses "[dict get $arc output] $table" $miss
+            if {[dict get $miss excess] > 0} {
+                error [format "odcml: %s: %s %s between slews %s ps and loads %s fF:\
+                    the table interpolates %.3f ps, ngspice gives %.3f ps; add a grid point there" \
+                    $label [dict get $arc output] $table [dict get $miss slews] [dict get $miss loads] \
+                    [expr {[dict get $miss table] * 1e3}] [expr {[dict get $miss ngspice] * 1e3}]]
+            }
+        }
+
+        # Energy of the input edge beyond the static supply power, less
+        # vdd^2 times the load of every output that rises at that edge, as a
+        # power tool adds that for the rising net itself. In CML the supply
+        # draws far less than that, so the figures are negative.
+        foreach {table edge} {rise_power rise fall_power fall} {
+            dict set tables $table [grid {
+                set input_edge [input_edge [dict get $arc sense] $edge]
+                set before [expr {$input_edge eq "up" ? "low" : "high"}]
+                set after [expr {$input_edge eq "up" ? "high" : "end"}]
+                set charge [expr {-[dict get $values charge_vcc_${input_edge}_$point]}]
+                set static [expr {-([dict get $values current_vcc_${before}_$point] \
+                    + [dict get $values current_vcc_${after}_$point]) / 2.0}]
+                set rising [rising_outputs $arcs $input_edge]
+                expr {($vdd * ($charge - $static * $energy_window) - $rising * $load * 1e-15 * $vdd ** 2) * 1e15}
+            }]
+        }
+        dict set result arcs [dict get $arc output] [dict merge $arc $tables]
+    }
+
+    # Input capacitance: charge over swing, both edges, over the whole grid.
+    # The static base current steps at the input's crossing, half a ramp in.
+    foreach {pin sign} [list $input 1 $complement -1] {
+        set sum 0.0
+        set count 0
+        foreach slew $slews_ps slew_index [range [llength $slews_ps]] {
+            set ramp [expr {$slew * 1e-12 / 0.6}]
+            set window [expr {$ramp + $charge_window}]
+            foreach load_index [range [llength $loads_ff]] {
+                set point [point_name $slew_index $load_index]
+                foreach {edge before after} {up low high down high end} {
+                    set charge [expr {-[dict get $values charge_${pin}_${edge}_$point]}]
+                    set static [expr {-[dict get $values current_${pin}_${before}_$point] * $ramp / 2.0 \
+                        - [dict get $values current_${pin}_${after}_$point] * ($window - $ramp / 2.0)}]
+                    set direction [expr {($edge eq "up") == ($sign > 0) ? 1 : -1}]
+                    set sum [expr {$sum + $direction * ($charge - $static) / $swing}]
+                    incr count
+                }
+            }
+        }
+        dict set result capacitance [string toupper $pin] [expr {$sum / $count * 1e15}]
+    }
+
+    # Static power in each state of the input, from the first grid point
+    set point [point_name 0 0]
+    dict set result leakage [dict create \
+        low [expr {-$vdd * [dict get $values current_vcc_low_$point] * 1e6}] \
+        high [expr {-$vdd * [dict get $values current_vcc_high_$point] * 1e6}]]
+    return $result
+}
+
+proc odcml::characterise::rising_outputs {arcs input_edge} {
+    set count 0
+    foreach arc $arcs {
+        if {([dict get $arc sense] eq "positive_unate") == ($input_edge eq "up")} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc odcml::characterise::input_edge {sense output_edge} {
+    if {($sense eq "positive_unate") == ($output_edge eq "rise")} {
+        return up
+    }
+    return down
+}
+
+# Evaluate body at every point between the grid points: rows between two
+# slews, columns between two loads
+proc odcml::characterise::between {body} {
+    variable slews_ps
+    variable loads_ff
+    set rows {}
+    foreach slew_index [range [expr {[llength $slews_ps] - 1}]] {
+        set row {}
+        foreach load_index [range [expr {[llength $loads_ff] - 1}]] {
+            uplevel 1 [list set point "m[expr {$slew_index + 1}]n[expr {$load_index + 1}]"]
+            lappend row [uplevel 1 $body]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# The point between grid points where the table's bilinear interpolation
+# (the mean of the four corners, as each point is midway) lies furthest
+# beyond the allowance from ngspice. Values in ns; excess > 0 is a miss.
+proc odcml::characterise::worst_miss {table between} {
+    variable slews_ps
+    variable loads_ff
+    variable interpolation_percent
+    variable interpolation_ps
+    set worst {}
+    foreach row $between row_index [range [llength $between]] {
+        foreach simulated $row column [range [llength $row]] {
+            set corners [list \
+                [lindex $table $row_index $column] [lindex $table $row_index [expr {$column + 1}]] \
+                [lindex $table [expr {$row_index + 1}] $column] [lindex $table [expr {$row_index + 1}] [expr {$column + 1}]]]
+            if {[llength $corners] != 4 || "" in $corners || $simulated eq ""} {
+                error "odcml: the table and the points between its grid points do not fit"
+            }
+            set interpolated [expr {[tcl::mathop::+ {*}$corners] / 4.0}]
+            set allowed [expr {max(abs($simulated) * $interpolation_percent / 100.0, $interpolation_ps * 1e-3)}]
+            set excess [expr {abs($interpolated - $simulated) - $allowed}]
+            if {$worst eq "" || $excess > [dict get $worst excess]} {
+                set worst [dict create excess $excess table $interpolated ngspice $simulated \
+                    slews [lrange $slews_ps $row_index [expr {$row_index + 1}]] \
+                    loads [lrange $loads_ff $column [expr {$column + 1}]]]
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "odcml: no points between the grid points"
+    }
+    return $worst
+}
+
+# Evaluate body at every grid point, with point, slew and load set; rows
+# follow the slews and columns the loads.
+proc odcml::characterise::grid {body} {
+    variable slews_ps
+    variable loads_ff
+    set rows {}
+    foreach slew $slews_ps slew_index [range [llength $slews_ps]] {
+        set row {}
+        foreach load $loads_ff load_index [range [llength $loads_ff]] {
+            uplevel 1 [list set point [point_name $slew_index $load_index]]
+            uplevel 1 [list set slew $slew]
+            uplevel 1 [list set load $load]
+            lappend row [uplevel 1 $body]
+        }
+        lappend rows $row
+    }
+    return $rows
+}

@@ -1,0 +1,223 @@
+# Characteriser and Liberty writer. Run from the project root after make:
+# tclsh tests/characterise.test
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require odcml
+cd $root
+
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return accepted
+}
+
+set buffer [odcml::describe odcml_buf_1]
+set names [odcml::characterise::expected $buffer]
+
+# A log with every expected value, each 1e-12
+proc good_log {names} {
+    join [lmap name $names {format "%s = 1.000000e-12" $name}] \n
+}
+
+# meas parsing
+
+test parse-complete {every expected value is read} -body {
+    set values [odcml::characterise::parse [good_log $names] $names odcml_buf_1]
+    list [dict size $values] [expr {[dict size $values] == [llength $names]}]
+} -result [list [llength $names] 1]
+
+test parse-missing {a missing delay names the arc and the grid point} -body {
+    set log [good_log [lsearch -all -inline -not -exact $names delay_y_rise_s2l3]]
+    refusal {odcml::characterise::parse $log $names odcml_buf_1}
+} -result {odcml: odcml_buf_1: no value for Y rise delay at slew 10 ps, load 10 fF (delay_y_rise_s2l3)}
+
+test parse-garbled {a value that is no number names the arc and the grid point} -body {
+    set log [string map {"slew_y_n_fall_s4l1 = 1.000000e-12" "slew_y_n_fall_s4l1 = failed"} [good_log $names]]
+    refusal {odcml::characterise::parse $log $names odcml_buf_1}
+} -result {odcml: odcml_buf_1: value 'failed' of Y_N fall slew at slew 40 ps, load 1 fF (slew_y_n_fall_s4l1) is not a number}
+
+test parse-nan {nan is no value} -body {
+    set log [string map {"delay_y_fall_m1n2 = 1.000000e-12" "delay_y_fall_m1n2 = nan"} [good_log $names]]
+    refusal {odcml::characterise::parse $log $names odcml_buf_1}
+} -match glob -result {*value 'nan' of Y fall delay at slew 7.5 ps, load 7.0 fF*}
+
+test parse-empty {an empty log fails} -body {
+    refusal {odcml::characterise::parse "" $names odcml_buf_1}
+} -match glob -result {odcml: odcml_buf_1: no value for *}
+
+# Arcs from the pin functions
+
+test arcs-buffer {Y follows A and Y_N inverts it} -body {
+    lmap arc [odcml::characterise::arcs $buffer] {list [dict get $arc output] [dict get $arc sense]}
+} -result {{Y positive_unate} {Y_N negative_unate}}
+
+test arcs-two-pairs {a cell with two input pairs is refused until side states exist} -body {
+    set description $buffer
+    dict set description ports {A A_N B B_N Y Y_N VB VCC VEE}
+    dict set description pins B {direction input level L1 pair B_N}
+    dict set description pins B_N {direction input level L1 pair B}
+    refusal {odcml::characterise::arcs $description}
+} -result {odcml: odcml_buf_1: only cells with one complementary input pair are characterised so far}
+
+test arcs-constant {an output that does not follow the input is refused} -body {
+    set description $buffer
+    dict set description pins Y function {A | !A}
+    refusal {odcml::characterise::arcs $description}
+} -result {odcml: odcml_buf_1: Y does not follow A}
+
+test corner-unknown {a corner the specification does not name is refused} -body {
+    refusal {odcml::characterise::corner nokit}
+} -result {odcml: unknown corner 'nokit' (known: tt, ss)}
+
+# Interpolation between grid points: the worst point is picked in either order
+
+set flat {{1 1 1 1} {1 1 1 1} {1 1 1 1} {1 1 1 1}}
+proc between_with {first second} {
+    list [list $first 1 1] [list 1 1 $second] {1 1 1}
+}
+
+test miss-first-worse {the larger miss wins when it comes first} -body {
+    set miss [odcml::characterise::worst_miss [lmap row $flat {lmap value $row {expr {$value * 1e-3}}}] \
+        [lmap row [between_with 1.5 1.2] {lmap value $row {expr {$value * 1e-3}}}]]
+    list [dict get $miss slews] [dict get $miss loads] [format %.3f [expr {[dict get $miss excess] * 1e3}]]
+} -result {{5 10} {1 4} -0.500}
+
+test miss-second-worse {the larger miss wins when it comes second} -body {
+    set miss [odcml::characterise::worst_miss [lmap row $flat {lmap value $row {expr {$value * 1e-3}}}] \
+        [lmap row [between_with 1.2 1.5] {lmap value $row {expr {$value * 1e-3}}}]]
+    list [dict get $miss slews] [dict get $miss loads] [format %.3f [expr {[dict get $miss excess] * 1e3}]]
+} -result {{10 20} {10 25} -0.500}
+
+test miss-just-past {a point 1.01 ps off a 1 ps table is a miss} -body {
+    set miss [odcml::characterise::worst_miss [lmap row $flat {lmap value $row {expr {$value * 1e-3}}}] \
+        [lmap row [between_with 2.01 1] {lmap value $row {expr {$value * 1e-3}}}]]
+    expr {[dict get $miss excess] > 0}
+} -result 1
+
+test miss-just-inside {a point 0.99 ps off a 1 ps table is no miss} -body {
+    set miss [odcml::characterise::worst_miss [lmap row $flat {lmap value $row {expr {$value * 1e-3}}}] \
+        [lmap row [between_with 1.99 1] {lmap value $row {expr {$value * 1e-3}}}]]
+    expr {[dict get $miss excess] > 0}
+} -result 0
+
+test miss-percent {past 1 ps, 2.5 per cent of the value is allowed} -body {
+    set table [lmap row $flat {lmap value $row {expr {$value * 0.1}}}]
+    set inside [odcml::characterise::worst_miss $table {{0.1024 0.1 0.1} {0.1 0.1 0.1} {0.1 0.1 0.1}}]
+    set outside [odcml::characterise::worst_miss $table {{0.1026 0.1 0.1} {0.1 0.1 0.1} {0.1 0.1 0.1}}]
+    list [expr {[dict get $inside excess] > 0}] [expr {[dict get $outside excess] > 0}]
+} -result {0 1}
+
+test miss-short {points that do not fit the table fail} -body {
+    refusal {odcml::characterise::worst_miss $flat {{1 1 1 1} {1 1 1} {1 1 1}}}
+} -result {odcml: the table and the points between its grid points do not fit}
+
+# Liberty reading for the Verilog delays
+
+set liberty [file join [tcltest::temporaryDirectory] odcml_test.lib]
+proc write_liberty {text} {
+    global liberty
+    set out [open $liberty w]
+    puts $out $text
+    close $out
+}
+set sample {library (odcml_test) {
+  cell (odcml_buf_1) {
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_template) {
+          values ( \
+            "0.001, 0.002", \
+            "0.003, 0.004" );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.005, 0.006", \
+            "0.007, x" );
+        }
+      }
+    }
+  }
+}}
+
+test read-delay {the entry at a slew row and load column is read} -body {
+    write_liberty $sample
+    list [odcml::liberty::read_delay $liberty odcml_buf_1 Y A cell_rise 1 0] \
+        [odcml::liberty::read_delay $liberty odcml_buf_1 Y A cell_fall 0 1]
+} -result {0.003 0.006}
+
+test read-delay-garbled {an entry that is no number fails} -body {
+    write_liberty $sample
+    refusal {odcml::liberty::read_delay $liberty odcml_buf_1 Y A cell_fall 1 1}
+} -match glob -result {*cell_fall row 2 column 2 is not a number: 'x'}
+
+test read-delay-no-cell {a missing cell fails} -body {
+    write_liberty $sample
+    refusal {odcml::liberty::read_delay $liberty odcml_buf_2 Y A cell_rise 0 0}
+} -match glob -result {*has no cell odcml_buf_2}
+
+test read-delay-no-table {a missing table fails} -body {
+    write_liberty $sample
+    refusal {odcml::liberty::read_delay $liberty odcml_buf_1 Y A rise_transition 0 0}
+} -match glob -result {*odcml_buf_1/Y has no rise_transition table}
+
+test read-delay-no-row {a row past the table fails} -body {
+    write_liberty $sample
+    refusal {odcml::liberty::read_delay $liberty odcml_buf_1 Y A cell_rise 2 0}
+} -match glob -result {*cell_rise has no row 3}
+
+test lef-area-missing {a LEF with no SIZE line fails} -body {
+    write_liberty "MACRO odcml_buf_1\nEND odcml_buf_1"
+    refusal {odcml::liberty::lef_area $liberty}
+} -match glob -result {*has no SIZE line}
+
+# The stand-in VB fixture is the same in the characteriser and in signoff
+test fixture-same {signoff/odcml.toml carries the characteriser's fixture lines} -body {
+    set channel [open signoff/odcml.toml r]
+    set text [read $channel]
+    close $channel
+    regexp {fixture = """\n(.*?)"""} $text -> lines
+    string equal [string trim $lines] [string trim $odcml::characterise::fixture]
+} -result 1
+
+# Hand calculations against the characterisation of odcml_buf_1 at tt
+
+set log [file join build characterise tt odcml_buf_1 deck.log]
+set values [odcml::characterise::parse [odcml::characterise::read_file $log] $names "odcml_buf_1 at tt"]
+set results [odcml::characterise::tables $buffer $values tt]
+set load_ohms [dict get $buffer stack load_ohms]
+set tail_a [dict get $buffer stack tail_a]
+
+test hand-swing {the output swing is I x R_L (0.3 V) within 10 per cent} -body {
+    set swing [expr {[dict get $values level_y_high_s1l1] - [dict get $values level_y_low_s1l1]}]
+    set hand [expr {$tail_a * $load_ohms}]
+    list [format %.3f $hand] [expr {abs($swing - $hand) / $hand < 0.10}]
+} -result {0.300 1}
+
+# A rising output charges its load through R_L alone, so each added fF
+# adds ln 2 x R_L to the mid-swing delay. The falling edge is pulled by the
+# tail and is faster, so a swapped edge misses by far more than the margin.
+test hand-delay {the rising delay grows by ln2 x R_L per fF of load within 20 per cent} -body {
+    set row [lindex [dict get $results arcs Y cell_rise] 0]
+    set loads $odcml::characterise::loads_ff
+    set slope [expr {([lindex $row 3] - [lindex $row 2]) * 1e-9 / (([lindex $loads 3] - [lindex $loads 2]) * 1e-15)}]
+    set hand [expr {log(2) * $load_ohms}]
+    list [format %.0f $hand] [expr {abs($slope - $hand) / $hand < 0.20}]
+} -result {208 1}
+
+test hand-delay-fall-differs {the falling edge's slope is outside the rising edge's margin} -body {
+    set row [lindex [dict get $results arcs Y cell_fall] 0]
+    set loads $odcml::characterise::loads_ff
+    set slope [expr {([lindex $row 3] - [lindex $row 2]) * 1e-9 / (([lindex $loads 3] - [lindex $loads 2]) * 1e-15)}]
+    set hand [expr {log(2) * $load_ohms}]
+    expr {abs($slope - $hand) / $hand < 0.20}
+} -result 0
+
+file delete $liberty
+cleanupTests
