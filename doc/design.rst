@@ -150,12 +150,14 @@ netlist      ``xschem -n`` from the schematic         yes                       
 devices      scripts/devices.py, the kit's PCells     no                         ``build/devices/``
 layout       tcl/odcml/layout.tcl in Magic            no                         ``build/gds/NAME.gds``
 LEF          Magic ``lef write``; site from Tcl       yes                        ``lef/NAME.lef``, ``lef/odcml_site.lef``
-Verilog      tcl/odcml/verilog.tcl                    yes                        ``verilog/NAME.v``
+extracted    ``signoff extract``                      no                         ``build/extracted/NAME.spice``
+Liberty      tcl/odcml/characterise.tcl, liberty.tcl  yes                        ``lib/odcml_tt.lib``, ``lib/odcml_ss.lib``
+Verilog      tcl/odcml/verilog.tcl, delays from tt    yes                        ``verilog/NAME.v``
 Vbe table    scripts/vbe_table.tcl (ngspice)          yes                        ``tcl/odcml/vbe_table.tcl``
 ============ ======================================== ========================== ================================
 
 ``make`` writes every view into ``build/``, and ``make update`` copies the committed
-kinds over ``xschem/``, ``netlists/``, ``lef/`` and ``verilog/``. The Vbe table that
+kinds over ``xschem/``, ``netlists/``, ``lef/``, ``lib/`` and ``verilog/``. The Vbe table that
 the headroom check reads is written by ``tclsh scripts/vbe_table.tcl`` and committed,
 and ``make`` writes a second copy into ``build/`` for the same comparison. signoff's rebuilt
 check fails when a committed view differs from the one just built.
@@ -228,25 +230,107 @@ odcml_buf_2 18.24 x 22.68  413.7 um2   2            2 mA, npn13G2V Nx 2
 
 Both pass signoff's drc, lvs, pex, lef, original and abutment checks (`make test`).
 
+Characterisation and Liberty
+----------------------------
+
+We characterise the netlist that ``signoff extract`` writes into ``build/extracted``,
+which is the netlist that signoff's own logic and arcs checks simulate. One ngspice
+process runs a cell's whole grid at one corner. Its deck holds one instance of the cell
+per grid point, each with its own supply source, input sources and loads, so that one
+transient gives every arc, slew, energy and pin charge at once. The processes run in
+their own folders under ``build/characterise/CORNER/CELL`` with one thread each, as many
+at once as there are cores (``make JOBS=N`` sets the number). Every figure is read from
+a ``meas`` line, and a missing or unparsed value stops the run with the arc and grid
+point in the message.
+
+A and A_N are driven with complementary straight ramps between VCC - 0.3 V and VCC that
+cross at mid-swing, as signoff drives a ``legal`` pair. The grid is 4 slews (5, 10, 20
+and 40 ps, 20 to 80 %) by 4 loads (1, 4, 10 and 25 fF) on both outputs. The Liberty
+thresholds are 50 % for delay and 20 % and 80 % for slew. signoff reads them as shares
+of each pin's swing: the input's drive levels, and the output's own settled levels in
+each run, so the characteriser measures the outputs the same way. This matters at ss,
+where the output swings 323 mV instead of 304 mV.
+
+Each deck also holds the 9 points midway between grid points. The characteriser fails
+when a table's interpolation misses one of them by more than 2.5 % or 1 ps, whichever
+is more, which is half of what signoff's arcs check allows. That is our rule for adding
+grid points where a table bends. The grid above needs none yet. The closest is the fall
+transition of odcml_buf_1 between 10 and 25 fF at 5 to 10 ps, where the table
+interpolates 6.55 ps against 5.71 ps from ngspice at tt.
+
+VB comes from a stand-in for the bias cell until it exists: an ideal 1 mA into an
+npn13G2V replica with the tails' emitter resistor, which sets every tail to its design
+current at the same current density. The reference current comes from ground and not
+from VCC, so it is not counted in the cell's supply current. The same lines are the
+cells' ``fixture`` in ``signoff/odcml.toml``, and a unit test holds the two equal.
+
+Other figures:
+
+- Pin capacitance is charge over swing, taken on both edges over the whole grid, with
+  the base current's step at the input crossing taken out.
+- Leakage is the static power from VCC in each input state. In CML this is the tail
+  current times VCC.
+- Energy is the supply energy of each input edge beyond the static power, less VCC^2
+  times the load of the output that rises at that edge, because a power tool adds that
+  itself. A CML output draws far less than that from the supply, so the tables are
+  negative. signoff judges each output pin's rise plus fall energy against the whole
+  cell's, so both Y and Y_N carry the cell's full energy of each edge, and a tool that
+  adds the internal energy of both pins counts it twice.
+- The Verilog models take their specify delays from the tt Liberty at 10 ps and 4 fF.
+
+Figures of the committed Liberty at 10 ps and 4 fF for A to Y, from ``make`` at commit
+14dbd45:
+
+=========== ====== ========= ========= ========= ========== ============ ============
+cell        corner rise      fall      rise slew fall slew  input cap    static power
+=========== ====== ========= ========= ========= ========== ============ ============
+odcml_buf_1 tt     2.67 ps   3.16 ps   8.68 ps   3.92 ps    9.00 fF      2.85 mW
+odcml_buf_2 tt     2.13 ps   2.66 ps   7.73 ps   3.69 ps    16.65 fF     5.68 mW
+odcml_buf_1 ss     3.31 ps   3.98 ps   9.08 ps   4.84 ps    10.63 fF     2.69 mW
+odcml_buf_2 ss     2.70 ps   3.39 ps   8.15 ps   4.63 ps    19.89 fF     5.35 mW
+=========== ====== ========= ========= ========= ========== ============ ============
+
+The output swing is 304 mV at tt and 323 mV at ss, where the stand-in holds the tail at
+1 mA and the rppd loads are at their worst-case sheet resistance. signoff's logic check
+holds the outputs to 90 % of the 0.3 V swing (low at most VCC - 0.27 V) and high
+within 30 mV of VCC, at both corners. Two figures were compared with hand calculations
+in ``tests/characterise.test``: the swing against I x R_L (0.300 V) and the growth of
+the rising delay with load against ln 2 x R_L (208 fs per fF), each within the margin
+that the test states.
+
 CI
 --
 
 ``.ci/run`` installs its Debian packages, checks that the machine's EDA tools and the
 PDK are there, runs ``make test`` and prints ``signoff/pending``. Each stage prints its
-wall time. The stages of ``.ci/run`` on a fresh clone of commit 1c71d4b, measured on
+wall time. The stages of ``.ci/run`` on a fresh clone of commit 14dbd45, measured on
 2 cores (``taskset -c 0,1``):
 
-================ ======
-stage            time
-================ ======
-install          3 s
-devices          7 s
-layout           1 s
-schematic        0 s
-unit tests       0 s
-signoff run      28 s
-whole run        39 s
-================ ======
+================ ====== ==================
+stage            time   budget on 2 cores
+================ ====== ==================
+install          4 s
+devices          9 s
+layout           0 s
+schematic        1 s
+extract          2 s
+build, in all    12 s   5 min
+characterise     14 s   15 min
+verilog, table   0 s
+unit tests       1 s
+signoff run      33 s   30 min
+whole run        64 s   60 min
+================ ====== ==================
 
-Characterisation and the benches are not in CI yet. Their budget is measured when
-they are built.
+One characterisation process (a buffer at one corner, 25 points, two arcs) takes 5 to
+7 s on one core, so an arc costs about 3 s per corner. The twelve cells will need
+about 38 delay arcs (two for each buffer, the ECL buffer, the ZGL driver, the receiver,
+the flip-flop and the divider, four for the AND2 and the latch, eight each for the
+XOR2 and the MUX2 with their side states). At 3 s per arc and corner that is about
+4 min of one core, or 2 min on 2 cores. The latch and the flip-flop add setup and hold
+tables. If each 3 x 3 table is found by bisection in about 10 transients of 9
+instances (about 2 s each), the 16 tables of both cells at both corners take
+about 5 min of one core, or under 3 min on 2 cores. That gives about 5 min in all,
+inside the plan's 15 min. The estimate assumes that the sequential cells' transients
+are no longer than the buffers'; if a clocked transient is twice as long, the figure
+doubles and still fits. The routed block and the benches are not in CI yet.

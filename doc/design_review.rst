@@ -29,13 +29,14 @@ First review
    draws 6 mA or more; far tails lose 23 to 45 %             stacks at most 4.8 um apart, TopMetal1 straps every     (run). rails bench with its VEE shift and density rows:
    of their current                                          40 um; a rails bench measures the VEE shift and         not run yet
                                                              density
-5  Characterisation on 2 cores takes 94 min before  high     One transient per complementary pair, one ngspice       stage times printed by .ci/run (run, budget table in
-   any signoff check                                         process per cell and corner, 4 x 4 and 3 x 3 grids,     doc/design.rst); characterisation not built yet
-                                                             a stage budget measured on 2 cores
+5  Characterisation on 2 cores takes 94 min before  high     One transient per complementary pair, one ngspice       .ci/run on 2 cores at commit 14dbd45 (run):
+   any signoff check                                         process per cell and corner, 4 x 4 and 3 x 3 grids,     characterisation of both buffers at tt and ss took
+                                                             a stage budget measured on 2 cores                      14 s. Budget table and the estimate for twelve
+                                                                                                                     cells in the design document
 6  L1 cells with no levels: signoff drives inputs   medium-  Every pin gets its levels, VB comes from the bias cell  reverse Vbe in the generator's headroom check (run).
-   0 V to VCC and wants outputs within 10 % of a    high     as a fixture, and headroom adds reverse Vbe (1.0 V)     logic at L1 levels: not run yet (pending row)
-   rail, and a 0 V input reverse-biases the off
-   emitter by 1.62 V
+   0 V to VCC and wants outputs within 10 % of a    high     as a fixture, and headroom adds reverse Vbe (1.0 V)     signoff logic and arcs at L1 levels pass for both
+   rail, and a 0 V input reverse-biases the off                                                                      buffers at tt and ss (run). VB comes from a stand-in
+   emitter by 1.62 V                                                                                                 replica until the bias cell exists (pending row)
 7  Liberty has one pair of slew thresholds per      medium   The ZGL pair's timing view is decided when it is        not run yet (cells not built)
    library, and the ZGL driver and receiver need             built; what Liberty can't state becomes a pending row
    different bands on their two sides                        that names the format's limit

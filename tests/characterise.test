@@ -194,6 +194,16 @@ set results [odcml::characterise::tables $buffer $values tt]
 set load_ohms [dict get $buffer stack load_ohms]
 set tail_a [dict get $buffer stack tail_a]
 
+test tables-miss {a point between grid points far off its table stops the run} -body {
+    set bent $values
+    dict set bent delay_y_rise_m3n3 [expr {[dict get $values delay_y_rise_m3n3] + 2e-12}]
+    refusal {odcml::characterise::tables $buffer $bent tt "odcml_buf_1 at tt"}
+} -match glob -result {odcml: odcml_buf_1 at tt: Y cell_rise between slews 20 and 40 ps and loads 10 and 25 fF:*add a grid point there}
+
+test run-no-netlist {a missing extracted netlist stops the run before any simulation} -body {
+    refusal {odcml::characterise::run odcml_buf_1 tt /nonexistent/{cell}.spice [tcltest::temporaryDirectory] 1}
+} -result {odcml: odcml_buf_1: no extracted netlist /nonexistent/odcml_buf_1.spice (run signoff extract first)}
+
 test hand-swing {the output swing is I x R_L (0.3 V) within 10 per cent} -body {
     set swing [expr {[dict get $values level_y_high_s1l1] - [dict get $values level_y_low_s1l1]}]
     set hand [expr {$tail_a * $load_ohms}]

@@ -440,7 +440,7 @@ proc odcml::characterise::tables {description values corner_name {label ""}} {
             if {[dict get $miss excess] > 0} {
                 error [format "odcml: %s: %s %s between slews %s ps and loads %s fF:\
                     the table interpolates %.3f ps, ngspice gives %.3f ps; add a grid point there" \
-                    $label [dict get $arc output] $table [dict get $miss slews] [dict get $miss loads] \
+                    $label [dict get $arc output] $table [join [dict get $miss slews] " and "] [join [dict get $miss loads] " and "] \
                     [expr {[dict get $miss table] * 1e3}] [expr {[dict get $miss ngspice] * 1e3}]]
             }
         }

@@ -142,6 +142,20 @@ proc odcml::liberty::write {path library corner_name results lef_pattern} {
     close $out
 }
 
+# The text from the first occurrence of head up to the next occurrence of
+# next, or "" when head does not occur
+proc odcml::liberty::section {text head next} {
+    set start [string first $head $text]
+    if {$start < 0} {
+        return ""
+    }
+    set end [string first $next $text [expr {$start + 1}]]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    string range $text $start $end
+}
+
 # One entry of a delay table in a Liberty file that this writer made, in ns.
 # Anything that is not found or not a number is an error.
 proc odcml::liberty::read_delay {path cell pin related table slew_index load_index} {
@@ -149,25 +163,14 @@ proc odcml::liberty::read_delay {path cell pin related table slew_index load_ind
     set text [read $channel]
     close $channel
 
-    set cell_start [string first "cell ($cell) \{" $text]
-    if {$cell_start < 0} {
+    set body [section $text "cell ($cell) \{" "\n  cell ("]
+    if {$body eq ""} {
         error "odcml: $path has no cell $cell"
     }
-    set cell_end [string first "\n  cell (" $text [expr {$cell_start + 1}]]
-    if {$cell_end < 0} {
-        set cell_end [string length $text]
-    }
-    set body [string range $text $cell_start $cell_end]
-
-    set pin_start [string first "pin ($pin) \{" $body]
-    if {$pin_start < 0} {
+    set pin_body [section $body "pin ($pin) \{" "\n    pin ("]
+    if {$pin_body eq ""} {
         error "odcml: $path: cell $cell has no pin $pin"
     }
-    set pin_end [string first "\n    pin (" $body [expr {$pin_start + 1}]]
-    if {$pin_end < 0} {
-        set pin_end [string length $body]
-    }
-    set pin_body [string range $body $pin_start $pin_end]
     if {![regexp "related_pin : \"$related\";" $pin_body]} {
         error "odcml: $path: $cell/$pin has no arc from $related"
     }

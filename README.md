@@ -4,7 +4,8 @@ odcml generates SiGe HBT current-mode logic cells for the IHP SG13G2 PDK: clock
 and data buffers, latches and dividers that run far above what CMOS rows reach. Each
 cell is described once in Tcl (`cells/NAME.tcl`: npn13G2 Nx, tail current, rppd or
 rsil load and swing), and from that description we write the xschem schematic and its
-netlist, the Magic layout with its LEF, and the Verilog model. Long wires will use Ha
+netlist, the Magic layout with its LEF, the Liberty timing views at tt and ss from our
+own ngspice runs on the extracted netlists, and the Verilog model. Long wires will use Ha
 and Brewer's transimpedance-transconductance logic (ZGL).
 
 The library runs from one supply, VCC = 2.8 V +/- 5 % (2.66 to 2.94 V), with VEE = 0 V
@@ -17,8 +18,8 @@ doc/design_review.rst holds the review of the plan.
 
 | cell | function | state |
 | --- | --- | --- |
-| odcml_buf_1 | CML buffer, Nx = 1, 1 mA | layout, LVS and DRC clean |
-| odcml_buf_2 | CML buffer, Nx = 2, 2 mA | layout, LVS and DRC clean |
+| odcml_buf_1 | CML buffer, Nx = 1, 1 mA | layout, LVS and DRC clean; Liberty at tt and ss |
+| odcml_buf_2 | CML buffer, Nx = 2, 2 mA | layout, LVS and DRC clean; Liberty at tt and ss |
 
 Every other cell of the library is still on the open list, `signoff/pending`.
 
@@ -31,7 +32,7 @@ Every other cell of the library is still on the open list, `signoff/pending`.
 | Magic 8.3 | layout and LEF |
 | netgen | LVS (run by `signoff`) |
 | KLayout with its Python module | the kit's PCells and DRC deck |
-| ngspice 45 | simulation with the kit's models |
+| ngspice 45 | characterisation and simulation with the kit's models |
 | OpenROAD | the routed block (not built yet) |
 | `signoff` | the sign-off command |
 | tclsh 8.6 with tcltest, GNU make | the generator and its tests |
@@ -49,6 +50,8 @@ make        # builds every view of every cell into build/
 make test   # runs the project's tests and signoff run
 ```
 
-`make update` copies the rebuilt schematics, netlists, LEF and Verilog over the
-committed ones. `signoff run` fails when a committed view differs from the rebuilt one,
+`make` also extracts each layout with `signoff extract` and characterises the
+extracted netlists, one ngspice process per cell and corner (`make JOBS=N` sets how
+many run at once; the default is the number of cores). `make update` copies the
+rebuilt schematics, netlists, LEF, Liberty and Verilog over the committed ones. `signoff run` fails when a committed view differs from the rebuilt one,
 so run it and commit after changing a cell or the generator.
