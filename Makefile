@@ -7,12 +7,12 @@ STAGE := scripts/stage.sh
 
 CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 SOURCES := $(wildcard cells/*.tcl tcl/odcml/*.tcl)
-COMMITTED := xschem netlists lef lib verilog
+COMMITTED := xschem netlists lef lib verilog benches
 JOBS ?= $(shell nproc)
 
-.PHONY: all devices layout schematic extract characterise verilog table update test unit signoff clean
+.PHONY: all devices layout schematic extract characterise verilog table benches update test unit signoff clean
 
-all: devices layout schematic extract characterise verilog table
+all: devices layout schematic extract characterise verilog table benches
 
 build/devices/odcml_devices.gds: $(SOURCES) scripts/devices.tcl scripts/devices.py
 	$(STAGE) devices $(TCLSH) scripts/devices.tcl
@@ -48,6 +48,9 @@ characterise: build/characterise.stamp
 
 verilog: build/characterise.stamp
 	$(STAGE) verilog $(TCLSH) scripts/verilog.tcl
+
+benches:
+	$(STAGE) benches $(TCLSH) scripts/benches.tcl
 
 # The Vbe table is committed under tcl/odcml; this copy lets signoff compare them.
 table:

@@ -16,7 +16,10 @@ foreach {option value} $argv {
 
 cd $odcml::root
 set started [clock milliseconds]
-set results [odcml::characterise::run $names $corners build/extracted/{cell}.spice build/characterise $jobs]
+if {[catch {odcml::characterise::run $names $corners build/extracted/{cell}.spice build/characterise $jobs} results]} {
+    puts stderr $results
+    exit 1
+}
 file mkdir build/lib
 foreach corner $corners {
     odcml::liberty::write build/lib/odcml_$corner.lib odcml_$corner $corner [dict get $results $corner] build/lef/{cell}.lef

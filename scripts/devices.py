@@ -4,7 +4,8 @@
 
 import klayout.db as db
 
-PCELL = {"npn13G2": "npn13G2", "npn13G2v": "npn13G2V", "rppd": "rppd", "rsil": "rsil", "ptap1": "ptap1"}
+PCELL = {"npn13G2": "npn13G2", "npn13G2v": "npn13G2V", "rppd": "rppd", "rsil": "rsil", "ptap1": "ptap1", "cap_cmim": "cmim"}
+METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal5": (67, 0), "mim": (36, 0), "topmetal1": (126, 0)}
 
 
 def parameters(model, values):
@@ -15,7 +16,7 @@ def parameters(model, values):
     if model in ("rppd", "rsil"):
         size = {"w": f"{float(values['w']) * 1e6:.2f}u", "l": f"{float(values['l']) * 1e6:.2f}u"}
         return size | ({"b": 0} if model == "rppd" else {})
-    if model == "ptap1":
+    if model in ("ptap1", "cap_cmim"):
         return {"w": f"{float(values['w']) * 1e6:.2f}u", "l": f"{float(values['l']) * 1e6:.2f}u"}
     raise SystemExit(f"devices.py: no PCell for model {model}")
 
@@ -54,9 +55,8 @@ def main():
             for shape in flat.each_shape(index) if index is not None else []:
                 if shape.is_text() and shape.text.string in ("C", "B", "E"):
                     texts.append(f"{shape.text.string} {{{shape.text.x / 1000:.3f} {shape.text.y / 1000:.3f}}}")
-        metal1 = " ".join(tcl_box(box) for box in rectangles(layout, flat, (8, 0)))
-        metal2 = " ".join(tcl_box(box) for box in rectangles(layout, flat, (10, 0)))
-        lines.append(f"    {key} {{model {model} box {tcl_box(flat.bbox())} labels {{{' '.join(texts)}}} metal1 {{{metal1}}} metal2 {{{metal2}}}}}")
+        metals = " ".join(f"{name} {{{' '.join(tcl_box(box) for box in rectangles(layout, flat, layer))}}}" for name, layer in METALS.items())
+        lines.append(f"    {key} {{model {model} box {tcl_box(flat.bbox())} labels {{{' '.join(texts)}}} {metals}}}")
     lines.append("}")
     for cell in list(layout.each_cell()):
         if cell.is_pcell_variant() or cell.is_library_cell():

@@ -24,7 +24,7 @@ set output [dict get $options -output]
 # an unvalidated corner of the model.
 set devices {
     npn13G2 {instance "npn13G2 Nx=1" currents {1.0e-4 1.8e-4 3.2e-4 5.6e-4 1.0e-3 1.8e-3 3.0e-3}}
-    npn13G2v {instance "npn13G2v Nx=1 le=2.5e-6" currents {1.0e-4 1.8e-4 3.2e-4 5.6e-4 1.0e-3 1.25e-3}}
+    npn13G2v {instance "npn13G2v Nx=1 le=2.5e-6" currents {1.0e-4 1.8e-4 3.2e-4 5.6e-4 1.0e-3 1.25e-3 1.8e-3}}
 }
 set corners {hbt_typ hbt_bcs hbt_wcs}
 set temperatures {-40 0 25 125}

@@ -91,7 +91,7 @@ test miss-second-worse {the larger miss wins when it comes second} -body {
     set miss [odcml::characterise::worst_miss [lmap row $flat {lmap value $row {expr {$value * 1e-3}}}] \
         [lmap row [between_with 1.2 1.5] {lmap value $row {expr {$value * 1e-3}}}]]
     list [dict get $miss slews] [dict get $miss loads] [format %.3f [expr {[dict get $miss excess] * 1e3}]]
-} -result {{10 20} {10 25} -0.500}
+} -result {{10 20} {10 16} -0.500}
 
 test miss-just-past {a point 1.01 ps off a 1 ps table is a miss} -body {
     set miss [odcml::characterise::worst_miss [lmap row $flat {lmap value $row {expr {$value * 1e-3}}}] \
@@ -198,7 +198,7 @@ test tables-miss {a point between grid points far off its table stops the run} -
     set bent $values
     dict set bent delay_y_rise_m3n3 [expr {[dict get $values delay_y_rise_m3n3] + 2e-12}]
     refusal {odcml::characterise::tables $buffer $bent tt "odcml_buf_1 at tt"}
-} -match glob -result {odcml: odcml_buf_1 at tt: Y cell_rise between slews 20 and 40 ps and loads 10 and 25 fF:*add a grid point there}
+} -match glob -result {odcml: odcml_buf_1 at tt: Y cell_rise between slews 20 and 40 ps and loads 10 and 16 fF:*add a grid point there}
 
 test run-no-netlist {a missing extracted netlist stops the run before any simulation} -body {
     refusal {odcml::characterise::run odcml_buf_1 tt /nonexistent/{cell}.spice [tcltest::temporaryDirectory] 1}
@@ -216,7 +216,7 @@ test hand-swing {the output swing is I x R_L (0.3 V) within 10 per cent} -body {
 test hand-delay {the rising delay grows by ln2 x R_L per fF of load within 20 per cent} -body {
     set row [lindex [dict get $results arcs Y cell_rise] 0]
     set loads $odcml::characterise::loads_ff
-    set slope [expr {([lindex $row 3] - [lindex $row 2]) * 1e-9 / (([lindex $loads 3] - [lindex $loads 2]) * 1e-15)}]
+    set slope [expr {([lindex $row end] - [lindex $row 2]) * 1e-9 / (([lindex $loads end] - [lindex $loads 2]) * 1e-15)}]
     set hand [expr {log(2) * $load_ohms}]
     list [format %.0f $hand] [expr {abs($slope - $hand) / $hand < 0.20}]
 } -result {208 1}
@@ -224,7 +224,7 @@ test hand-delay {the rising delay grows by ln2 x R_L per fF of load within 20 pe
 test hand-delay-fall-differs {the falling edge's slope is outside the rising edge's margin} -body {
     set row [lindex [dict get $results arcs Y cell_fall] 0]
     set loads $odcml::characterise::loads_ff
-    set slope [expr {([lindex $row 3] - [lindex $row 2]) * 1e-9 / (([lindex $loads 3] - [lindex $loads 2]) * 1e-15)}]
+    set slope [expr {([lindex $row end] - [lindex $row 2]) * 1e-9 / (([lindex $loads end] - [lindex $loads 2]) * 1e-15)}]
     set hand [expr {log(2) * $load_ohms}]
     expr {abs($slope - $hand) / $hand < 0.20}
 } -result 0

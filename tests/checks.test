@@ -199,9 +199,11 @@ test table-below-range {a current under the table raises} -body {
     odcml::check::vbe npn13G2 hbt_typ 25 0.05e-3
 } -returnCodes error -match glob -result {*outside the Vbe table*}
 
-test table-tail-rating {the npn13G2v stops at its rated current per Nx} -body {
-    list [expr {[odcml::check::vbe npn13G2v hbt_typ 25 1.25e-3] > 0}] \
-        [catch {odcml::check::vbe npn13G2v hbt_typ 25 1.3e-3}]
+# The npn13G2v table runs past the tail rating (1.25 mA per Nx) to 1.8 mA,
+# where the bias cell's reference lands at the hot and fast corners
+test table-tail-rating {the npn13G2v table stops at 1.8 mA per Nx} -body {
+    list [expr {[odcml::check::vbe npn13G2v hbt_typ 25 1.8e-3] > 0}] \
+        [catch {odcml::check::vbe npn13G2v hbt_typ 25 1.85e-3}]
 } -result {1 1}
 
 test table-temperature {a temperature between rows raises} -body {

@@ -8,7 +8,7 @@ module odcml_buf_1 (A, A_N, Y, Y_N);
   assign Y = A;
   assign Y_N = ~A;
   specify
-    (A => Y) = (2.67, 3.16);
-    (A => Y_N) = (2.37, 3.46);
+    (A => Y) = (2.88, 3.02);
+    (A => Y_N) = (2.57, 3.31);
   endspecify
 endmodule

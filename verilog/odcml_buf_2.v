@@ -8,7 +8,7 @@ module odcml_buf_2 (A, A_N, Y, Y_N);
   assign Y = A;
   assign Y_N = ~A;
   specify
-    (A => Y) = (2.13, 2.66);
-    (A => Y_N) = (1.82, 2.97);
+    (A => Y) = (2.44, 2.45);
+    (A => Y_N) = (2.13, 2.75);
   endspecify
 endmodule

@@ -9,17 +9,16 @@ namespace eval odcml::characterise {
 
     # Table grid: input slew (20 to 80 % of the L1 swing) and output load
     variable slews_ps {5 10 20 40}
-    variable loads_ff {1 4 10 25}
+    variable loads_ff {1 4 10 16 25}
 
-    # Stand-in for the bias cell: an npn13G2V replica with the tails' emitter
-    # resistor, fed by an ideal 1 mA from ground so that the reference current
-    # is not counted in the cell's supply current. signoff/odcml.toml carries
+    # VB comes from the library's bias cell, on a supply of its own so that
+    # its current is not counted as the cell's. signoff/odcml.toml carries
     # the same lines as the cells' fixture.
     variable fixture {
-Iref 0 VB 1m
-XQref VB VB eref VEE npn13g2v nx=1 le=2.5e-06
-XRref eref VEE VEE rppd l=0.54u w=1.4u b=0
+vbias_supply bias_vcc 0 {vdd}
+xbias VEE VEE VB bias_vcc VEE odcml_bias_1
 }
+    variable fixture_cells {odcml_bias_1}
 
     # A table must interpolate each point between its grid points within
     # this much of ngspice (per cent, or ps where that is more), half the
@@ -35,6 +34,10 @@ XRref eref VEE VEE rppd l=0.54u w=1.4u b=0
     variable settle 50e-12
     variable energy_window 400e-12
     variable charge_window 100e-12
+
+    # Levels of a line pin of a cell with no logic, as offsets from VCC (V):
+    # the far end of an ECL line
+    variable line_levels {low -1.2 high -0.9}
 
     variable options "noinit klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
 }
@@ -115,6 +118,7 @@ proc odcml::characterise::node {port point} {
 # its own supply source, so that one transient gives every arc at once.
 proc odcml::characterise::deck {description netlist corner_name} {
     variable fixture
+    variable fixture_cells
     variable rise_at
     variable fall_at
     variable stop_at
@@ -142,6 +146,10 @@ proc odcml::characterise::deck {description netlist corner_name} {
         lappend lines ".lib [file join $models $file.lib] $section"
     }
     lappend lines ".temp $temp" ".param vdd=$vdd" ".include \"[file normalize $netlist]\""
+    foreach cell $fixture_cells {
+        set path [file join [file dirname $netlist] $cell.spice]
+        lappend lines ".include \"[file normalize $path]\""
+    }
 
     # The bias port is driven inside the wrapper, by the fixture
     set ports {}
@@ -373,15 +381,22 @@ proc odcml::characterise::run {names corner_names netlist_pattern folder limit} 
         set description [odcml::describe $name]
         dict set descriptions $name $description
         set netlist [string map [list {{cell}} $name] $netlist_pattern]
-        if {![file exists $netlist]} {
-            error "odcml: $name: no extracted netlist $netlist (run signoff extract first)"
+        foreach needed [list $netlist {*}[lmap cell $odcml::characterise::fixture_cells {
+                string map [list {{cell}} $cell] $netlist_pattern}]] {
+            if {![file exists $needed]} {
+                error "odcml: $name: no extracted netlist $needed (run signoff extract first)"
+            }
         }
         foreach corner_name $corner_names {
             set run_folder [file join $folder $corner_name $name]
             file delete -force $run_folder
             file mkdir $run_folder
             set out [open [file join $run_folder deck.sp] w]
-            puts -nonewline $out [deck $description $netlist $corner_name]
+            if {[logic $description]} {
+                puts -nonewline $out [deck $description $netlist $corner_name]
+            } else {
+                puts -nonewline $out [passive_deck $description $netlist $corner_name]
+            }
             close $out
             lappend jobs $run_folder [list $name $corner_name]
         }
@@ -397,10 +412,111 @@ proc odcml::characterise::run {names corner_names netlist_pattern folder limit} 
             error "odcml: $label: ngspice failed: [dict get $errors $run_folder]"
         }
         set description [dict get $descriptions $name]
-        set values [parse $log [expected $description] $label]
-        dict set results $corner_name $name [tables $description $values $corner_name $label]
+        if {[logic $description]} {
+            set values [parse $log [expected $description] $label]
+            dict set results $corner_name $name [tables $description $values $corner_name $label]
+        } else {
+            set values [parse $log [passive_expected $description] $label]
+            dict set results $corner_name $name [passive_tables $description $values $corner_name]
+        }
     }
     return $results
+}
+
+proc odcml::characterise::logic {description} {
+    dict for {port pin} [dict get $description pins] {
+        if {[dict exists $pin function]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The pins of a cell with no logic that a line or a user drives: inout and
+# with no supply or bias use
+proc odcml::characterise::passive_pins {description} {
+    set pins {}
+    foreach port [dict get $description ports] {
+        set pin [dict get $description pins $port]
+        if {![dict exists $pin use] && [dict get $pin direction] eq "inout"} {
+            lappend pins $port
+        }
+    }
+    return $pins
+}
+
+# A cell with no logic (the bias cell): its static power, and the
+# capacitance of each line pin, all of them ramped together through the
+# line's levels so that no current flows between them.
+proc odcml::characterise::passive_deck {description netlist corner_name} {
+    variable line_levels
+    variable rise_at
+    variable fall_at
+    variable stop_at
+    variable step_max
+    variable settle
+    variable charge_window
+    set name [dict get $description name]
+    set corner [corner $corner_name]
+    dict with corner {}
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set low [expr {$vdd + [dict get $line_levels low]}]
+    set high [expr {$vdd + [dict get $line_levels high]}]
+    set ramp 50e-12
+
+    set lines [list "* $name pin capacitance and static power at $corner_name, $vdd V, $temp C"]
+    foreach {file section} [list cornerMOSlv $mos cornerMOShv $mos cornerRES $res \
+            cornerCAP $cap cornerHBT $hbt cornerDIO $dio] {
+        lappend lines ".lib [file join $models $file.lib] $section"
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd" ".include \"[file normalize $netlist]\"" "vvcc vcc 0 $vdd"
+    set connections {}
+    set measures [list "current_vcc_static avg i(vvcc) from=[expr {$rise_at - $settle}] to=$rise_at"]
+    foreach port [dict get $description ports] {
+        if {$port in [passive_pins $description]} {
+            set node [string tolower $port]
+            lappend lines [format "v%s %s 0 pwl(0 %g %g %g %g %g %g %g %g %g)" $node $node $low $rise_at $low \
+                [expr {$rise_at + $ramp}] $high $fall_at $high [expr {$fall_at + $ramp}] $low]
+            lappend measures \
+                "charge_${node}_up integ i(v$node) from=$rise_at to=[expr {$rise_at + $ramp + $charge_window}]" \
+                "charge_${node}_down integ i(v$node) from=$fall_at to=[expr {$fall_at + $ramp + $charge_window}]"
+            lappend connections $node
+        } elseif {$port eq "VCC"} {
+            lappend connections vcc
+        } elseif {$port eq "VEE"} {
+            lappend connections 0
+        } else {
+            lappend connections [string tolower $port]
+        }
+    }
+    lappend lines "xdut [join $connections] $name" ".option $odcml::characterise::options" ".control" \
+        "set num_threads=1" [format "tran %g %g 0 %g" [expr {$step_max / 10}] $stop_at $step_max]
+    foreach measure $measures {
+        lappend lines "meas tran $measure"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc odcml::characterise::passive_expected {description} {
+    set deck [passive_deck $description /dev/null tt]
+    lmap {line name} [regexp -all -inline -line {^meas tran (\S+)} $deck] {set name}
+}
+
+# Capacitance (fF) as the mean of both edges' charge over swing, and the
+# static power (uW)
+proc odcml::characterise::passive_tables {description values corner_name} {
+    variable line_levels
+    set vdd [dict get [corner $corner_name] vdd]
+    set swing [expr {[dict get $line_levels high] - [dict get $line_levels low]}]
+    set result [dict create vdd $vdd logic 0 capacitance {} \
+        static [expr {-$vdd * [dict get $values current_vcc_static] * 1e6}]]
+    foreach port [passive_pins $description] {
+        set node [string tolower $port]
+        set charge [expr {(-[dict get $values charge_${node}_up] + [dict get $values charge_${node}_down]) / 2.0}]
+        dict set result capacitance $port [expr {$charge / $swing * 1e15}]
+    }
+    return $result
 }
 
 proc odcml::characterise::read_file {path} {

@@ -19,7 +19,10 @@ namespace eval odcml::check {
     # Below this swing the off device keeps more than about 1 % of the tail at 125 C
     variable swing_min 0.15
 
-    variable required {cml_buffer {nx tail_ma load swing}}
+    variable required {
+        cml_buffer {nx tail_ma load swing}
+        bias_cell {reference_ma pulldown_ma rated_tails decoupling_ff termination_ohm termination_ma}
+    }
 
     # Comparisons allow this much so a value exactly at its limit passes
     variable slack 1e-9
@@ -259,7 +262,14 @@ proc odcml::check::headroom {name description} {
         fail $name "description has no stack"
     }
     set stack [dict get $description stack]
-    foreach key {levels nx tail_a tail_nx swing} {
+    if {[catch {dict get $stack levels} levels]} {
+        fail $name "stack has no levels"
+    }
+    set keys {levels nx tail_a tail_nx swing}
+    if {$levels eq "bias"} {
+        set keys {}
+    }
+    foreach key $keys {
         if {[catch {dict exists $stack $key} present] || !$present} {
             fail $name "stack has no $key"
         }

@@ -21,7 +21,7 @@ proc odcml::layout::device_key {device} {
     switch -- [dict get $device model] {
         npn13G2 {return "odcml_npn13G2_nx[dict get $parameters Nx]"}
         npn13G2v {return "odcml_npn13G2v_nx[dict get $parameters Nx]_el[number [dict get $parameters El]]"}
-        rppd - rsil - ptap1 {
+        rppd - rsil - ptap1 - cap_cmim {
             set w [expr {[dict get $parameters w] * 1e6}]
             set l [expr {[dict get $parameters l] * 1e6}]
             return "odcml_[dict get $device model]_w[number $w]_l[number $l]"
@@ -198,6 +198,10 @@ proc odcml::layout::device {description name} {
 }
 
 proc odcml::layout::cell_width {description} {
+    set topology [dict get $description topology]
+    if {[info commands ::odcml::layout::width_$topology] ne ""} {
+        return [width_$topology $description]
+    }
     set pair [device_key [device $description Q1]]
     lassign [dict get [device_geometry $pair] box] x1 y1 x2 y2
     set sites [expr {int(ceil((2 * ($x2 - $x1) + 2 * $odcml::template::edge_clearance) / $odcml::template::site_width - 1e-9))}]

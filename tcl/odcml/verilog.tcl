@@ -25,6 +25,13 @@ proc odcml::verilog::write {description path {liberty ""}} {
         }
     }
 
+    set functions [lmap port $signals {
+        if {![dict exists $pins $port function]} continue
+        set port
+    }]
+    if {![llength $functions]} {
+        set liberty ""
+    }
     set source "cells/$name.tcl"
     if {$liberty ne ""} {
         append source " and [file tail $liberty]"

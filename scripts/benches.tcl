@@ -1,0 +1,11 @@
+# Bench decks into build/benches
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require odcml
+
+set folder [file join $odcml::root build benches]
+file mkdir $folder
+set out [open [file join $folder bias.sp] w]
+puts $out [odcml::benches::bias [odcml::describe odcml_bias_1]]
+close $out
+puts "wrote build/benches/bias.sp"
