@@ -10,7 +10,7 @@ SOURCES := $(wildcard cells/*.tcl tcl/odcml/*.tcl)
 COMMITTED := xschem netlists lef lib verilog benches
 JOBS ?= $(shell nproc)
 
-.PHONY: all devices layout schematic extract characterise verilog table benches update test unit signoff clean
+.PHONY: all devices layout schematic extract characterise verilog table benches headroom update test unit signoff clean
 
 all: devices layout schematic extract characterise verilog table benches
 
@@ -61,13 +61,17 @@ table:
 update: all
 	for view in $(COMMITTED); do mkdir -p $$view; cp build/$$view/* $$view/; done
 
+# Our own headroom run at the fast HBT model, 2.94 V and 125 C
+headroom: build/extract.stamp
+	$(STAGE) headroom $(TCLSH) scripts/headroom.tcl
+
 unit:
 	$(STAGE) unit $(TCLSH) tests/all.tcl
 
 signoff: all
 	$(STAGE) signoff $(SIGNOFF) run signoff/odcml.toml
 
-test: all unit signoff
+test: all unit headroom signoff
 
 clean:
 	rm -rf build

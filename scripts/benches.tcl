@@ -9,3 +9,9 @@ set out [open [file join $folder bias.sp] w]
 puts $out [odcml::benches::bias [odcml::describe odcml_bias_1]]
 close $out
 puts "wrote build/benches/bias.sp"
+
+set descriptions [lmap name [odcml::cell_names] {odcml::describe $name}]
+set out [open [file join $folder headroom.sp] w]
+puts $out [odcml::headroom::deck $descriptions]
+close $out
+puts "wrote build/benches/headroom.sp"

@@ -1,0 +1,319 @@
+# Headroom bench: every HBT of every built cell, VB from the bias cell
+
+namespace eval odcml::headroom {
+    # Input states are held this long each, then the chain toggles
+    variable hold 1e-9
+    variable period 100e-12
+    variable edge 10e-12
+    variable cycles 10
+    variable load_ff 10
+
+    # Figures and the quantity and device model each is taken over
+    variable figures {
+        vce_max_npn13g2_mv {quantity vce model npn13G2}
+        vce_max_npn13g2v_mv {quantity vce model npn13G2v}
+        vbc_max_mv {quantity vbc model *}
+        vbe_reverse_max_mv {quantity vbe_reverse model *}
+    }
+}
+
+# The chain: every cell with logic in library order, each driving the next,
+# the first driven from the bench's sources, the bias cell feeding VB.
+# Returns {instance description connections} for every cell.
+proc odcml::headroom::instances {descriptions} {
+    set instances {}
+    set input {a0 a0_n}
+    set index 0
+    foreach description $descriptions {
+        set name [dict get $description name]
+        set pins [dict get $description pins]
+        if {[dict get $description topology] eq "bias_cell"} {
+            set connections {}
+            foreach port [dict get $description ports] {
+                switch -- $port {
+                    VB {lappend connections vb}
+                    VCC {lappend connections vcc}
+                    default {lappend connections 0}
+                }
+            }
+            lappend instances [list xbias $description $connections]
+            continue
+        }
+        if {![odcml::characterise::logic $description]} {
+            error "odcml: $name: only the bias cell and single-input cells join the headroom chain so far"
+        }
+        set arcs [odcml::characterise::arcs $description]
+        incr index
+        set instance "xc$index"
+        set connections {}
+        foreach port [dict get $description ports] {
+            set pin [dict get $pins $port]
+            if {$port eq [dict get [lindex $arcs 0] input]} {
+                lappend connections [lindex $input 0]
+            } elseif {$port eq [dict get [lindex $arcs 0] complement]} {
+                lappend connections [lindex $input 1]
+            } elseif {[dict exists $pin use]} {
+                lappend connections [dict get {bias vb power vcc ground 0} [dict get $pin use]]
+            } else {
+                lappend connections "[string tolower $port]$index"
+            }
+        }
+        lappend instances [list $instance $description $connections]
+        set output [lmap arc $arcs {
+            if {[dict get $arc sense] ne "positive_unate"} continue
+            dict get $arc output
+        }]
+        set complement [lmap arc $arcs {
+            if {[dict get $arc sense] ne "negative_unate"} continue
+            dict get $arc output
+        }]
+        set input [list "[string tolower [lindex $output 0]]$index" "[string tolower [lindex $complement 0]]$index"]
+    }
+    if {[lsearch -index 0 $instances xbias] < 0} {
+        error "odcml: the headroom chain needs the bias cell"
+    }
+    return $instances
+}
+
+# Every HBT of the chain with the bench's node of each terminal
+proc odcml::headroom::devices {instances} {
+    set devices {}
+    foreach entry $instances {
+        lassign $entry instance description connections
+        set ports [dict get $description ports]
+        foreach device [dict get $description devices] {
+            set model [dict get $device model]
+            if {$model ni {npn13G2 npn13G2v}} {
+                continue
+            }
+            set nodes {}
+            foreach terminal {C B E} {
+                set net [dict get $device nets $terminal]
+                set position [lsearch -exact $ports $net]
+                if {$position >= 0} {
+                    lappend nodes [lindex $connections $position]
+                } else {
+                    lappend nodes "$instance.[string tolower $net]"
+                }
+            }
+            lappend devices [list "$instance.[dict get $device name]" $model [dict get $description name] {*}$nodes]
+        }
+    }
+    return $devices
+}
+
+proc odcml::headroom::stimulus {low high} {
+    variable hold
+    variable period
+    variable edge
+    variable cycles
+    set points [list 0 $low $hold $low [expr {$hold + $edge}] $high [expr {2 * $hold}] $high]
+    set time [expr {2 * $hold}]
+    set level $high
+    for {set index 0} {$index < 2 * $cycles} {incr index} {
+        set next [expr {$level eq $low ? $high : $low}]
+        lappend points [expr {$time + $edge}] $next [expr {$time + $period / 2.0}] $next
+        set time [expr {$time + $period / 2.0}]
+        set level $next
+    }
+    join [lmap {time value} $points {format "%g %s" $time $value}] " "
+}
+
+proc odcml::headroom::stop_time {} {
+    variable hold
+    variable period
+    variable cycles
+    expr {2 * $hold + $cycles * $period + 100e-12}
+}
+
+proc odcml::headroom::deck {descriptions} {
+    variable load_ff
+    set instances [instances $descriptions]
+    set lines [list "* Headroom of every HBT of the built cells in a chain, VB from the bias cell; generated by scripts/benches.tcl, do not edit" \
+        "vcc vcc 0 {vdd}" \
+        "va a0 0 pwl([stimulus {{vdd-0.3}} {{vdd}}])" \
+        "van a0_n 0 pwl([stimulus {{vdd}} {{vdd-0.3}}])"]
+    set outputs {}
+    foreach entry $instances {
+        lassign $entry instance description connections
+        lappend lines "$instance [join $connections] [dict get $description name]"
+        if {$instance ne "xbias"} {
+            set outputs [lmap port [dict get $description ports] node $connections {
+                if {[dict get $description pins $port direction] ne "output"} continue
+                set node
+            }]
+        }
+    }
+
+    # The last cell drives a fixed load
+    foreach node $outputs {
+        lappend lines "cload_$node $node 0 ${load_ff}f"
+    }
+
+    lappend lines ".control" "set num_threads=1" [format "tran 1p %g 0 2p" [stop_time]]
+    set index 0
+    foreach device [devices $instances] {
+        lassign $device name model cell c b e
+        incr index
+        lappend lines "let vce$index = vecmax(v($c) - v($e))" \
+            "let vbc$index = vecmax(v($b) - v($c))" \
+            "let vber$index = vecmax(v($e) - v($b))" \
+            "echo \"headroom $name $model $cell vce \$&vce$index vbc \$&vbc$index vbe_reverse \$&vber$index\""
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Records {device model cell vce vbc vbe_reverse} (V) from the deck's output.
+# Every device of the chain must be there exactly once, with numbers.
+proc odcml::headroom::parse {log names} {
+    set records {}
+    foreach line [split $log \n] {
+        if {![regexp {^headroom\s} $line]} {
+            continue
+        }
+        if {![regexp {^headroom (\S+) (\S+) (\S+) vce (\S+) vbc (\S+) vbe_reverse (\S+)\s*$} $line -> device model cell vce vbc vber]} {
+            error "odcml: headroom: cannot read the line '$line'"
+        }
+        foreach value [list $vce $vbc $vber] {
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "odcml: headroom: $device has no number in '$line'"
+            }
+        }
+        if {[dict exists $records $device]} {
+            error "odcml: headroom: $device is reported twice"
+        }
+        dict set records $device [dict create device $device model $model cell $cell vce $vce vbc $vbc vbe_reverse $vber]
+    }
+    foreach name $names {
+        if {![dict exists $records $name]} {
+            error "odcml: headroom: no figures for $name"
+        }
+    }
+    dict values $records
+}
+
+# The greatest value of each figure and the device that sets it; the first
+# device wins a tie.
+proc odcml::headroom::worst {records} {
+    variable figures
+    set result {}
+    dict for {figure spec} $figures {
+        set chosen {}
+        foreach record $records {
+            if {![string match [dict get $spec model] [dict get $record model]]} {
+                continue
+            }
+            set value [dict get $record [dict get $spec quantity]]
+            if {$chosen eq "" || $value > [dict get $chosen value]} {
+                set chosen [dict create value $value device [dict get $record device] cell [dict get $record cell]]
+            }
+        }
+        if {$chosen eq ""} {
+            error "odcml: headroom: no device for $figure"
+        }
+        dict set result $figure $chosen
+    }
+    return $result
+}
+
+# Figure lines for signoff (mV) and, apart, the device behind each
+proc odcml::headroom::report {worst} {
+    set lines {}
+    dict for {figure chosen} $worst {
+        lappend lines [format "%s = %.1f" $figure [expr {[dict get $chosen value] * 1000}]]
+    }
+    dict for {figure chosen} $worst {
+        lappend lines "$figure is set by [dict get $chosen device] in [dict get $chosen cell]"
+    }
+    join $lines \n
+}
+
+# Self-heating probes for our own runs: the models' thermal node holds the
+# rise over ambient in K. signoff's flattened netlists do not keep the
+# models' inner nodes, so the committed bench does not probe them.
+proc odcml::headroom::heating_lines {descriptions} {
+    set lines {}
+    set index 0
+    foreach device [devices [instances $descriptions]] {
+        lassign $device name model cell
+        set thermal [regsub {\.([^.]+)$} [string tolower $name] {.x\1}].t
+        incr index
+        lappend lines "let rise$index = vecmax(v($thermal))" \
+            "echo \"heating $name $model $cell rise \$&rise$index\""
+    }
+    return $lines
+}
+
+# Self-heating {device rise} (K) from the deck's output
+proc odcml::headroom::parse_heating {log names} {
+    set rises {}
+    foreach line [split $log \n] {
+        if {[regexp {^heating (\S+) \S+ \S+ rise (\S+)\s*$} $line -> device rise]} {
+            if {![string is double -strict $rise]} {
+                error "odcml: headroom: $device has no temperature rise in '$line'"
+            }
+            dict set rises $device $rise
+        }
+    }
+    foreach name $names {
+        if {![dict exists $rises $name]} {
+            error "odcml: headroom: no temperature rise for $name"
+        }
+    }
+    return $rises
+}
+
+# Figures over the limits of the process specification (odcml::check):
+# {figure value limit device} for each, empty when all hold
+proc odcml::headroom::judge {worst} {
+    variable figures
+    set failing {}
+    dict for {figure chosen} $worst {
+        set spec [dict get $figures $figure]
+        switch -- [dict get $spec quantity] {
+            vce {set limit [dict get $odcml::check::vce_max [dict get $spec model]]}
+            vbc {set limit $odcml::check::vbc_max}
+            vbe_reverse {set limit $odcml::check::vbe_reverse_max}
+        }
+        if {[dict get $chosen value] > $limit + $odcml::check::slack} {
+            lappend failing [list $figure [dict get $chosen value] $limit [dict get $chosen device]]
+        }
+    }
+    return $failing
+}
+
+# Our own run of the committed bench at a condition that signoff's corners
+# do not hold: the kit's sections by name, the extracted netlists of every
+# cell. Returns {records rises log}.
+proc odcml::headroom::run_own {sections vdd temperature bench netlists folder} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set body [lrange [split [odcml::characterise::read_file $bench] \n] 1 end]
+    set lines [list "* headroom at [join [dict values $sections] {, }], $vdd V, $temperature C"]
+    dict for {file section} $sections {
+        lappend lines ".lib [file join $models $file.lib] $section"
+    }
+    lappend lines ".temp $temperature" ".param vdd=$vdd"
+    foreach netlist $netlists {
+        lappend lines ".include \"[file normalize $netlist]\""
+    }
+    set descriptions [lmap netlist $netlists {odcml::describe [file rootname [file tail $netlist]]}]
+    set end [lsearch -exact $body .endc]
+    if {$end < 0} {
+        error "odcml: headroom: $bench has no .endc line"
+    }
+    lappend lines {*}[lrange $body 0 $end-1] {*}[heating_lines $descriptions] {*}[lrange $body $end end]
+
+    file delete -force $folder
+    file mkdir $folder
+    set out [open [file join $folder deck.sp] w]
+    puts $out [join $lines \n]
+    close $out
+    set errors [odcml::characterise::run_decks [list $folder] 1]
+    if {[dict get $errors $folder] ne ""} {
+        error "odcml: headroom: ngspice failed: [dict get $errors $folder]"
+    }
+    set log [odcml::characterise::read_file [file join $folder deck.log]]
+    set names [lmap device [devices [instances $descriptions]] {lindex $device 0}]
+    list [parse $log $names] [parse_heating $log $names] $log
+}
