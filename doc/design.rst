@@ -5,9 +5,10 @@ odcml cells are SiGe HBT current-mode gates for the IHP SG13G2 PDK. A cell steer
 a fixed tail current between two npn13G2 devices into resistor loads, so its outputs
 swing a few hundred millivolts below VCC and never saturate anything. This document
 explains the supply and levels, the slice template that every row cell is drawn on,
-and the generator that turns one Tcl description into the schematic, layout, LEF and
-Verilog of a cell. The findings of the plan's review and how each is covered are in
-the Design review document beside this one.
+the generator that turns one Tcl description into the schematic, layout, LEF and
+Verilog of a cell, the characterisation, the bias cell and the benches. The headroom
+of every device is in the Headroom document, and the findings of the plan's review and
+how each is covered are in the Design review document beside this one.
 
 Supply and levels
 -----------------
@@ -25,8 +26,10 @@ npn13G2V   tails and follower pull-downs                 2.2 V     BVceo minimum
 
 Every HBT also keeps Vbc <= 0.5 V and a reverse Vbe of at most 1.0 V (BVEBO minimum,
 SG13G2 process specification, section 3.1). Tails are npn13G2V with an emitter resistor, biased from
-the shared rail VB, and every tail drops V_Re = 0.15 V across its resistor. A cell
-sets its current by its resistor and device size, never by its own VB.
+the shared rail VB, and every tail drops V_Re = 0.15 V across its resistor at the
+design condition (2.8 V, 25 C, typical models). A cell sets its current by its resistor
+and device size, never by its own VB. The bias cell's reference current moves with VCC
+and temperature, so every tail current and swing moves with it (see Bias cell).
 
 ===== ================================================== =========== ===============
 level used by                                            high        low
@@ -42,23 +45,26 @@ The generator refuses any description whose stack breaks a limit (see Parameter
 checks). For the two buffers it computes these worst cases from its table of Vbe
 against current, corner and temperature, over 2.66 and 2.94 V, 0 and 125 C and the
 typical, fast and slow HBT models (`odcml::check::headroom`, run by tests/checks.test
-in `make test`):
+in `make test`). The tail current at each condition is the bias cell's reference
+current there, which the generator solves from the same table, so V_Re and the swing
+scale with it:
 
 ============ ========= ============ ========= ============================
 device       quantity  worst        limit     where
 ============ ========= ============ ========= ============================
-Q1, Q2       Vce       0.913 V      1.6 V     hbt_wcs, 2.66 V, 0 C
-Q1, Q2       Vbc       0.300 V      0.5 V     on device, equals the swing
-Q3 (tail)    Vce       2.009 V      2.2 V     hbt_bcs, 2.94 V, 125 C
-Q3 (tail)    Vbc       -0.733 V     0.5 V     hbt_wcs, 2.66 V, 0 C
+Q1, Q2       Vce       0.917 V      1.6 V     hbt_wcs, 2.94 V, 0 C
+Q1, Q2       Vbc       0.385 V      0.5 V     hbt_bcs, 2.94 V, 125 C
+Q3 (tail)    Vce       1.951 V      2.2 V     hbt_bcs, 2.94 V, 125 C
+Q3 (tail)    Vbc       -0.773 V     0.5 V     hbt_wcs, 2.66 V, 0 C
 ============ ========= ============ ========= ============================
 
-Both buffers run 1 mA per Nx, so their figures are the same. The tail's 2.009 V was
-compared with an ngspice operating point of the same stack at hbt_bcs, 2.94 V and
-125 C (tests/headroom_sim.test), which gives 1.999 V. The 10 mV gap is the
-self-heating of the tail at 2 V, which the table (taken at Vce = 1 V) does not see.
-No npn13G2V passes 2.2 V even at the fast model, which the sign-off corners do not
-include.
+Both buffers run 1 mA per Nx, so their figures are the same. The pair's Vbc is the
+swing, 0.3 V at the design condition and 0.385 V where the reference runs 1.28 times
+its design current. The tail's 1.951 V was compared with an ngspice operating point
+of the same stack at hbt_bcs, 2.94 V and 125 C (tests/headroom_sim.test), which gives
+1.937 V, and with the headroom bench's own run there (1.951 V, see Headroom). The
+parameter check lets a swing up to 0.5 V through, but the headroom check now refuses
+any swing over 0.39 V, where the on device's Vbc reaches 0.5 V at that condition.
 
 Slice template
 --------------
@@ -245,24 +251,28 @@ point in the message.
 
 A and A_N are driven with complementary straight ramps between VCC - 0.3 V and VCC that
 cross at mid-swing, as signoff drives a ``legal`` pair. The grid is 4 slews (5, 10, 20
-and 40 ps, 20 to 80 %) by 4 loads (1, 4, 10 and 25 fF) on both outputs. The Liberty
+and 40 ps, 20 to 80 %) by 5 loads (1, 4, 10, 16 and 25 fF) on both outputs. The Liberty
 thresholds are 50 % for delay and 20 % and 80 % for slew. signoff reads them as shares
 of each pin's swing: the input's drive levels, and the output's own settled levels in
-each run, so the characteriser measures the outputs the same way. This matters at ss,
-where the output swings 323 mV instead of 304 mV.
+each run, so the characteriser measures the outputs the same way. With a fixed tail
+current the output swung 323 mV at ss against 304 mV at tt; with the bias cell's
+reference both are within 2 mV of 300 mV.
 
-Each deck also holds the 9 points midway between grid points. The characteriser fails
+Each deck also holds the points midway between grid points. The characteriser fails
 when a table's interpolation misses one of them by more than 2.5 % or 1 ps, whichever
 is more, which is half of what signoff's arcs check allows. That is our rule for adding
-grid points where a table bends. The grid above needs none yet. The closest is the fall
-transition of odcml_buf_1 between 10 and 25 fF at 5 to 10 ps, where the table
-interpolates 6.55 ps against 5.71 ps from ngspice at tt.
+grid points where a table bends. The 16 fF load was added by it: with VB from the bias
+cell, the fall transition of odcml_buf_1 between 10 and 25 fF at 5 to 10 ps missed
+by 1.06 ps, because a falling output leaves the resistor's time constant for the tail
+current's limit between those loads. The closest point now is the same table between
+16 and 25 fF, where it interpolates 7.54 ps against 6.98 ps from ngspice at tt.
 
-VB comes from a stand-in for the bias cell until it exists: an ideal 1 mA into an
-npn13G2V replica with the tails' emitter resistor, which sets every tail to its design
-current at the same current density. The reference current comes from ground and not
-from VCC, so it is not counted in the cell's supply current. The same lines are the
-cells' ``fixture`` in ``signoff/odcml.toml``, and a unit test holds the two equal.
+VB comes from the bias cell, instantiated beside every grid point's cell on a supply of
+its own, so that its current is not counted in the cell's supply current. The same
+lines are the cells' ``fixture`` in ``signoff/odcml.toml``, and a unit test holds the
+two equal. The bias cell itself, which has no logic, gets a Liberty cell with its area,
+static power and the capacitance of its line pins T and T_N (both ramped together
+through the far end of an ECL line, VCC - 1.2 V to VCC - 0.9 V), marked ``dont_use``.
 
 Other figures:
 
@@ -279,58 +289,159 @@ Other figures:
 - The Verilog models take their specify delays from the tt Liberty at 10 ps and 4 fF.
 
 Figures of the committed Liberty at 10 ps and 4 fF for A to Y, from ``make`` at commit
-14dbd45:
+675c513:
 
 =========== ====== ========= ========= ========= ========== ============ ============
 cell        corner rise      fall      rise slew fall slew  input cap    static power
 =========== ====== ========= ========= ========= ========== ============ ============
-odcml_buf_1 tt     2.67 ps   3.16 ps   8.68 ps   3.92 ps    9.00 fF      2.85 mW
-odcml_buf_2 tt     2.13 ps   2.66 ps   7.73 ps   3.69 ps    16.65 fF     5.68 mW
-odcml_buf_1 ss     3.31 ps   3.98 ps   9.08 ps   4.84 ps    10.63 fF     2.69 mW
-odcml_buf_2 ss     2.70 ps   3.39 ps   8.15 ps   4.63 ps    19.89 fF     5.35 mW
+odcml_buf_1 tt     2.88 ps   3.02 ps   8.65 ps   3.85 ps    8.97 fF      2.82 mW
+odcml_buf_2 tt     2.44 ps   2.45 ps   7.41 ps   3.56 ps    16.60 fF     5.63 mW
+odcml_buf_1 ss     3.40 ps   3.82 ps   9.40 ps   4.57 ps    10.30 fF     2.49 mW
+odcml_buf_2 ss     2.92 ps   3.16 ps   8.48 ps   4.30 ps    19.25 fF     4.97 mW
 =========== ====== ========= ========= ========= ========== ============ ============
 
-The output swing is 304 mV at tt and 323 mV at ss, where the stand-in holds the tail at
-1 mA and the rppd loads are at their worst-case sheet resistance. signoff's logic check
+The output swing is 301 mV at tt and 299 mV at ss. signoff's logic check
 holds the outputs to 90 % of the 0.3 V swing (low at most VCC - 0.27 V) and high
 within 30 mV of VCC, at both corners. Two figures were compared with hand calculations
 in ``tests/characterise.test``: the swing against I x R_L (0.300 V) and the growth of
 the rising delay with load against ln 2 x R_L (208 fs per fF), each within the margin
 that the test states.
 
+Bias cell
+---------
+
+odcml_bias_1 sets VB for every tail of a row. An npn13G2V replica of a 1 mA tail (Q1,
+with the tails' 150 ohm emitter resistor) is fed from VCC through the reference
+resistor R1 into its collector X. The follower Q2, another npn13G2V, takes its base
+from X and drives VB, which biases the replica, so the loop settles where the replica
+carries the reference current. The follower supplies the tails' base currents, so VB
+hardly moves under load, and the pull-down R3 keeps it on at no load.
+
+====== ========== ================================ ================================
+device model      nets                             size
+====== ========== ================================ ================================
+Q1     npn13G2V   C X, B VB, E degeneration        Nx 1, El 2.5 um (the replica)
+Q2     npn13G2V   C VCC, B X, E VB                 Nx 1, El 2.5 um (the follower)
+R1     rppd       VCC to X                         1026 ohm, w 1.0 um (1 mA)
+R2     rppd       degeneration to VEE              150 ohm, w 1.4 um
+R3     rppd       VB to VEE                        3.94 kohm, w 0.5 um (0.25 mA)
+R4     rppd       T to T_N                         64 ohm, w 5.0 um (5 mA)
+C1     cap_cmim   top plate VEE, bottom plate VB   14.14 um square, about 300 fF
+====== ========== ================================ ================================
+
+R1 is sized for 1 mA at the design condition. The reference current is (VCC - X) / R1,
+with X two Vbe and V_Re above VEE, so it moves with VCC and with temperature: the
+generator's solve of the loop gives 0.83 to 1.28 times the design current over 2.66
+to 2.94 V, 0 to 125 C and the three HBT models, and every tail follows. The headroom
+figures take this in (see Headroom). Because the loads are rppd like R1, the swing
+I x R_L does not follow the resistor corner. The rated load is 24 tails of 1 mA
+(odcml_buf_1 is one, odcml_buf_2 two).
+
+R4 terminates the far end of an ECL line, 64 ohm across the pair for twice the ladder's
+odd-mode impedance of about 32 ohm. It is 5 um wide, so its heads carry the 4.7 mA that
+a 0.3 V differential swing drives through it. A ZGL line is terminated by its
+receiver, never by R4.
+
+The cell is 21.12 um wide. The replica, its emitter resistor, the follower and the
+pull-down stand in a row on the tap strip, under the VB rail, with R1 over the replica
+and the termination beside it, whose pins T and T_N are Metal2 pads over its heads.
+The MIM covers the middle of the cell: its Metal5 plate is VB and drops through Via4
+and Via3 onto the VB rail beside the MIM, and its TopMetal1 plate is VEE, brought down
+in a 4 um band at the centre of the cell onto a Metal5 tongue of the VEE rail. The
+band keeps 0.82 um from the cell edge, half the TopMetal1 spacing, so a flipped bias
+cell across the rail stays clear. The cell therefore carries TopMetal1, which the
+block's TopMetal1 straps must avoid.
+
+The bias bench (``benches/bias.sp``, written by ``scripts/benches.tcl``) holds one bias
+cell with a single odcml_buf_1 and another with its rated 24 tails of buffers, and
+passes 1 mA through the termination. From ``make test`` at commit 675c513:
+
+=================== ============ ============ ===========================
+figure              tt           ss           limit
+=================== ============ ============ ===========================
+vb_v                0.982 V      0.903 V
+vb_load_shift_mv    0.60 mV      2.54 mV      10 mV (specification)
+tail_ma             1.009 mA     0.936 mA
+tail_spread_pct     0.32 %       1.30 %
+term_ohm            63.8 ohm     68.6 ohm     58 to 70 ohm (own row)
+=================== ============ ============ ===========================
+
+vb_load_shift_mv is VB with one tail less VB with the rated load, and tail_spread_pct
+the change of a tail's current between the two.
+
+Rails
+-----
+
+The rails bench (``benches/rails.tcl``, a command that signoff runs at each corner)
+lays a row of the built cells out as it would stand in a block: the bias cell, then
+odcml_buf_1 and odcml_buf_2 in turn until their tails reach its rated load (17 cells,
+282 um). Each rail is Metal1 doubled by Metal5, 3 um wide, with the cells' via stacks
+between them (two cuts per via level) and TopMetal1 straps every 40 um on the Metal5.
+Two rows of cells hang on the same rails, because a rail is shared with the flipped row
+beside it. The cells are the extracted netlists, with VB from each row's bias cell over
+a Metal3 VB rail, and they draw their real currents from the network in one ngspice
+operating point. The sheet and via resistances are the kit's: its typical extraction
+values at tt (Metal1 0.110, Metal2 to Metal5 0.088 ohm per square, 9 ohm per via cut)
+and its tech LEF's values at ss (0.135, 0.103 and 20 ohm). Neither set has a
+temperature coefficient, so the 125 C of ss does not raise them further.
+
+From ``make test`` at commit 675c513:
+
+================= ============ ============ ==================================
+figure            tt           ss           limit (specification)
+================= ============ ============ ==================================
+vee_shift_mv      1.80 mV      2.70 mV      7.5 mV
+density_share     0.891        0.775        1.0
+================= ============ ============ ==================================
+
+The largest VEE shift from the bias cell is at the odcml_buf_2 at 264 um, and the
+highest density at a VEE via stack at 240 um, 0.71 mA through two cuts rated 0.4 mA
+each at tt. The stacks dominate the rail's resistance, so Metal1 stays nearly at one
+potential between straps and the cells' VEE move together. ``tests/rails.test`` checks
+the network at one point with near-ideal stacks: eight cells of 1 mA between straps 40
+um apart rise 0.489 mV over the first cell at 22.5 um by the distributed-load formula
+and in ngspice.
+
+The own row wire_density (the Z nets and every cell's own tail and load wiring) is not
+measured by this bench and stays open.
+
 CI
 --
 
 ``.ci/run`` installs its Debian packages, checks that the machine's EDA tools and the
 PDK are there, runs ``make test`` and prints ``signoff/pending``. Each stage prints its
-wall time. The stages of ``.ci/run`` on a fresh clone of commit 14dbd45, measured on
+wall time. The stages of ``.ci/run`` on a fresh clone of commit 675c513, measured on
 2 cores (``taskset -c 0,1``):
 
 ================ ====== ==================
 stage            time   budget on 2 cores
 ================ ====== ==================
-install          4 s
-devices          9 s
+install          3 s
+devices          10 s
 layout           0 s
-schematic        1 s
-extract          2 s
-build, in all    12 s   5 min
-characterise     14 s   15 min
-verilog, table   0 s
-unit tests       1 s
-signoff run      33 s   30 min
-whole run        64 s   60 min
+schematic        0 s
+extract          3 s
+build, in all    16 s   5 min
+characterise     37 s   15 min
+verilog, table   1 s
+unit tests       2 s
+headroom         2 s
+signoff run      64 s   30 min
+whole run        123 s  60 min
 ================ ====== ==================
 
-One characterisation process (a buffer at one corner, 25 points, two arcs) takes 5 to
-7 s on one core, so an arc costs about 3 s per corner. The twelve cells will need
-about 38 delay arcs (two for each buffer, the ECL buffer, the ZGL driver, the receiver,
-the flip-flop and the divider, four for the AND2 and the latch, eight each for the
-XOR2 and the MUX2 with their side states). At 3 s per arc and corner that is about
-4 min of one core, or 2 min on 2 cores. The latch and the flip-flop add setup and hold
-tables. If each 3 x 3 table is found by bisection in about 10 transients of 9
-instances (about 2 s each), the 16 tables of both cells at both corners take
-about 5 min of one core, or under 3 min on 2 cores. That gives about 5 min in all,
-inside the plan's 15 min. The estimate assumes that the sequential cells' transients
-are no longer than the buffers'; if a clocked transient is twice as long, the figure
-doubles and still fits. The routed block and the benches are not in CI yet.
+One characterisation process (a buffer at one corner, 32 points with a bias cell
+beside each, two arcs) takes about 12 s on one core, so an arc costs about 6 s per
+corner. The twelve cells will need about 38 delay arcs (two for each buffer, the ECL
+buffer, the ZGL driver, the receiver, the flip-flop and the divider, four for the AND2
+and the latch, eight each for the XOR2 and the MUX2 with their side states). At 6 s per
+arc and corner that is about 8 min of one core, or 4 min on 2 cores. The latch and the
+flip-flop add setup and hold tables. If each 3 x 3 table is found by bisection in
+about 10 transients of 9 instances (about 4 s each with the bias cells), the 16 tables
+of both cells at both corners take about 11 min of one core, or under 6 min on 2
+cores. That gives about 10 min in all, inside the plan's 15 min. The estimate assumes
+that the sequential cells' transients are no longer than the buffers'. If they are
+twice as long, it passes 15 min. One bias cell shared by all the instances of a deck
+would then save most of the added time, at the cost of a heavier load on VB than in
+signoff's own runs, which was not tried. The routed block and the line benches are not
+in CI yet.

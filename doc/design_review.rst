@@ -17,26 +17,27 @@ First review
 #  failing case                                     severity fix                                                    covered by
 == ================================================ ======== ====================================================== ======================================================
 1  Two-level tail at 2.375 V, 0 C, slow model:      high     VCC raised to 2.8 V +/- 5 % with npn13G2V tails. The    tests/checks.test (run; a two-level stack is refused
-   Vbc 0.514 V static and 0.63 V at the clock                generator evaluates every stack at the slow model and   until its check exists). headroom bench rows: not run
-   crossing, over 0.5 V                                      0 C before any layout exists                            yet
+   Vbc 0.514 V static and 0.63 V at the clock                generator evaluates every stack at the slow model and   until its check exists). headroom bench, signoff rows
+   crossing, over 0.5 V                                      0 C before any layout exists                            at tt and ss (run at 675c513 on the buffers and the
+                                                                                                                     bias cell; two-level cells not built yet)
 2  ECL buffer with its input at L2: the off input   high     No npn13G2 has its base at L2 and its collector at     headroom Vce rows and LVS of the ECL buffer and AND2:
    device has Vce = 1.75 V at 25 C, over 1.6 V;              VCC or L1. The ECL input pair is cascoded and the       not run yet (cells not built)
    the same in the AND2's B_N branch                         AND2's B_N branch gets a dummy upper device
 3  ZGL driver with its L1 input on the output pair  high     The output pair switches at L2 behind input emitter     line_zgl errors and swing rows, headroom: not run yet
    into a common-base receiver: the on device                followers; the receiver's input bias is stated as a
    saturates and the receiver's swing halves                 number
-4  0.96 um Metal1 rails carry 0.96 mA, while a row  high     Rails on Metal1 doubled by Metal5, 3 um wide, via       template built: lef and abutment pass on both buffers
-   draws 6 mA or more; far tails lose 23 to 45 %             stacks at most 4.8 um apart, TopMetal1 straps every     (run). rails bench with its VEE shift and density rows:
-   of their current                                          40 um; a rails bench measures the VEE shift and         not run yet
+4  0.96 um Metal1 rails carry 0.96 mA, while a row  high     Rails on Metal1 doubled by Metal5, 3 um wide, via       rails bench on a 17-cell row at tt and ss (run at
+   draws 6 mA or more; far tails lose 23 to 45 %             stacks at most 4.8 um apart, TopMetal1 straps every     675c513): VEE shift 2.70 mV against 7.5 mV, density
+   of their current                                          40 um; a rails bench measures the VEE shift and         share 0.891. Slice and routed block: not built yet
                                                              density
 5  Characterisation on 2 cores takes 94 min before  high     One transient per complementary pair, one ngspice       .ci/run on 2 cores at commit 14dbd45 (run):
    any signoff check                                         process per cell and corner, 4 x 4 and 3 x 3 grids,     characterisation of both buffers at tt and ss took
                                                              a stage budget measured on 2 cores                      14 s. Budget table and the estimate for twelve
                                                                                                                      cells in the design document
-6  L1 cells with no levels: signoff drives inputs   medium-  Every pin gets its levels, VB comes from the bias cell  reverse Vbe in the generator's headroom check (run).
-   0 V to VCC and wants outputs within 10 % of a    high     as a fixture, and headroom adds reverse Vbe (1.0 V)     signoff logic and arcs at L1 levels pass for both
-   rail, and a 0 V input reverse-biases the off                                                                      buffers at tt and ss (run). VB comes from a stand-in
-   emitter by 1.62 V                                                                                                 replica until the bias cell exists (pending row)
+6  L1 cells with no levels: signoff drives inputs   medium-  Every pin gets its levels, VB comes from the bias cell  signoff logic and arcs at L1 levels with VB from the
+   0 V to VCC and wants outputs within 10 % of a    high     as a fixture, and headroom adds reverse Vbe (1.0 V)     bias cell pass for both buffers at tt and ss, and the
+   rail, and a 0 V input reverse-biases the off                                                                      headroom bench's reverse Vbe row passes (largest
+   emitter by 1.62 V                                                                                                 -440 mV, no reverse bias) (run at 675c513)
 7  Liberty has one pair of slew thresholds per      medium   The ZGL pair's timing view is decided when it is        not run yet (cells not built)
    library, and the ZGL driver and receiver need             built; what Liberty can't state becomes a pending row
    different bands on their two sides                        that names the format's limit
@@ -49,10 +50,10 @@ First review
 10 95 % observed in 200 samples leaves a 91.7 %     medium   The study prints the Clopper-Pearson bound beside the   offset yield row and tests of the bound: not run yet.
    lower bound, so a 93 % cell passes 17 % of the            fraction. The threshold is no longer chosen from the
    time                                                      spread (see S3)
-11 The highest Vce is at the fast model (0.782 V    medium-  An own headroom run at hbt_bcs, 2.94 V and 125 C        the generator's headroom check covers hbt_bcs, 2.94 V
-   Vbe at 125 C), which no signoff corner has       low      beside the signoff figures, with self-heating stated    and 125 C: tail Vce 2.009 V against 2.2 V, and
-                                                                                                                     tests/headroom_sim.test gives 1.999 V in ngspice (run).
-                                                                                                                     Extracted-netlist run (make headroom): not run yet
+11 The highest Vce is at the fast model (0.782 V    medium-  An own headroom run at hbt_bcs, 2.94 V and 125 C        make headroom on the extracted netlists (run at
+   Vbe at 125 C), which no signoff corner has       low      beside the signoff figures, with self-heating stated    675c513): highest Vce 2009 mV on the bias cell's
+                                                                                                                     follower against 2.2 V, tails 1951 mV, tails 13 to 14 K
+                                                                                                                     over ambient; reported in the Headroom document
 12 A straight 300 ohm rsil load is about 20 um      low      Height set by the tallest device column, rsil loads     height 22.68 um holds the buffers (drc run). At 1 mA
    long, and two npn13G2 fit a 15.12 um height               bent                                                    per um of width an rsil load of CML swing is about
    only when rotated                                                                                                 43 um, which the fit check refuses (tests/checks.test);
@@ -65,15 +66,15 @@ Second review
 == ================================================ ======== ====================================================== ======================================================
 #  failing case                                     severity fix                                                    covered by
 == ================================================ ======== ====================================================== ======================================================
-S1 A ZGL line carries the driver's tail current as  high     Inside cells every tail, load and supply wire and via   buffers: sized by rule (lvs and drc run). Z nets and
-   DC: 1 mA on one wire while the clock stops,               array is sized from the tail current (1 mA/um Metal1,   the measured check: own row wire_density, not run yet
-   against about 0.4 mA for a minimum Metal2 wire            2 mA/um Metal2 to Metal5, 0.4 mA per via). Z nets get   (rails bench)
+S1 A ZGL line carries the driver's tail current as  high     Inside cells every tail, load and supply wire and via   buffers: sized by rule (lvs and drc run). Supply rails:
+   DC: 1 mA on one wire while the clock stops,               array is sized from the tail current (1 mA/um Metal1,   rails bench (run). Z nets and cell wiring, own row
+   against about 0.4 mA for a minimum Metal2 wire            2 mA/um Metal2 to Metal5, 0.4 mA per via). Z nets get   wire_density: not run yet
    or a single via, and nothing checks it                    a wide-wire, multi-via routing rule, and the rails
                                                              bench measures every such wire
-S2 The termination has no stated line or value. A   medium   T and T_N terminate the far end of an ECL line only.    own row term_ohm (58 to 70 ohm), line_ecl with the
-   matched 64 ohm across a ZGL receiver of about             A ZGL line is terminated by its receiver's low input    extracted termination: not run yet (bias cell not
-   100 ohm input takes 61 % of the signal current,           impedance and gets no termination. line_ecl connects    built)
-   and the receiver swing falls to about 117 mV              the extracted termination, and a row bounds its value
+S2 The termination has no stated line or value. A   medium   T and T_N terminate the far end of an ECL line only.    own row term_ohm on the bias bench (run at 675c513):
+   matched 64 ohm across a ZGL receiver of about             A ZGL line is terminated by its receiver's low input    63.8 ohm at tt, 68.6 ohm at ss. line_ecl with the
+   100 ohm input takes 61 % of the signal current,           impedance and gets no termination. line_ecl connects    extracted termination: not run yet (ECL buffer not
+   and the receiver swing falls to about 117 mV              the extracted termination, and a row bounds its value   built)
 S3 A yield threshold chosen for 99 % expected       medium   The threshold is the library's minimum swing, 200 mV,   own row swing_threshold (at least 200 mV) and the
    yield follows the spread: a cell at 205 mV with           fixed before any Monte Carlo. A low yield changes the    offset bench: not run yet
    10 mV sigma misses 200 mV in 31 % of parts and            design, never the threshold

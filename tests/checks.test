@@ -249,9 +249,27 @@ test headroom-density {odcml_buf_2 runs both devices at the current per Nx of od
         [figure_values [odcml::check::headroom odcml_buf_2 [odcml::describe odcml_buf_2]]]}
 } -result 1
 
+# The supply at which the tail's Vce reaches 2.2 V at the fast model and
+# 125 C, found on the check's own node voltages, which follow the bias
+# cell's current as VCC rises
+proc tail_vce_edge {stack} {
+    set low 2.8
+    set high 3.4
+    for {set step 0} {$step < 40} {incr step} {
+        set vcc [expr {($low + $high) / 2.0}]
+        set nodes [odcml::check::nodes_level1 $stack hbt_bcs $vcc 125]
+        if {[dict get $nodes common_emitter] - [dict get $nodes tail_emitter] > 2.2} {
+            set high $vcc
+        } else {
+            set low $vcc
+        }
+    }
+    return $low
+}
+
 test headroom-tail-vce {a supply that pushes the tail just past 2.2 V fails, one just under passes} -setup {
     set saved $odcml::check::supply
-    set edge [expr {2.2 + [odcml::check::vbe npn13G2 hbt_bcs 125 1e-3] + $odcml::template::v_re}]
+    set edge [tail_vce_edge [dict get $buf_1 stack]]
 } -body {
     set odcml::check::supply [list 2.66 [expr {$edge - 0.005}]]
     set under [headroom_refusal $buf_1]
@@ -259,15 +277,27 @@ test headroom-tail-vce {a supply that pushes the tail just past 2.2 V fails, one
     list $under [headroom_refusal $buf_1]
 } -cleanup {
     set odcml::check::supply $saved
-} -match glob -result {accepted {odcml: buf_test: Vce of Q3 (npn13G2v) 2.205 V over the specification's 2.2 V at hbt_bcs, 3.1* V, 125 C}}
+} -match glob -result {accepted {odcml: buf_test: Vce of Q3 (npn13G2v) 2.20* V over the specification's 2.2 V at hbt_bcs, 3.* V, 125 C}}
 
+# The bias cell's current is highest at the fast model, 2.94 V and 125 C,
+# so the swing is largest there
 test headroom-vbc {a stack whose swing saturates the on device fails on Vbc} -body {
     headroom_refusal [stack_of $buf_1 swing 0.55]
-} -result {odcml: buf_test: Vbc of Q1 (npn13G2) 0.550 V over the specification's 0.5 V at hbt_wcs, 2.66 V, 0 C (2 limits fail)}
+} -match glob -result {odcml: buf_test: Vbc of Q1 (npn13G2) 0.7* V over the specification's 0.5 V at hbt_bcs, 2.94 V, 125 C (2 limits fail)}
 
-test headroom-vbc-limit {a swing of exactly 0.5 V passes the headroom} -body {
-    headroom_refusal [stack_of $buf_1 swing 0.5]
-} -result accepted
+test headroom-vbc-limit {a swing that puts Vbc at 0.5 V at its worst condition passes, 2 mV more fails} -body {
+    set scale 0.0
+    foreach corner $odcml::check::corners {
+        foreach vcc $odcml::check::supply {
+            foreach temperature $odcml::check::temperatures {
+                set scale [expr {max($scale, [odcml::check::bias_scale $corner $vcc $temperature])}]
+            }
+        }
+    }
+    set edge [expr {0.5 / $scale}]
+    list [headroom_refusal [stack_of $buf_1 swing [expr {$edge - 0.001}]]] \
+        [string match {*Vbc of Q1 (npn13G2) 0.50* V over*} [headroom_refusal [stack_of $buf_1 swing [expr {$edge + 0.001}]]]]
+} -result {accepted 1}
 
 # Several figures do not depend on every condition (Vbc of the pair is the
 # swing everywhere), so ties may land on another condition. We compare the
@@ -342,7 +372,7 @@ test headroom-no-tail {a single-level stack without its tail device fails} -body
 
 test headroom-outside-table {a pair current under the table fails instead of extrapolating} -body {
     headroom_refusal [stack_of $buf_1 nx 10 tail_a 0.5e-3]
-} -result {odcml: buf_test: npn13G2 current 0.05 mA per Nx is outside the Vbe table (0.1 to 3 mA)}
+} -match glob -result {odcml: buf_test: npn13G2 current 0.0* mA per Nx is outside the Vbe table (0.1 to 3 mA)}
 
 test headroom-corner-nokit {a wrong corner name in the range fails} -setup {
     set saved $odcml::check::corners

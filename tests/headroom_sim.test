@@ -89,9 +89,12 @@ test tail-vce-condition {the check finds its tail figure at the same condition} 
     }
 } -result [list $label]
 
-test tail-current {the check's VB sets the simulated tail near its design current} -body {
+# At this condition the bias cell's reference runs above its design current,
+# and the check scales the tail with it
+test tail-current {the check's VB sets the simulated tail near the bias cell's current} -body {
     set current [expr {$v_degeneration * [dict get $stack tail_a] / $odcml::template::v_re}]
-    expr {abs($current - [dict get $stack tail_a]) <= 0.05 * [dict get $stack tail_a]}
+    set expected [expr {[dict get $stack tail_a] * [dict get $nodes scale]}]
+    expr {abs($current - $expected) <= 0.05 * $expected}
 } -result 1
 
 set failed [expr {$tcltest::numTests(Failed) > 0}]

@@ -202,20 +202,45 @@ proc odcml::check::figure_message {figure model} {
         $quantity $device $model $value $limit $corner
 }
 
-# Node voltages of a single-level stack with input A high.
+# The library's bias cell sets every tail's current, and its reference moves
+# with VCC and temperature: the share of its design current at a condition.
+proc odcml::check::bias_scale {corner vcc temperature} {
+    variable bias_stack
+    if {![info exists bias_stack]} {
+        set found {}
+        foreach name [odcml::cell_names] {
+            if {[dict get [odcml::load_cell $name] topology] eq "bias_cell"} {
+                lappend found $name
+            }
+        }
+        if {[llength $found] != 1} {
+            error "the library needs exactly one bias cell to check a stack against, it has [llength $found]"
+        }
+        set bias_stack [dict get [odcml::describe [lindex $found 0]] stack]
+    }
+    set nodes [odcml::bias::solve $bias_stack $corner $vcc $temperature]
+    expr {[dict get $nodes current] / [dict get $bias_stack reference_a]}
+}
+
+# Node voltages of a single-level stack with input A high. The tail current,
+# and with it V_Re and the swing, follow the bias cell's reference.
 proc odcml::check::nodes_level1 {stack corner vcc temperature} {
     dict with stack {}
-    set vbe_pair [vbe npn13G2 $corner $temperature [expr {$tail_a / $nx}]]
-    set vbe_tail [vbe npn13G2v $corner $temperature [expr {$tail_a / $tail_nx}]]
-    set v_re $odcml::template::v_re
+    set scale [bias_scale $corner $vcc $temperature]
+    set current [expr {$tail_a * $scale}]
+    set vbe_pair [vbe npn13G2 $corner $temperature [expr {$current / $nx}]]
+    set vbe_tail [vbe npn13G2v $corner $temperature [expr {$current / $tail_nx}]]
+    set v_re [expr {$odcml::template::v_re * $scale}]
+    set drop [expr {$swing * $scale}]
     dict create \
+        scale $scale \
         input_high $vcc \
         input_low [expr {$vcc - $swing}] \
         common_emitter [expr {$vcc - $vbe_pair}] \
         tail_emitter $v_re \
         vb [expr {$v_re + $vbe_tail}] \
         output_high $vcc \
-        output_low [expr {$vcc - $swing}]
+        output_low [expr {$vcc - $drop}]
 }
 
 # Terminal voltages {device model vc vb ve} of every HBT in a single-level
