@@ -367,7 +367,11 @@ term_ohm            63.8 ohm     68.6 ohm     58 to 70 ohm (own row)
 =================== ============ ============ ===========================
 
 vb_load_shift_mv is VB with one tail less VB with the rated load, and tail_spread_pct
-the change of a tail's current between the two.
+the change of a tail's current between the two. ``tests/bias.test`` runs the same
+bench at tt and compares three figures with the generator's model of the cell: the
+termination with its drawn resistance by the kit symbol's formula (63.9 ohm, bench
+63.8 ohm), VB with the generator's solve of the loop (0.985 V, bench 0.982 V) and a
+tail's current with the solved reference current (1.000 mA, bench 1.009 mA).
 
 Rails
 -----

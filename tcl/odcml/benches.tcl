@@ -39,3 +39,56 @@ proc odcml::benches::bias {description} {
         ".endc" ".end"
     join $lines \n
 }
+
+# Run a committed bench deck ourselves: the kit's corner sections by name,
+# the extracted netlists of the cells, and any extra control lines put
+# before its .endc. Returns ngspice's output.
+proc odcml::benches::run {sections vdd temperature bench netlists folder {extra {}}} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set body [lrange [split [odcml::characterise::read_file $bench] \n] 1 end]
+    set lines [list "* [file tail $bench] at [join [dict values $sections] {, }], $vdd V, $temperature C"]
+    dict for {file section} $sections {
+        lappend lines ".lib [file join $models $file.lib] $section"
+    }
+    lappend lines ".temp $temperature" ".param vdd=$vdd"
+    foreach netlist $netlists {
+        lappend lines ".include \"[file normalize $netlist]\""
+    }
+    set end [lsearch -exact $body .endc]
+    if {$end < 0} {
+        error "odcml: $bench has no .endc line"
+    }
+    lappend lines {*}[lrange $body 0 $end-1] {*}$extra {*}[lrange $body $end end]
+
+    file delete -force $folder
+    file mkdir $folder
+    set out [open [file join $folder deck.sp] w]
+    puts $out [join $lines \n]
+    close $out
+    set errors [odcml::characterise::run_decks [list $folder] 1]
+    if {[dict get $errors $folder] ne ""} {
+        error "odcml: [file tail $bench]: ngspice failed: [dict get $errors $folder]"
+    }
+    odcml::characterise::read_file [file join $folder deck.log]
+}
+
+# Figures a deck printed as "name = number"; every name asked for must be
+# there with a number
+proc odcml::benches::figures {log names} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "odcml: no figure $name"
+        }
+        set value [dict get $values $name]
+        if {![string is double -strict $value] || $value != $value} {
+            error "odcml: no figure $name"
+        }
+    }
+    return $values
+}

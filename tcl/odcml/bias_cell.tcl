@@ -177,29 +177,13 @@ proc odcml::layout::bias_cell {description} {
     set q_y [expr {1.62 - $q_y1}]
     place $replica $q1_x $q_y
     place $follower $q2_x $q_y
-    set re_y [expr {$q_y + 2.4}]
-    place $degeneration $re_x $re_y
     lassign [dict get [device_geometry $pulldown] box] pd_x1 pd_y1 pd_x2 pd_y2
     set pd_y [expr {1.62 - $pd_y1}]
     place $pulldown $pd_x $pd_y
 
-    # Replica emitter to its resistor on Metal2, resistor to VEE on Metal1
-    lassign [heads $degeneration] re_low re_high
-    lassign [moved $re_low $re_x $re_y] rx1 ry1 rx2 ry2
-    lassign [moved $re_high $re_x $re_y] sx1 sy1 sx2 sy2
-    rect metal1 $rx1 0.0 $rx2 $ry2
-    lassign [moved [terminal $replica E] $q1_x $q_y] ex1 ey1 ex2 ey2
-    set strap [expr {[wire_width metal2 $reference] / 2.0}]
-    set strap_y [expr {($sy1 + $sy2) / 2.0}]
-    rect metal2 $ex1 [expr {$strap_y - $strap}] $sx2 [expr {$strap_y + $strap}]
-    via via1 [expr {$sx1 + 0.05}] $sy1 [expr {$sx2 - 0.05}] $sy2
-
-    # Replica base and follower emitter up to the VB rail on Metal3
-    lassign [moved [terminal $replica B] $q1_x $q_y] bx1 by1 bx2 by2
-    set base_x [expr {($bx1 + $bx2) / 2.0}]
-    set base_y [expr {$by1 + 0.3}]
-    via_at {via1 via2} $base_x $base_y 0.5 0.4
-    rect metal3 [expr {$base_x - 0.25}] [expr {$base_y - 0.2}] [expr {$base_x + 0.25}] $vb
+    # Replica emitter resistor and base, like a tail's; follower emitter up
+    # to the VB rail on Metal3
+    tail_wiring $replica $q1_x $q_y $degeneration $re_x $reference
     lassign [moved [terminal $follower E] $q2_x $q_y] fx1 fy1 fx2 fy2
     set emitter_x [expr {($fx1 + $fx2) / 2.0}]
     via_at via2 $emitter_x [expr {$fy2 - 0.5}] 0.5 0.4

@@ -50,6 +50,19 @@ proc odcml::characterise::corner {name} {
     dict get $corners $name
 }
 
+# The kit's model sections, temperature and supply of a corner
+proc odcml::characterise::header {corner_name} {
+    set corner [corner $corner_name]
+    dict with corner {}
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set lines {}
+    foreach {file section} [list cornerMOSlv $mos cornerMOShv $mos cornerRES $res \
+            cornerCAP $cap cornerHBT $hbt cornerDIO $dio] {
+        lappend lines ".lib [file join $models $file.lib] $section"
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd"
+}
+
 # Level of an L1 pin at a share of its swing, in volts
 proc odcml::characterise::level {vdd share} {
     set low [expr {$vdd + [dict get $odcml::template::levels L1 low]}]
@@ -131,7 +144,6 @@ proc odcml::characterise::deck {description netlist corner_name} {
     set name [dict get $description name]
     set corner [corner $corner_name]
     dict with corner {}
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set arcs [arcs $description]
     set input [dict get [lindex $arcs 0] input]
     set complement [dict get [lindex $arcs 0] complement]
@@ -140,12 +152,8 @@ proc odcml::characterise::deck {description netlist corner_name} {
     set high [level $vdd 1.0]
     set middle [level $vdd 0.5]
 
-    set lines [list "* $name characterisation at $corner_name, $vdd V, $temp C"]
-    foreach {file section} [list cornerMOSlv $mos cornerMOShv $mos cornerRES $res \
-            cornerCAP $cap cornerHBT $hbt cornerDIO $dio] {
-        lappend lines ".lib [file join $models $file.lib] $section"
-    }
-    lappend lines ".temp $temp" ".param vdd=$vdd" ".include \"[file normalize $netlist]\""
+    set lines [list "* $name characterisation at $corner_name, $vdd V, $temp C" {*}[header $corner_name]]
+    lappend lines ".include \"[file normalize $netlist]\""
     foreach cell $fixture_cells {
         set path [file join [file dirname $netlist] $cell.spice]
         lappend lines ".include \"[file normalize $path]\""
@@ -459,17 +467,12 @@ proc odcml::characterise::passive_deck {description netlist corner_name} {
     set name [dict get $description name]
     set corner [corner $corner_name]
     dict with corner {}
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set low [expr {$vdd + [dict get $line_levels low]}]
     set high [expr {$vdd + [dict get $line_levels high]}]
     set ramp 50e-12
 
-    set lines [list "* $name pin capacitance and static power at $corner_name, $vdd V, $temp C"]
-    foreach {file section} [list cornerMOSlv $mos cornerMOShv $mos cornerRES $res \
-            cornerCAP $cap cornerHBT $hbt cornerDIO $dio] {
-        lappend lines ".lib [file join $models $file.lib] $section"
-    }
-    lappend lines ".temp $temp" ".param vdd=$vdd" ".include \"[file normalize $netlist]\"" "vvcc vcc 0 $vdd"
+    set lines [list "* $name pin capacitance and static power at $corner_name, $vdd V, $temp C" {*}[header $corner_name]]
+    lappend lines ".include \"[file normalize $netlist]\"" "vvcc vcc 0 $vdd"
     set connections {}
     set measures [list "current_vcc_static avg i(vvcc) from=[expr {$rise_at - $settle}] to=$rise_at"]
     foreach port [dict get $description ports] {

@@ -284,36 +284,10 @@ proc odcml::headroom::judge {worst} {
 }
 
 # Our own run of the committed bench at a condition that signoff's corners
-# do not hold: the kit's sections by name, the extracted netlists of every
-# cell. Returns {records rises log}.
+# do not hold, with self-heating probes. Returns {records rises log}.
 proc odcml::headroom::run_own {sections vdd temperature bench netlists folder} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set body [lrange [split [odcml::characterise::read_file $bench] \n] 1 end]
-    set lines [list "* headroom at [join [dict values $sections] {, }], $vdd V, $temperature C"]
-    dict for {file section} $sections {
-        lappend lines ".lib [file join $models $file.lib] $section"
-    }
-    lappend lines ".temp $temperature" ".param vdd=$vdd"
-    foreach netlist $netlists {
-        lappend lines ".include \"[file normalize $netlist]\""
-    }
     set descriptions [lmap netlist $netlists {odcml::describe [file rootname [file tail $netlist]]}]
-    set end [lsearch -exact $body .endc]
-    if {$end < 0} {
-        error "odcml: headroom: $bench has no .endc line"
-    }
-    lappend lines {*}[lrange $body 0 $end-1] {*}[heating_lines $descriptions] {*}[lrange $body $end end]
-
-    file delete -force $folder
-    file mkdir $folder
-    set out [open [file join $folder deck.sp] w]
-    puts $out [join $lines \n]
-    close $out
-    set errors [odcml::characterise::run_decks [list $folder] 1]
-    if {[dict get $errors $folder] ne ""} {
-        error "odcml: headroom: ngspice failed: [dict get $errors $folder]"
-    }
-    set log [odcml::characterise::read_file [file join $folder deck.log]]
+    set log [odcml::benches::run $sections $vdd $temperature $bench $netlists $folder [heating_lines $descriptions]]
     set names [lmap device [devices [instances $descriptions]] {lindex $device 0}]
     list [parse $log $names] [parse_heating $log $names] $log
 }

@@ -183,6 +183,29 @@ proc odcml::layout::tap_strip {width} {
     place $key 0.6 0.25
 }
 
+# A placed tail or replica with its emitter resistor placed right of it: the
+# emitter pad to the resistor's upper head on Metal2, its lower head to VEE on
+# Metal1, and the base up to the VB rail on Metal3
+proc odcml::layout::tail_wiring {tail tail_x tail_y degeneration re_x current} {
+    lassign [heads $degeneration] re_low re_high
+    set re_y [expr {$tail_y + 2.4}]
+    place $degeneration $re_x $re_y
+    lassign [moved $re_low $re_x $re_y] rx1 ry1 rx2 ry2
+    lassign [moved $re_high $re_x $re_y] sx1 sy1 sx2 sy2
+    rect metal1 $rx1 0.0 $rx2 $ry2
+    lassign [moved [terminal $tail E] $tail_x $tail_y] tx1 ty1 tx2 ty2
+    set strap [expr {[wire_width metal2 $current] / 2.0}]
+    set strap_y [expr {($sy1 + $sy2) / 2.0}]
+    rect metal2 $tx1 [expr {$strap_y - $strap}] $sx2 [expr {$strap_y + $strap}]
+    via via1 [expr {$sx1 + 0.05}] $sy1 [expr {$sx2 - 0.05}] $sy2
+
+    lassign [moved [terminal $tail B] $tail_x $tail_y] ux1 uy1 ux2 uy2
+    set base_x [expr {($ux1 + $ux2) / 2.0}]
+    set base_y [expr {$uy1 + 0.3}]
+    via_at {via1 via2} $base_x $base_y 0.5 0.4
+    rect metal3 [expr {$base_x - 0.25}] [expr {$base_y - 0.2}] [expr {$base_x + 0.25}] [odcml::template::vb_y]
+}
+
 proc odcml::layout::wire_width {layer current} {
     variable density
     expr {max(0.3, ceil($current / [dict get $density $layer] / 0.05 - 1e-9) * 0.05)}
@@ -295,28 +318,10 @@ proc odcml::layout::cml_buffer {description} {
         label_pin $name metal2 [expr {$track - 0.1}] [expr {$y + 0.3}] [expr {$track + 0.1}] [expr {$y + 1.4}] $index signal output
     }
 
-    # Emitter resistor right of the tail, emitter pad to its upper head on Metal2
-    lassign [heads $degeneration] re_low re_high
+    # Emitter resistor right of the tail, base up to the bias rail
     lassign [dict get [device_geometry $degeneration] box] re_x1 re_y1 re_x2 re_y2
-    set re_x [expr {$tail_x + $tail_x2 + 0.4 - $re_x1}]
-    set re_y [expr {$tail_y + 2.4}]
-    place $degeneration $re_x $re_y
-    lassign [moved $re_low $re_x $re_y] rx1 ry1 rx2 ry2
-    lassign [moved $re_high $re_x $re_y] sx1 sy1 sx2 sy2
-    rect metal1 $rx1 0.0 $rx2 $ry2
-    lassign [moved [terminal $tail E] $tail_x $tail_y] tx1 ty1 tx2 ty2
-    set strap [expr {[wire_width metal2 $tail_current] / 2.0}]
-    set strap_y [expr {($sy1 + $sy2) / 2.0}]
-    rect metal2 $tx1 [expr {$strap_y - $strap}] $sx2 [expr {$strap_y + $strap}]
-    via via1 [expr {$sx1 + 0.05}] $sy1 [expr {$sx2 - 0.05}] $sy2
-
-    # Tail base up to the bias rail on Metal3
-    lassign [moved [terminal $tail B] $tail_x $tail_y] ux1 uy1 ux2 uy2
-    set base_x [expr {($ux1 + $ux2) / 2.0}]
-    set base_y [expr {$uy1 + 0.3}]
-    via_at {via1 via2} $base_x $base_y 0.5 0.4
+    tail_wiring $tail $tail_x $tail_y $degeneration [expr {$tail_x + $tail_x2 + 0.4 - $re_x1}] $tail_current
     set vb [odcml::template::vb_y]
-    rect metal3 [expr {$base_x - 0.25}] [expr {$base_y - 0.2}] [expr {$base_x + 0.25}] $vb
 
     label_pin VB metal3 [expr {$width / 2.0 - 1.0}] [expr {$vb - 0.4}] [expr {$width / 2.0 + 1.0}] [expr {$vb + 0.4}] 5 signal input
     label_pin VCC metal1 0 [expr {$height - 1.4}] $width [expr {$height - 0.1}] 6 power inout
