@@ -383,6 +383,66 @@ test headroom-corner-nokit {a wrong corner name in the range fails} -setup {
     set odcml::check::corners $saved
 } -match glob -result {odcml: buf_test: no Vbe table for corner 'nokit'*}
 
+# Bias cell parameters and its loop
+
+proc bias {args} {
+    dict merge {reference_ma 1.0 pulldown_ma 0.25 rated_tails 24 decoupling_ff 300 termination_ohm 64 termination_ma 5} $args
+}
+
+proc bias_refusal {parameters} {
+    if {[catch {odcml::check::parameters bias_test bias_cell $parameters} message]} {
+        return $message
+    }
+    return accepted
+}
+
+test bias-accepted {the library's bias cell is accepted} -body {
+    bias_refusal [bias]
+} -result accepted
+
+foreach {key low high} {reference_ma 0.25 2.0 pulldown_ma 0.1 1.0 termination_ohm 20 200 termination_ma 0.5 10.0 decoupling_ff 50 1000} {
+    test bias-$key-range "$key at $low and $high passes, just outside fails" -body {
+        list [bias_refusal [bias $key $low]] [bias_refusal [bias $key $high]] \
+            [string match "*parameter $key = '*' must be*" [bias_refusal [bias $key [expr {$low * 0.99}]]]] \
+            [string match "*parameter $key = '*' must be*" [bias_refusal [bias $key [expr {$high * 1.01}]]]]
+    } -result {accepted accepted 1 1}
+}
+
+test bias-rated-tails {rated_tails must be a whole number of at least 1} -body {
+    list [bias_refusal [bias rated_tails 1]] [bias_refusal [bias rated_tails 0]] [bias_refusal [bias rated_tails 2.5]]
+} -result {accepted {odcml: bias_test: parameter rated_tails = '0' must be a positive whole number of 1 mA tails} {odcml: bias_test: parameter rated_tails = '2.5' must be a positive whole number of 1 mA tails}}
+
+test bias-garbled {a value that is no number is refused} -body {
+    bias_refusal [bias termination_ohm sixty]
+} -result {odcml: bias_test: parameter termination_ohm = 'sixty' must be a number of ohm from 20 to 200}
+
+test bias-missing {a missing parameter is refused} -body {
+    bias_refusal [dict remove [bias] decoupling_ff]
+} -result {odcml: bias_test: parameter decoupling_ff is missing}
+
+set bias_stack [dict get [odcml::describe odcml_bias_1] stack]
+
+test bias-design-current {the loop settles at the design current at the design condition} -body {
+    format %.4f [expr {[dict get [odcml::bias::solve $bias_stack hbt_typ 2.8 25] current] * 1e3}]
+} -result 1.0000
+
+test bias-no-headroom {a supply under the loop's two Vbe fails} -body {
+    catch {odcml::bias::solve $bias_stack hbt_typ 1.5 25} message
+    set message
+} -result {the reference has no headroom at hbt_typ, 1.50 V, 25 C}
+
+test bias-scale-order {the reference current is highest at the fast model, 2.94 V and 125 C, whatever the order} -body {
+    set values {}
+    foreach corner {hbt_wcs hbt_typ hbt_bcs} {
+        foreach vcc {2.66 2.94} {
+            foreach temperature {0 125} {
+                lappend values [list [odcml::check::bias_scale $corner $vcc $temperature] "$corner $vcc $temperature"]
+            }
+        }
+    }
+    list [lindex [lsort -real -index 0 $values] end 1] [lindex [lsort -real -decreasing -index 0 [lreverse $values]] 0 1]
+} -result {{hbt_bcs 2.94 125} {hbt_bcs 2.94 125}}
+
 set failed [expr {$tcltest::numTests(Failed) > 0}]
 tcltest::cleanupTests
 exit $failed

@@ -19,6 +19,7 @@ namespace eval odcml::bias {
 proc odcml::bias::solve {stack corner vcc temperature} {
     dict with stack {}
     set current $reference_a
+    set settled 0
     for {set step 0} {$step < 50} {incr step} {
         set vb [expr {[odcml::check::vbe npn13G2v $corner $temperature [expr {$current / $replica_nx}]] + $current * $re_ohms}]
         set follower [expr {$vb / $pulldown_ohms}]
@@ -28,9 +29,13 @@ proc odcml::bias::solve {stack corner vcc temperature} {
             error "the reference has no headroom at [odcml::check::condition_label $corner $vcc $temperature]"
         }
         if {abs($next - $current) < 1e-9} {
+            set settled 1
             break
         }
         set current [expr {($current + $next) / 2.0}]
+    }
+    if {!$settled} {
+        error "the reference loop does not settle in 50 steps at [odcml::check::condition_label $corner $vcc $temperature]"
     }
     dict create current $current vb $vb x $x emitter [expr {$current * $re_ohms}] follower $follower
 }

@@ -11,8 +11,9 @@ and Brewer's transimpedance-transconductance logic (ZGL).
 The library runs from one supply, VCC = 2.8 V +/- 5 % (2.66 to 2.94 V), with VEE = 0 V
 on the substrate. Logic pins are at CML levels, high at VCC and low at VCC - 0.3 V.
 Switching devices are npn13G2 and current sources are npn13G2V, biased from a shared
-rail VB. doc/design.rst explains the supply, the levels and the slice template, and
-doc/design_review.rst holds the review of the plan.
+rail VB. doc/design.rst explains the supply, the levels, the slice template, the
+characterisation, the bias cell and the benches, doc/headroom.rst reports every
+device's headroom, and doc/design_review.rst holds the review of the plan.
 
 ## Cells
 
@@ -47,12 +48,14 @@ the shared lock and never edited). Its last line is the verdict, and only
 ## Set-up
 
 ```
-make        # builds every view of every cell into build/
-make test   # runs the project's tests and signoff run
+make          # builds every view of every cell into build/
+make headroom # our own headroom run at the fast HBT model, 2.94 V and 125 C
+make test     # runs the project's tests, the headroom run and signoff run
 ```
 
 `make` also extracts each layout with `signoff extract` and characterises the
 extracted netlists, one ngspice process per cell and corner (`make JOBS=N` sets how
 many run at once; the default is the number of cores). `make update` copies the
-rebuilt schematics, netlists, LEF, Liberty and Verilog over the committed ones. `signoff run` fails when a committed view differs from the rebuilt one,
+rebuilt schematics, netlists, LEF, Liberty, Verilog and bench decks over the
+committed ones. `signoff run` fails when a committed view differs from the rebuilt one,
 so run it and commit after changing a cell or the generator.
