@@ -81,7 +81,7 @@ Hand check
 ``tests/headroom.test`` runs the same deck at the typical model, 2.94 V and 0 C, and
 compares the Vce of odcml_buf_1's tail with VCC minus the on pair device's Vbe minus
 the tail current times 150 ohm, the current taken from the bias cell's loop as the
-generator solves it and the Vbe from the generator's table: 1.876 V by hand against
+generator solves it and the Vbe from the generator's table: 1.876 V from the formula against
 1.875 V from ngspice.
 
 The generator's own check

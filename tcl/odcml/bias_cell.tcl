@@ -158,11 +158,7 @@ proc odcml::layout::bias_cell {description} {
     set stack [dict get $description stack]
     set reference [dict get $stack reference_a]
 
-    foreach entry [dict get $description devices] {
-        if {[dict exists $entry segments] && [dict get $entry segments] > 1} {
-            error "odcml: [dict get $description name]: resistors of more than one segment are not drawn yet"
-        }
-    }
+    single_segments $description
 
     set replica [device_key [device $description Q1]]
     set follower [device_key [device $description Q2]]

@@ -206,6 +206,15 @@ proc odcml::layout::tail_wiring {tail tail_x tail_y degeneration re_x current} {
     rect metal3 [expr {$base_x - 0.25}] [expr {$base_y - 0.2}] [expr {$base_x + 0.25}] [odcml::template::vb_y]
 }
 
+# Resistors of more than one segment in series are not drawn yet
+proc odcml::layout::single_segments {description} {
+    foreach entry [dict get $description devices] {
+        if {[dict exists $entry segments] && [dict get $entry segments] > 1} {
+            error "odcml: [dict get $description name]: resistors of more than one segment are not drawn yet"
+        }
+    }
+}
+
 proc odcml::layout::wire_width {layer current} {
     variable density
     expr {max(0.3, ceil($current / [dict get $density $layer] / 0.05 - 1e-9) * 0.05)}
@@ -244,11 +253,7 @@ proc odcml::layout::cml_buffer {description} {
     set right_track [expr {$centre + $odcml::template::site_width / 2.0}]
     set tail_current [dict get $description stack tail_a]
 
-    foreach entry [dict get $description devices] {
-        if {[dict exists $entry segments] && [dict get $entry segments] > 1} {
-            error "odcml: [dict get $description name]: loads of more than one segment are not drawn yet"
-        }
-    }
+    single_segments $description
 
     set pair [device_key [device $description Q1]]
     set tail [device_key [device $description Q3]]
