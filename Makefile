@@ -10,9 +10,9 @@ SOURCES := $(wildcard cells/*.tcl tcl/odcml/*.tcl)
 COMMITTED := xschem netlists lef lib verilog benches
 JOBS ?= $(shell nproc)
 
-.PHONY: all devices layout schematic extract characterise verilog table benches headroom update test unit signoff clean
+.PHONY: all devices layout schematic extract characterise verilog table benches block headroom update test unit signoff clean
 
-all: devices layout schematic extract characterise verilog table benches
+all: devices layout schematic extract characterise verilog table benches block
 
 build/devices/odcml_devices.gds: $(SOURCES) scripts/devices.tcl scripts/devices.py
 	$(STAGE) devices $(TCLSH) scripts/devices.tcl
@@ -52,6 +52,10 @@ verilog: build/characterise.stamp
 benches:
 	$(STAGE) benches $(TCLSH) scripts/benches.tcl
 
+# The routed block of every row cell, from the layouts just built
+block: build/layout.stamp
+	$(STAGE) block bash -c 'set -o pipefail; $(TCLSH) scripts/block.tcl && openroad -no_init -exit block/block.tcl 2>&1 | tee build/block/openroad.log | grep -E "placed at|router violations|^block |ERROR|Error" && klayout -b -r block/stream.py'
+
 # The Vbe table is committed under tcl/odcml; this copy lets signoff compare them.
 table:
 	mkdir -p build
@@ -60,6 +64,7 @@ table:
 # Copy the rebuilt views over the committed ones; commit the result.
 update: all
 	for view in $(COMMITTED); do mkdir -p $$view; cp build/$$view/* $$view/; done
+	cp build/block/odcml_block.v block/
 
 # Our own headroom run at the fast HBT model, 2.94 V and 125 C
 headroom: build/extract.stamp

@@ -1,5 +1,5 @@
-# Rails bench, run by signoff at each corner: a row of the built cells on
-# resistor networks of its rails, VEE shift and worst current density
+# Rails bench, run by signoff at each corner: the supply rails of a row of
+# the built cells and of the routed block, VEE shift and worst current density
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require odcml
@@ -20,13 +20,27 @@ if {[catch {
         }
     }
     set header [list ".include \"$env(SIGNOFF_HEADER)\""]
-    set figures [odcml::rails::run $header $netlists $names $env(SIGNOFF_CORNER) lef/{cell}.lef $env(SIGNOFF_DIR)]
-    dict with figures {}
-    puts [format "vee_shift_mv = %.3f" $vee_shift_mv]
-    puts [format "density_share = %.3f" $density_share]
-    puts [format "row of %d cells, %.2f um, on rails shared by two rows; straps every %g um" $cells $length_um $odcml::rails::strap_pitch]
-    puts "VEE shift is largest at $vee_shift_at"
-    puts [format "density is highest on the %s (%.3f mA)" $density_at $density_current_ma]
+    set row [odcml::rails::run $header $netlists $names $env(SIGNOFF_CORNER) lef/{cell}.lef $env(SIGNOFF_DIR)]
+    set block [odcml::rails::run_block $header $netlists build/block/odcml_block.def $env(SIGNOFF_CORNER) \
+        lef/{cell}.lef $env(SIGNOFF_DIR)]
+
+    # The figures are the worse of the row and the routed block
+    set runs [list row $row block $block]
+    foreach key {vee_shift_mv density_share} {
+        lassign [odcml::rails::worst_of $runs $key] value where
+        puts [format "%s = %.3f" $key $value]
+        puts "$key is set by the $where"
+    }
+    dict with row {
+        puts [format "row: %d cells, %.2f um, on rails shared by two rows; straps every %g um" $cells $length_um $odcml::rails::strap_pitch]
+        puts [format "row: VEE shift %.3f mV at %s" $vee_shift_mv $vee_shift_at]
+        puts [format "row: density %.3f on the %s (%.3f mA)" $density_share $density_at $density_current_ma]
+    }
+    dict with block {
+        puts [format "block: %d cells of build/block/odcml_block.def" $cells]
+        puts [format "block: VEE shift %.3f mV at %s" $vee_shift_mv $vee_shift_at]
+        puts [format "block: density %.3f on the %s (%.3f mA)" $density_share $density_at $density_current_ma]
+    }
 } message]} {
     puts stderr $message
     exit 1

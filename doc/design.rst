@@ -155,7 +155,7 @@ schematic    tcl/odcml/schematic.tcl (xschem 3.4)     yes                       
 netlist      ``xschem -n`` from the schematic         yes                        ``netlists/NAME.spice``
 devices      scripts/devices.py, the kit's PCells     no                         ``build/devices/``
 layout       tcl/odcml/layout.tcl in Magic            no                         ``build/gds/NAME.gds``
-LEF          Magic ``lef write``; site from Tcl       yes                        ``lef/NAME.lef``, ``lef/odcml_site.lef``
+LEF          Magic ``lef write``; pins, site in Tcl   yes                        ``lef/NAME.lef``, ``lef/odcml_site.lef``
 extracted    ``signoff extract``                      no                         ``build/extracted/NAME.spice``
 Liberty      tcl/odcml/characterise.tcl, liberty.tcl  yes                        ``lib/odcml_tt.lib``, ``lib/odcml_ss.lib``
 Verilog      tcl/odcml/verilog.tcl, delays from tt    yes                        ``verilog/NAME.v``
@@ -174,12 +174,30 @@ GDS with ``gds readonly true``, places the devices by their origin and draws the
 wiring, rails and pins around them. Magic's own npn generator is not used, because
 its GDS fails the kit's DRC deck.
 
+LEF pins
+~~~~~~~~
+
+Magic's ``lef write`` gives each pin every shape of its net, so the signal pins came
+out with Metal1 and the GatPoly of resistor heads, and VB as a signal pin with an
+antenna gate area. The layout build rewrites the LEF straight after it:
+
+- signal pins (A, A_N, Y, Y_N, T, T_N) keep Metal2 and above, so the router reaches
+  them only on their tracks;
+- VB becomes an INOUT power pin without antenna figures and keeps Metal3 and above,
+  the mid-row rail that the block's VB strap drops onto;
+- VCC and VEE keep everything but GatPoly, which no pin keeps.
+
+Every shape a pin gives up moves into OBS on its own layer. A pin with no shape left,
+or any line inside the MACRO that the rewrite does not know, stops the build and
+leaves no LEF behind.
+
 Parameter checks
 ~~~~~~~~~~~~~~~~
 
 A description is refused, with a message naming the cell and the parameter, and
 nothing is written when:
 
+- a parameter is given twice;
 - nx is not an integer from 1 to 10 (the npn13G2 model's range);
 - tail_ma is not positive, is above ICMAX (3.5 mA per Nx, process specification
   section 3.1), or needs an npn13G2V tail above Nx = 4 (0.5 mA per Nx per um of El, El = 2.5 um);

@@ -49,6 +49,27 @@ foreach {script written} {
     } -result {1 1 0}
 }
 
+set twice_nx {odcml::cell odcml_bad_1 cml_buffer {
+    nx 1
+    tail_ma 1.0
+    nx 2
+    load rppd
+    swing 0.3
+}}
+
+# odcml_bad_1 sorts before every cell of the library, so nothing is written
+foreach script {verilog.tcl schematic.tcl} {
+    test refuse-twice-$script "$script exits non-zero on nx given twice, names the parameter and writes nothing" -setup {
+        set folder [tree_with odcml_bad_1 $twice_nx]
+    } -body {
+        lassign [run $folder $script] status output
+        set written [glob -nocomplain -types f -directory [file join $folder build] */*]
+        list $status [string match "*odcml_bad_1: parameter nx is given twice*" $output] $written
+    } -cleanup {
+        file delete -force $folder
+    } -result {1 1 {}}
+}
+
 test refuse-missing-topology {a description with an unknown topology is refused} -setup {
     set folder [tree_with odcml_bad_1 {odcml::cell odcml_bad_1 nokit_buffer {nx 1}}]
 } -body {

@@ -443,6 +443,32 @@ test bias-scale-order {the reference current is highest at the fast model, 2.94 
     list [lindex [lsort -real -index 0 $values] end 1] [lindex [lsort -real -decreasing -index 0 [lreverse $values]] 0 1]
 } -result {{hbt_bcs 2.94 125} {hbt_bcs 2.94 125}}
 
+# Cell registration
+
+proc register_refusal {name parameters} {
+    if {[catch {odcml::cell $name cml_buffer $parameters} message]} {
+        return $message
+    }
+    return accepted
+}
+
+test cell-distinct {a description with distinct parameters is registered} -body {
+    list [register_refusal cell_test {nx 1 tail_ma 1.0 load rppd swing 0.3}] [dict get $odcml::registered cell_test parameters nx]
+} -result {accepted 1}
+
+test cell-twice {a parameter given twice is refused and named} -body {
+    register_refusal cell_twice {nx 1 tail_ma 1.0 nx 2 load rppd swing 0.3}
+} -result {odcml: cell_twice: parameter nx is given twice}
+
+test cell-twice-same {a parameter given twice with the same value is refused too} -body {
+    register_refusal cell_twice {swing 0.3 nx 1 tail_ma 1.0 load rppd swing 0.3}
+} -result {odcml: cell_twice: parameter swing is given twice}
+
+test cell-twice-unregistered {a refused description is not registered} -body {
+    register_refusal cell_twice {nx 1 nx 1}
+    dict exists $odcml::registered cell_twice
+} -result 0
+
 set failed [expr {$tcltest::numTests(Failed) > 0}]
 tcltest::cleanupTests
 exit $failed

@@ -48,12 +48,12 @@ test widths-no-size {a LEF with no SIZE line fails} -body {
 # Parsing
 
 test parse-missing {a node with no voltage fails} -body {
-    refusal {odcml::rails::parse "node a 0.1" {a b}}
+    refusal {odcml::rails::parse "v(a) = 1.000000000000e-01" {a b}}
 } -result {odcml: rails: no voltage for node b}
 
 test parse-garbled {a voltage that is no number fails} -body {
-    refusal {odcml::rails::parse "node a nan" {a}}
-} -result {odcml: rails: node a has no voltage in 'node a nan'}
+    refusal {odcml::rails::parse "v(a) = nan" {a}}
+} -result {odcml: rails: node a has no voltage in 'v(a) = nan'}
 
 # Worst density and VEE shift, picked in either order
 
@@ -118,9 +118,9 @@ test hand-shift {the VEE shift over one strap span is the distributed-load figur
         lappend lines "i$node 0 $node 1m"
         lappend nodes $node
     }
-    lappend lines ".control" "op"
+    lappend lines ".control" "set numdgt=12" "op"
     foreach node $nodes {
-        lappend lines "echo \"node $node \$&v($node)\""
+        lappend lines "print v($node)"
     }
     lappend lines ".endc" ".end"
     set voltages [odcml::rails::parse [exec ngspice -b << [join $lines \n] 2>@1] $nodes]
@@ -132,4 +132,112 @@ test hand-shift {the VEE shift over one strap span is the distributed-load figur
     list [format %.3f [expr {$hand * 1000}]] [expr {abs($simulated - $hand) / $hand < 0.10}]
 } -result {0.489 1}
 
+# The routed block's DEF
+
+set small [file join $root tests cases block_small.def]
+
+proc def_variant {map} {
+    global small
+    set channel [open $small]
+    set text [read $channel]
+    close $channel
+    set path [file join [tcltest::temporaryDirectory] odcml_variant.def]
+    set channel [open $path w]
+    puts -nonewline $channel [string map $map $text]
+    close $channel
+    return $path
+}
+
+test def-read {the reader finds rows, cells, via cuts and the grid's wires} -body {
+    set def [odcml::block::read_def $small]
+    list [dict size [dict get $def rows]] [dict get $def components bias_1] \
+        [dict get $def vias via5_6_3000_3000_3_3_840_840] \
+        [llength [dict get $def wires VEE]] [lindex [dict get $def wires VCC] 1] [llength [dict get $def placed VB]]
+} -result {2 {odcml_bias_1 4.8 27.48 FS} {TopVia1 9} 3 {Metal5 3.0 4.8 27.48 44.8 27.48} 6}
+
+test def-missing {a missing DEF fails} -body {
+    refusal {odcml::block::read_def [file join $root tests cases nokit.def]}
+} -match glob -result {odcml: block: cannot read *nokit.def}
+
+test def-count {a section holding fewer items than it says fails} -body {
+    refusal {odcml::block::read_def [def_variant {{COMPONENTS 2 ;} {COMPONENTS 3 ;}}]}
+} -match glob -result {odcml: block: *: COMPONENTS says 3, holds 2}
+
+test def-garbled-wire {a wire that does not read fails} -body {
+    refusal {odcml::block::read_def [def_variant {{( 44800 4800 )} {( 44800 )}}]}
+} -match glob -result {odcml: block: *: unread wiring of VEE: *}
+
+test def-undefined-via {a via with no definition fails} -body {
+    refusal {odcml::block::read_def [def_variant {{STRIPE ( 40000 4800 ) via5_6_3000_3000_3_3_840_840} {STRIPE ( 40000 4800 ) via_nokit}}]}
+} -match glob -result {odcml: block: *: special net VEE uses undefined via via_nokit}
+
+set small_widths [odcml::rails::widths {odcml_buf_1 odcml_bias_1} lef/{cell}.lef]
+
+test block-nodes {each cell hangs on its own rails: VEE below an N cell, above an FS one} -body {
+    set network [odcml::rails::block_network [odcml::block::read_def $small] $small_widths tt]
+    list [dict get $network nodes buf_1_0] [dict get $network nodes bias_1 VEE] [llength [dict get $network taps]]
+} -result {{VB vb_metal3_16140_12000 VCC vcc_metal1_27480_12000 VEE vee_metal1_4800_12000} vee_metal1_50160_15360 4}
+
+test block-no-line {a cell whose rail has no followpin fails} -body {
+    set path [def_variant {{NEW Metal5 3000 + SHAPE FOLLOWPIN ( 4800 50160 ) ( 44800 50160 )} {}}]
+    refusal {odcml::rails::block_network [odcml::block::read_def $path] $small_widths tt}
+} -result {odcml: rails: bias_1 has its VEE at 50.16 um, where the block has no VEE wire}
+
+test block-rotated {a cell placed out of a row's orientations fails} -body {
+    set path [def_variant {{( 4800 4800 ) N ;} {( 4800 4800 ) E ;}}]
+    refusal {odcml::rails::block_network [odcml::block::read_def $path] $small_widths tt}
+} -result {odcml: rails: buf_1_0 is placed E, not in a row}
+
+test block-no-width {a cell with no LEF width fails} -body {
+    refusal {odcml::rails::block_network [odcml::block::read_def $small] [dict create odcml_buf_1 14.4] tt}
+} -result {odcml: rails: no width for odcml_bias_1 (bias_1)}
+
+# The worse of the row and the block, in either order
+
+test worst-of-order {the larger figure wins in either order} -body {
+    list [odcml::rails::worst_of {row {a 1.0} block {a 2.5}} a] [odcml::rails::worst_of {block {a 2.5} row {a 1.0}} a]
+} -result {{2.5 block} {2.5 block}}
+
+test worst-of-missing {a run without the figure fails} -body {
+    refusal {odcml::rails::worst_of {row {a 1.0} block {b 2.5}} a}
+} -result {odcml: rails: the block run has no a}
+
+# Hand check of the block network: 1 mA drawn at odcml_buf_1's centre
+# (12 um) with ideal via stacks. Metal1 runs beside Metal5 from the centre
+# to the stack at 14 um, also by way of the stack at 10 um, then both layers
+# carry it to the last stack at 18 um, Metal5 alone to the VEE strap at
+# 40 um, nine TopVia1 cuts, and the strap's two ends in parallel (1.5 um
+# down and 46.74 um up, 3 um wide).
+test hand-block {the VEE rise at the cell is the series-parallel figure within 2 per cent} -body {
+    set network [odcml::rails::block_network [odcml::block::read_def $small] $small_widths hand]
+    set lines [list "* block rail hand check"]
+    foreach resistor [dict get $network resistors] {
+        lassign $resistor name from to ohms
+        if {[string match vee* $name]} {
+            lappend lines "r$name $from $to $ohms"
+        }
+    }
+    foreach tap [dict get $network taps] {
+        lassign $tap node net
+        if {$net eq "VEE"} {
+            lappend lines "v$node $node 0 0"
+        }
+    }
+    set node [dict get $network nodes buf_1_0 VEE]
+    lappend lines "iload 0 $node 1m" ".control" "set numdgt=12" "op" "print v($node)" ".endc" ".end"
+    set simulated [dict get [odcml::rails::parse [exec ngspice -b << [join $lines \n] 2>@1] [list $node]] $node]
+    set r1 [expr {[dict get $odcml::rails::resistance tt metal1] / 3.0}]
+    set r5 [expr {[dict get $odcml::rails::resistance tt metal5] / 3.0}]
+    set parallel [expr {$r1 * $r5 / ($r1 + $r5)}]
+    set left [expr {2 * $r1}]
+    set right [expr {2 * $r1 + 4 * $r5}]
+    set strap_down [expr {[dict get $odcml::rails::resistance tt topmetal1] * 1.5 / 3.0}]
+    set strap_up [expr {[dict get $odcml::rails::resistance tt topmetal1] * 46.74 / 3.0}]
+    set ohms [expr {$left * $right / ($left + $right) + 4 * $parallel + 22 * $r5 \
+        + [dict get $odcml::rails::resistance tt topvia1] / 9.0 + $strap_down * $strap_up / ($strap_down + $strap_up)}]
+    set hand [expr {1e-3 * $ohms}]
+    list [format %.3f [expr {$hand * 1000}]] [expr {abs($simulated - $hand) / $hand < 0.02}]
+} -result {1.017 1}
+
+file delete -force [file join [tcltest::temporaryDirectory] odcml_variant.def]
 cleanupTests

@@ -1,5 +1,6 @@
 # Magic layout of the cells: kit devices from the device library, our own
-# wiring, rails and pins. The procs here run inside Magic.
+# wiring, rails and pins. The procs here run inside Magic, except the LEF
+# repair, which is plain text work.
 
 namespace eval odcml::layout {
     variable geometry {}
@@ -8,6 +9,10 @@ namespace eval odcml::layout {
     # Metal current limits at 105 C (process specification section 2.15), A/um
     variable density {metal1 1.0e-3 metal2 2.0e-3 metal3 2.0e-3 metal4 2.0e-3 metal5 2.0e-3}
     variable via_current 0.4e-3
+
+    # LEF layers from the bottom, in the order that ports and OBS list them
+    variable lef_layers {GatPoly Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
+    variable macro_keywords {CLASS FOREIGN ORIGIN SIZE SYMMETRY SITE}
 }
 
 # Device library keys
@@ -334,12 +339,228 @@ proc odcml::layout::cml_buffer {description} {
     return $width
 }
 
-proc odcml::layout::mark_generated {path line} {
-    set channel [open $path r]
+# LEF repair
+
+# Magic gives each pin every shape of its net. A pin keeps its layer and the
+# layers above: Metal2 for signals, so the router lands on their tracks only,
+# Metal3 for the bias rail, and Metal1 for the supplies. Everything under
+# that goes into OBS.
+proc odcml::layout::lowest_pin_layer {name pin} {
+    set use signal
+    if {[dict exists $pin use]} {
+        set use [dict get $pin use]
+    }
+    switch -- $use {
+        signal {return Metal2}
+        bias {return Metal3}
+        power - ground {return Metal1}
+    }
+    error "odcml: pin $name has an unknown use '$use'"
+}
+
+proc odcml::layout::lef_rect {words where} {
+    if {[llength $words] != 6 || [lindex $words end] ne ";"} {
+        error "odcml: $where: a RECT needs four coordinates"
+    }
+    foreach value [lrange $words 1 4] {
+        if {![string is double -strict $value]} {
+            error "odcml: $where: RECT coordinate '$value' is no number"
+        }
+    }
+    join $words " "
+}
+
+proc odcml::layout::lef_layer {words where} {
+    variable lef_layers
+    if {[llength $words] != 3 || [lindex $words end] ne ";"} {
+        error "odcml: $where: garbled LAYER statement"
+    }
+    set layer [lindex $words 1]
+    if {$layer ni $lef_layers} {
+        error "odcml: $where: unknown layer $layer"
+    }
+    return $layer
+}
+
+# Shapes as layer -> rectangle lines, written in the fixed layer order
+proc odcml::layout::lef_shapes {shapes indent} {
+    variable lef_layers
+    set lines {}
+    foreach layer $lef_layers {
+        if {[dict exists $shapes $layer] && [llength [dict get $shapes $layer]]} {
+            lappend lines "$indent  LAYER $layer ;"
+            foreach rect [dict get $shapes $layer] {
+                lappend lines "$indent    $rect"
+            }
+        }
+    }
+    return $lines
+}
+
+proc odcml::layout::lef_pin {name header ports} {
+    set lines [list "  PIN $name" {*}$header]
+    foreach port $ports {
+        lappend lines "    PORT" {*}[lef_shapes $port "    "] "    END"
+    }
+    lappend lines "  END $name"
+}
+
+# Magic's LEF text with the pins cut down to their routing layers. Any line
+# inside a MACRO that Magic is not known to write is an error, so a change in
+# Magic's output stops the build instead of passing through unread.
+proc odcml::layout::repair_lef_text {text pins source} {
+    variable lef_layers
+    variable macro_keywords
+    set lines {}
+    set state outside
+    set macros 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where "$source line $number"
+        set words [regexp -all -inline {\S+} $line]
+        set first [lindex $words 0]
+        if {$state ne "outside" && $words eq ""} {
+            continue
+        }
+        switch -- $state {
+            outside {
+                if {$first eq "MACRO"} {
+                    if {[llength $words] != 2} {
+                        error "odcml: $where: garbled MACRO statement"
+                    }
+                    set macro [lindex $words 1]
+                    set obstructions {}
+                    set written {}
+                    set state macro
+                    incr macros
+                }
+                lappend lines $line
+            }
+            macro {
+                if {$first in $macro_keywords && [lindex $words end] eq ";"} {
+                    lappend lines $line
+                } elseif {$first eq "PIN" && [llength $words] == 2} {
+                    set pin [lindex $words 1]
+                    if {![dict exists $pins $pin]} {
+                        error "odcml: $where: pin $pin is not a pin of the description"
+                    }
+                    if {$pin in $written} {
+                        error "odcml: $where: pin $pin appears twice"
+                    }
+                    set lowest [lsearch $lef_layers [lowest_pin_layer $pin [dict get $pins $pin]]]
+                    set use [expr {[dict exists $pins $pin use] ? [dict get $pins $pin use] : "signal"}]
+                    set header {}
+                    if {$use eq "bias"} {
+                        lappend header "    DIRECTION INOUT ;" "    USE POWER ;"
+                    }
+                    set ports {}
+                    set state pin
+                } elseif {$words eq "OBS"} {
+                    set layer ""
+                    set state obs
+                } elseif {$first eq "END" && [llength $words] == 2} {
+                    if {[lindex $words 1] ne $macro} {
+                        error "odcml: $where: END [lindex $words 1] inside MACRO $macro"
+                    }
+                    foreach pin [dict keys $pins] {
+                        if {$pin ni $written} {
+                            error "odcml: $source: pin $pin of the description is not in MACRO $macro"
+                        }
+                    }
+                    if {[llength $obstructions]} {
+                        lappend lines "  OBS" {*}[lef_shapes $obstructions "    "] "  END"
+                    }
+                    lappend lines $line
+                    set state outside
+                } else {
+                    error "odcml: $where: unexpected line in MACRO $macro: [string trim $line]"
+                }
+            }
+            pin {
+                if {$first in {DIRECTION USE SHAPE} || [string match ANTENNA* $first]} {
+                    if {[lindex $words end] ne ";" || [llength $words] < 3} {
+                        error "odcml: $where: garbled $first statement in PIN $pin"
+                    }
+                    if {$use ne "bias" || $first eq "SHAPE"} {
+                        lappend header $line
+                    }
+                } elseif {$words eq "PORT"} {
+                    set port {}
+                    set layer ""
+                    set state port
+                } elseif {$first eq "END" && [llength $words] == 2} {
+                    if {[lindex $words 1] ne $pin} {
+                        error "odcml: $where: END [lindex $words 1] inside PIN $pin"
+                    }
+                    if {![llength $ports]} {
+                        error "odcml: $where: pin $pin has no PORT"
+                    }
+                    lappend lines {*}[lef_pin $pin $header $ports]
+                    lappend written $pin
+                    set state macro
+                } else {
+                    error "odcml: $where: unexpected line in PIN $pin: [string trim $line]"
+                }
+            }
+            port {
+                if {$first eq "LAYER"} {
+                    set layer [lef_layer $words $where]
+                } elseif {$first eq "RECT"} {
+                    if {$layer eq ""} {
+                        error "odcml: $where: RECT before any LAYER in PIN $pin"
+                    }
+                    set rect [lef_rect $words $where]
+                    if {[lsearch $lef_layers $layer] < $lowest} {
+                        dict lappend obstructions $layer $rect
+                    } else {
+                        dict lappend port $layer $rect
+                    }
+                } elseif {$words eq "END"} {
+                    if {![dict size $port]} {
+                        error "odcml: $where: pin $pin has no shape left on [lindex $lef_layers $lowest] or above"
+                    }
+                    lappend ports $port
+                    set state pin
+                } else {
+                    error "odcml: $where: unexpected line in PIN $pin: [string trim $line]"
+                }
+            }
+            obs {
+                if {$first eq "LAYER"} {
+                    set layer [lef_layer $words $where]
+                } elseif {$first eq "RECT"} {
+                    if {$layer eq ""} {
+                        error "odcml: $where: RECT before any LAYER in OBS"
+                    }
+                    dict lappend obstructions $layer [lef_rect $words $where]
+                } elseif {$words eq "END"} {
+                    set state macro
+                } else {
+                    error "odcml: $where: unexpected line in OBS: [string trim $line]"
+                }
+            }
+        }
+    }
+    if {$state ne "outside"} {
+        error "odcml: $source: ends inside MACRO $macro"
+    }
+    if {!$macros} {
+        error "odcml: $source: no MACRO"
+    }
+    join $lines \n
+}
+
+# The file is rewritten only once the whole repair has succeeded
+proc odcml::layout::repair_lef {path pins first_line} {
+    if {[catch {open $path r} channel]} {
+        error "odcml: cannot read LEF $path: $channel"
+    }
     set text [read $channel]
     close $channel
+    set repaired [repair_lef_text $text $pins [file tail $path]]
     set channel [open $path w]
-    puts -nonewline $channel "$line\n$text"
+    puts -nonewline $channel "$first_line\n$repaired"
     close $channel
 }
 
@@ -359,6 +580,12 @@ proc odcml::layout::build {description gds_path lef_path} {
     property LEFsymmetry "X Y"
     gds write $gds_path
     lef write $lef_path
-    mark_generated $lef_path "# Generated by odcml from cells/$name.tcl through Magic's lef write; do not edit"
+
+    # Magic's unrepaired LEF must not stay behind for make update to copy
+    set first_line "# Generated by odcml from cells/$name.tcl: Magic's lef write, pins cut to their routing layers; do not edit"
+    if {[catch {repair_lef $lef_path [dict get $description pins] $first_line} message]} {
+        file delete $lef_path
+        error $message
+    }
     return $width
 }

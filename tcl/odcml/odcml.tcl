@@ -6,7 +6,7 @@ namespace eval odcml {
     variable registered {}
 }
 
-foreach part {template devices topology checks schematic layout verilog characterise liberty bias_cell benches headroom rails} {
+foreach part {template devices topology checks schematic layout verilog characterise liberty bias_cell benches headroom rails block} {
     if {[file exists [file join $odcml::here $part.tcl]]} {
         source [file join $odcml::here $part.tcl]
     }
@@ -20,6 +20,13 @@ proc odcml::cell {name topology parameters} {
     variable registered
     if {[llength $parameters] % 2} {
         error "odcml: $name: parameters must be name and value pairs"
+    }
+    set given {}
+    foreach {parameter value} $parameters {
+        if {$parameter in $given} {
+            error "odcml: $name: parameter $parameter is given twice"
+        }
+        lappend given $parameter
     }
     dict set registered $name [dict create name $name topology $topology parameters $parameters]
 }

@@ -15,13 +15,13 @@ namespace eval odcml::rails {
     # extraction values at tt and its tech LEF's values at ss. Neither has a
     # temperature coefficient.
     variable resistance {
-        tt {metal1 0.110 metal3 0.088 metal5 0.088 via 9.0}
-        ss {metal1 0.135 metal3 0.103 metal5 0.103 via 20.0}
+        tt {metal1 0.110 metal3 0.088 metal5 0.088 via 9.0 topmetal1 0.018 topvia1 2.2}
+        ss {metal1 0.135 metal3 0.103 metal5 0.103 via 20.0 topmetal1 0.021 topvia1 4.0}
     }
 
     # Current limits (process specification section 2.15): A per um of
     # width, or A per cut
-    variable limits {metal1 1.0e-3 metal3 2.0e-3 metal5 2.0e-3 via 0.4e-3}
+    variable limits {metal1 1.0e-3 metal3 2.0e-3 metal5 2.0e-3 topmetal1 15.0e-3 via 0.4e-3 topvia1 1.4e-3}
 }
 
 # The row: the bias cell at the left, then the cells with logic in library
@@ -149,52 +149,60 @@ proc odcml::rails::deck {header netlists descriptions cells corner} {
     variable rows
     set vcc [network vcc $cells $corner]
     set vee [network vee $cells $corner]
-    set lines [list "* rails of a row of odcml cells at $corner" {*}$header]
+    set resistors [concat [dict get $vcc resistors] [dict get $vee resistors]]
+    set taps [concat [lmap tap [dict get $vcc taps] {list $tap VCC}] [lmap tap [dict get $vee taps] {list $tap VEE}]]
+    set instances {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set vb [bias_network $cells $corner $row]
+        lappend resistors {*}[dict get $vb resistors]
+        foreach cell $cells index [odcml::characterise::range [llength $cells]] {
+            set supplies [dict create VCC [lindex [dict get $vcc cell_nodes] $index] \
+                VEE [lindex [dict get $vee cell_nodes] $index] VB [lindex [dict get $vb cell_nodes] $index]]
+            lappend instances [instance "x${row}_$index" [dict get $descriptions [lindex $cell 0]] $supplies]
+        }
+    }
+    write_deck "rails of a row of odcml cells at $corner" $header $netlists $resistors $taps $instances \
+        [deck_nodes $cells $corner]
+}
+
+# The deck around a network: A held high, every tap on its supply, one
+# operating point, every node printed in full
+proc odcml::rails::write_deck {title header netlists resistors taps instances nodes} {
+    set lines [list "* $title" {*}$header]
     foreach netlist $netlists {
         lappend lines ".include \"[file normalize $netlist]\""
     }
     lappend lines "vsupply vcc 0 {vdd}" "va a 0 {vdd}" "van a_n 0 {vdd - 0.3}"
-    foreach resistor [concat [dict get $vcc resistors] [dict get $vee resistors]] {
+    foreach resistor $resistors {
         lassign $resistor name from to ohms
         lappend lines "r$name $from $to [format %.6g $ohms]"
     }
-    foreach tap [dict get $vcc taps] {
-        lappend lines "vtap_$tap vcc $tap 0"
+    foreach tap $taps {
+        lassign $tap node net
+        lappend lines [expr {$net eq "VCC" ? "vtap_$node vcc $node 0" : "vtap_$node $node 0 0"}]
     }
-    foreach tap [dict get $vee taps] {
-        lappend lines "vtap_$tap $tap 0 0"
-    }
-
-    for {set row 0} {$row < $rows} {incr row} {
-        set vb [bias_network $cells $corner $row]
-        foreach resistor [dict get $vb resistors] {
-            lassign $resistor name from to ohms
-            lappend lines "r$name $from $to [format %.6g $ohms]"
-        }
-        foreach cell $cells index [odcml::characterise::range [llength $cells]] {
-            set name [lindex $cell 0]
-            set description [dict get $descriptions $name]
-            set connections {}
-            foreach port [dict get $description ports] {
-                switch -- $port {
-                    VCC {lappend connections [lindex [dict get $vcc cell_nodes] $index]}
-                    VEE - T - T_N {lappend connections [lindex [dict get $vee cell_nodes] $index]}
-                    VB {lappend connections [lindex [dict get $vb cell_nodes] $index]}
-                    A {lappend connections a}
-                    A_N {lappend connections a_n}
-                    default {lappend connections "[string tolower $port]_${row}_$index"}
-                }
-            }
-            lappend lines "x${row}_$index [join $connections] $name"
-        }
-    }
-
-    lappend lines ".control" "set num_threads=1" "op"
-    foreach node [deck_nodes $cells $corner] {
-        lappend lines "echo \"node $node \$&v($node)\""
+    lappend lines {*}$instances ".control" "set num_threads=1" "set numdgt=12" "op"
+    foreach node $nodes {
+        lappend lines "print v($node)"
     }
     lappend lines ".endc" ".end"
     join $lines \n
+}
+
+# One cell on its supply nodes: A held high, the termination on VEE, any
+# other pin left to a node of its own
+proc odcml::rails::instance {label description supplies} {
+    set connections {}
+    foreach port [dict get $description ports] {
+        switch -- $port {
+            VCC - VEE - VB {lappend connections [dict get $supplies $port]}
+            T - T_N {lappend connections [dict get $supplies VEE]}
+            A {lappend connections a}
+            A_N {lappend connections a_n}
+            default {lappend connections [string tolower "${port}_$label"]}
+        }
+    }
+    return "$label [join $connections] [dict get $description name]"
 }
 
 # Every node of the rails and of the VB rails
@@ -234,24 +242,7 @@ proc odcml::rails::run {header netlists names corner lef_pattern folder} {
         dict set descriptions $name [odcml::describe $name]
     }
     set cells [row [dict values $descriptions] [widths $names $lef_pattern]]
-    file mkdir $folder
-    set out [open [file join $folder rails.sp] w]
-    puts $out [deck $header $netlists $descriptions $cells $corner]
-    close $out
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b rails.sp 2>@1} log]
-    } finally {
-        cd $here
-    }
-    set out [open [file join $folder rails.log] w]
-    puts $out $log
-    close $out
-    if {$status} {
-        error "odcml: rails: ngspice failed, see [file join $folder rails.log]"
-    }
+    set log [simulate $folder rails [deck $header $netlists $descriptions $cells $corner]]
     set voltages [parse $log [deck_nodes $cells $corner]]
 
     set resistors {}
@@ -269,11 +260,34 @@ proc odcml::rails::run {header netlists names corner lef_pattern folder} {
         length_um [expr {[lindex $cells end 1] + [lindex $cells end 2]}] cells [llength $cells]
 }
 
+# One operating point of a deck in folder: the log
+proc odcml::rails::simulate {folder name deck} {
+    file mkdir $folder
+    set out [open [file join $folder $name.sp] w]
+    puts $out $deck
+    close $out
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b $name.sp 2>@1} log]
+    } finally {
+        cd $here
+    }
+    set out [open [file join $folder $name.log] w]
+    puts $out $log
+    close $out
+    if {$status} {
+        error "odcml: rails: ngspice failed, see [file join $folder $name.log]"
+    }
+    return $log
+}
+
 # Node voltages from the deck's output; every expected node must be there
 proc odcml::rails::parse {log nodes} {
     set voltages {}
     foreach line [split $log \n] {
-        if {[regexp {^node (\S+) (\S+)\s*$} $line -> node value]} {
+        if {[regexp {^v\((\S+)\) = (\S+)\s*$} $line -> node value]} {
             if {![string is double -strict $value] || $value != $value} {
                 error "odcml: rails: node $node has no voltage in '$line'"
             }
@@ -318,6 +332,311 @@ proc odcml::rails::vee_shift {cell_nodes voltages} {
     }
     if {$worst eq ""} {
         error "odcml: rails: the row has no cell beside the bias cell"
+    }
+    return $worst
+}
+
+# The routed block
+
+proc odcml::rails::point {x} {
+    expr {round($x * 1000) / 1000.0}
+}
+
+# Resistors along sorted points of one wire: {name from to ohms capacity what}
+proc odcml::rails::chain {prefix points node_of ohms_per_um capacity what} {
+    set resistors {}
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        set from [lindex $points $index-1]
+        set to [lindex $points $index]
+        lappend resistors [list "${prefix}_$index" [{*}$node_of $from] [{*}$node_of $to] \
+            [expr {max(1e-6, $ohms_per_um * ($to - $from))}] $capacity \
+            [format "%s between %.2f and %.2f um" $what $from $to]]
+    }
+    return $resistors
+}
+
+proc odcml::rails::at {prefix a {b ""}} {
+    set name [format "%s_%d" $prefix [expr {round($a * 1000)}]]
+    if {$b ne ""} {
+        append name [format "_%d" [expr {round($b * 1000)}]]
+    }
+    return $name
+}
+
+# Resistor network of a routed block from its DEF (odcml::block::read_def)
+# and the cells' widths. Every rail line is a Metal5 followpin over the
+# Metal1 rails of the cells that touch it, joined by their via stacks; the
+# TopMetal1 straps meet the lines through their TopVia1 arrays and the VB
+# stripes through their via stacks. The VCC and VEE straps are fed at both
+# ends, where a chip's grid would reach them. Returns resistors, taps {node
+# net} and, per instance, {VCC node VEE node VB node}.
+proc odcml::rails::block_network {def widths corner} {
+    variable resistance
+    variable limits
+    variable cuts
+    variable levels
+    set values [dict get $resistance $corner]
+    set height $odcml::template::height
+    set rail_width $odcml::template::rail_width
+
+    # Each instance's rails and VB stripe
+    set attached {}
+    dict for {instance placement} [dict get $def components] {
+        lassign $placement master x y orient
+        if {![dict exists $widths $master]} {
+            error "odcml: rails: no width for $master ($instance)"
+        }
+        set width [dict get $widths $master]
+        switch -- $orient {
+            N - FN {set nets {VEE VCC}}
+            S - FS {set nets {VCC VEE}}
+            default {error "odcml: rails: $instance is placed $orient, not in a row"}
+        }
+        foreach net $nets y_rail [list $y [expr {$y + $height}]] {
+            dict lappend attached [list $net [point $y_rail]] [list $instance $x $width]
+        }
+        dict lappend attached [list VB [point [expr {$y + $height / 2.0}]]] [list $instance $x $width]
+    }
+
+    # Vias of each net at each place: {cut cuts} by net and point
+    set stacks_at {}
+    dict for {net vias} [dict get $def placed] {
+        foreach via $vias {
+            lassign $via name x y
+            dict lappend stacks_at [list $net [point $x] [point $y]] [dict get $def vias $name]
+        }
+    }
+
+    set resistors {}
+    set taps {}
+    set nodes {}
+    set lines {}
+    foreach {net wires} [dict get $def wires] {
+        foreach wire $wires {
+            lassign $wire layer width x0 y0 x1 y1
+            if {$y0 == $y1 && (($layer eq "Metal5" && $net in {VCC VEE}) || ($layer eq "Metal3" && $net eq "VB"))} {
+                lappend lines [list $net $layer $width [point $x0] [point $x1] [point $y0]]
+            }
+        }
+    }
+
+    # Rail lines and VB stripes
+    foreach line $lines {
+        lassign $line net layer width x0 x1 y
+        set key [list $net $y]
+        if {![dict exists $attached $key]} {
+            continue
+        }
+        set cells [dict get $attached $key]
+        dict unset attached $key
+        set sheet [dict get $values [string tolower $layer]]
+        set capacity [expr {[dict get $limits [string tolower $layer]] * $width}]
+        set prefix [at [string tolower "${net}_$layer"] $y]
+
+        # Where the straps come down
+        set crossings {}
+        dict for {place found} $stacks_at {
+            lassign $place via_net via_x via_y
+            if {$via_net eq $net && $via_y == $y} {
+                lappend crossings $via_x
+            }
+        }
+
+        set centres {}
+        set stacks {}
+        foreach cell $cells {
+            lassign $cell instance x width_cell
+            set centre [point [expr {$x + $width_cell / 2.0}]]
+            lappend centres $centre
+            foreach position [odcml::layout::stack_positions $width_cell] {
+                lappend stacks [point [expr {$x + $position}]]
+            }
+        }
+        set upper [lsort -real -unique [concat $x0 $x1 $crossings [expr {$net eq "VB" ? $centres : $stacks}]]]
+        foreach x [concat $upper] {
+            if {$x < $x0 - 1e-6 || $x > $x1 + 1e-6} {
+                error "odcml: rails: [format %.2f $x] um lies off the $net $layer wire at [format %.2f $y] um"
+            }
+        }
+        lappend resistors {*}[chain $prefix $upper [list odcml::rails::at $prefix] [expr {$sheet / $width}] $capacity \
+            "$net $layer at [format %.2f $y] um"]
+
+        # Metal1 rails in runs of abutting cells, joined to Metal5 by the stacks
+        if {$net ne "VB"} {
+            set lower_prefix [at [string tolower "${net}_metal1"] $y]
+            set runs {}
+            foreach cell [lsort -real -index 1 $cells] {
+                lassign $cell instance x width_cell
+                set end [expr {$x + $width_cell}]
+                if {[llength $runs] && $x <= [lindex $runs end 1] + 1e-6} {
+                    lset runs end 1 [expr {max($end, [lindex $runs end 1])}]
+                } else {
+                    lappend runs [list $x $end]
+                }
+            }
+            foreach run $runs number [odcml::characterise::range [llength $runs]] {
+                lassign $run start end
+                set points [lmap x [lsort -real -unique [concat $centres $stacks]] {
+                    if {$x < $start - 1e-6 || $x > $end + 1e-6} continue
+                    set x
+                }]
+                lappend resistors {*}[chain "${lower_prefix}_run$number" $points [list odcml::rails::at $lower_prefix] \
+                    [expr {[dict get $values metal1] / $rail_width}] [expr {[dict get $limits metal1] * $rail_width}] \
+                    "$net Metal1 at [format %.2f $y] um"]
+            }
+            foreach x [lsort -real -unique $stacks] {
+                lappend resistors [list [at "${lower_prefix}_stack" $x] [at $lower_prefix $x] [at $prefix $x] \
+                    [expr {$levels * [dict get $values via] / $cuts}] [expr {[dict get $limits via] * $cuts}] \
+                    [format "%s via stack at %.2f, %.2f um" $net $x $y]]
+            }
+            set cell_prefix $lower_prefix
+        } else {
+            set cell_prefix $prefix
+        }
+        foreach cell $cells centre $centres {
+            dict set nodes [lindex $cell 0] $net [at $cell_prefix $centre]
+        }
+
+        # Down from the straps: every via level in series
+        foreach x $crossings {
+            set ohms 0.0
+            set capacity {}
+            foreach via [dict get $stacks_at [list $net $x $y]] {
+                lassign $via cut count
+                set kind [expr {$cut eq "TopVia1" ? "topvia1" : "via"}]
+                set ohms [expr {$ohms + [dict get $values $kind] / $count}]
+                set level [expr {[dict get $limits $kind] * $count}]
+                if {$capacity eq "" || $level < $capacity} {
+                    set capacity $level
+                }
+            }
+            lappend resistors [list [at "${prefix}_down" $x] [at "[string tolower $net]_strap" $x $y] [at $prefix $x] \
+                $ohms $capacity [format "%s vias from TopMetal1 at %.2f, %.2f um" $net $x $y]]
+        }
+    }
+    if {[dict size $attached]} {
+        set key [lindex [dict keys $attached] 0]
+        set instance [lindex [dict get $attached $key] 0 0]
+        error "odcml: rails: $instance has its [lindex $key 0] at [format %.2f [lindex $key 1]] um, where the block has no [lindex $key 0] wire"
+    }
+
+    # TopMetal1 straps, fed at both ends for VCC and VEE
+    foreach {net wires} [dict get $def wires] {
+        foreach wire $wires {
+            lassign $wire layer width x0 y0 x1 y1
+            if {$layer ne "TopMetal1"} {
+                continue
+            }
+            if {$x0 != $x1} {
+                error "odcml: rails: a $net TopMetal1 strap is not vertical"
+            }
+            set x [point $x0]
+            set prefix "[string tolower $net]_strap"
+            set points [list [point $y0] [point $y1]]
+            dict for {place found} $stacks_at {
+                lassign $place via_net via_x via_y
+                if {$via_net eq $net && $via_x == $x} {
+                    lappend points $via_y
+                }
+            }
+            set points [lsort -real -unique $points]
+            lappend resistors {*}[chain [at $prefix $x] $points [list odcml::rails::at $prefix $x] \
+                [expr {[dict get $values topmetal1] / $width}] [expr {[dict get $limits topmetal1] * $width}] \
+                [format "%s TopMetal1 strap at %.2f um" $net $x]]
+            if {$net in {VCC VEE}} {
+                lappend taps [list [at $prefix $x [lindex $points 0]] $net] [list [at $prefix $x [lindex $points end]] $net]
+            }
+        }
+    }
+    if {![llength $taps]} {
+        error "odcml: rails: the block has no VCC or VEE strap"
+    }
+    set names [lmap resistor $resistors {lindex $resistor 0}]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "odcml: rails: two resistors of the block share a name"
+    }
+    dict for {instance pins} $nodes {
+        foreach net {VCC VEE VB} {
+            if {![dict exists $pins $net]} {
+                error "odcml: rails: $instance has no $net wire"
+            }
+        }
+    }
+    dict create resistors $resistors taps $taps nodes $nodes
+}
+
+# The block's deck: every placed cell on the nodes of its rails
+proc odcml::rails::block_deck {header netlists descriptions def network} {
+    set instances {}
+    dict for {label placement} [dict get $def components] {
+        set master [lindex $placement 0]
+        if {![dict exists $descriptions $master]} {
+            error "odcml: rails: the block places $master, which has no description"
+        }
+        lappend instances [instance "x$label" [dict get $descriptions $master] [dict get $network nodes $label]]
+    }
+    write_deck "rails of the routed block" $header $netlists [dict get $network resistors] \
+        [dict get $network taps] $instances [network_nodes $network]
+}
+
+proc odcml::rails::network_nodes {network} {
+    set nodes {}
+    foreach resistor [dict get $network resistors] {
+        lappend nodes [lindex $resistor 1] [lindex $resistor 2]
+    }
+    lsort -unique $nodes
+}
+
+# The bench on the routed block: VEE shift from the bias cell to every other
+# cell, and the worst density over every wire and via of the grid
+proc odcml::rails::run_block {header netlists def_path corner lef_pattern folder} {
+    set def [odcml::block::read_def $def_path]
+    set masters [lsort -unique [lmap {label placement} [dict get $def components] {lindex $placement 0}]]
+    set descriptions {}
+    foreach name $masters {
+        dict set descriptions $name [odcml::describe $name]
+    }
+    set network [block_network $def [widths $masters $lef_pattern] $corner]
+    set log [simulate $folder rails_block [block_deck $header $netlists $descriptions $def $network]]
+    set voltages [parse $log [network_nodes $network]]
+
+    # The bias cell first, then every cell with a tail
+    set bias {}
+    set others {}
+    dict for {label placement} [dict get $def components] {
+        set topology [dict get $descriptions [lindex $placement 0] topology]
+        if {$topology eq "bias_cell"} {
+            lappend bias $label
+        } else {
+            lappend others $label
+        }
+    }
+    if {[llength $bias] != 1} {
+        error "odcml: rails: the block holds [llength $bias] bias cells, not one"
+    }
+    set labels [concat $bias $others]
+    set vee_nodes [lmap label $labels {dict get $network nodes $label VEE}]
+    lassign [density [dict get $network resistors] $voltages] share what current
+    lassign [vee_shift $vee_nodes $voltages] shift index
+    dict create vee_shift_mv [expr {$shift * 1000}] density_share $share \
+        density_at $what density_current_ma [expr {$current * 1000}] \
+        vee_shift_at [lindex $labels $index] cells [llength $labels]
+}
+
+# The larger of a figure over several runs: {value name}
+proc odcml::rails::worst_of {runs key} {
+    set worst {}
+    foreach {name figures} $runs {
+        if {![dict exists $figures $key]} {
+            error "odcml: rails: the $name run has no $key"
+        }
+        set value [dict get $figures $key]
+        if {$worst eq "" || $value > [lindex $worst 0]} {
+            set worst [list $value $name]
+        }
+    }
+    if {$worst eq ""} {
+        error "odcml: rails: no runs"
     }
     return $worst
 }

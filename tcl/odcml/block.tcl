@@ -1,0 +1,260 @@
+# Routed block: a Verilog netlist that uses every row cell of the library
+
+namespace eval odcml::block {
+    variable name odcml_block
+
+    # Each cell with logic appears this many times along the chain
+    variable copies 4
+}
+
+# Differential pairs of one direction in port order: {pin partner} with the
+# true pin first, as the description pairs them
+proc odcml::block::pairs {description direction} {
+    set pins [dict get $description pins]
+    set pairs {}
+    set seen {}
+    foreach port [dict get $description ports] {
+        set pin [dict get $pins $port]
+        if {[dict exists $pin use] || [dict get $pin direction] ne $direction} {
+            continue
+        }
+        if {![dict exists $pin pair]} {
+            error "odcml: block: [dict get $description name] pin $port has no partner"
+        }
+        if {$port in $seen} {
+            continue
+        }
+        set partner [dict get $pin pair]
+        lappend pairs [list $port $partner]
+        lappend seen $port $partner
+    }
+    return $pairs
+}
+
+# Signal pins that take no part in the chain (a cell with no logic)
+proc odcml::block::loose_pins {description} {
+    set pins [dict get $description pins]
+    lmap port [dict get $description ports] {
+        if {[dict exists $pins $port use]} continue
+        set port
+    }
+}
+
+proc odcml::block::instance_name {cell copy} {
+    set base [regsub {^odcml_} $cell ""]
+    if {$copy eq ""} {
+        return $base
+    }
+    return "${base}_$copy"
+}
+
+# The block's netlist from a list of cell descriptions. Cells with logic
+# form one chain, pair by pair, from the ports a/a_n to y/y_n, repeated
+# copies times; a second input or output pair of a cell gets ports of its
+# own. Every pin of a cell with no logic goes to a port. Supply and bias
+# pins are left to the block's global connections.
+proc odcml::block::netlist {descriptions {copies ""}} {
+    variable name
+    if {$copies eq ""} {
+        set copies $odcml::block::copies
+    }
+    if {![llength $descriptions]} {
+        error "odcml: block: no cells"
+    }
+    if {![string is integer -strict $copies] || $copies < 1} {
+        error "odcml: block: copies must be a whole number of at least 1, not '$copies'"
+    }
+
+    set chain {}
+    set loose {}
+    foreach description $descriptions {
+        if {[odcml::characterise::logic $description]} {
+            lappend chain $description
+        } else {
+            lappend loose $description
+        }
+    }
+
+    set inputs {}
+    set outputs {}
+    set inouts {}
+    set wires {}
+    set instances {}
+    set current {}
+    set index 0
+    for {set copy 0} {$copy < $copies} {incr copy} {
+        foreach description $chain {
+            set cell [dict get $description name]
+            set instance [instance_name $cell $copy]
+            set connections {}
+            set inner [pairs $description input]
+            set outer [pairs $description output]
+            if {![llength $inner] || ![llength $outer]} {
+                error "odcml: block: $cell has logic but no input or output pair"
+            }
+            foreach pair $inner position [odcml::characterise::range [llength $inner]] {
+                if {$position == 0 && $current eq ""} {
+                    set current {a a_n}
+                    lappend inputs a a_n
+                }
+                if {$position == 0} {
+                    set nets $current
+                } else {
+                    set nets [lmap pin $pair {string tolower "${instance}_$pin"}]
+                    lappend inputs {*}$nets
+                }
+                foreach pin $pair net $nets {
+                    lappend connections ".$pin\($net\)"
+                }
+            }
+            foreach pair $outer position [odcml::characterise::range [llength $outer]] {
+                if {$position == 0 && [llength $instances] == $copies * [llength $chain] - 1} {
+                    set nets {y y_n}
+                    lappend outputs {*}$nets
+                } elseif {$position == 0} {
+                    incr index
+                    set nets [list "n$index" "n${index}_n"]
+                    set current $nets
+                    lappend wires {*}$nets
+                } else {
+                    set nets [lmap pin $pair {string tolower "${instance}_$pin"}]
+                    lappend outputs {*}$nets
+                }
+                foreach pin $pair net $nets {
+                    lappend connections ".$pin\($net\)"
+                }
+            }
+            lappend instances [list $cell $instance $connections]
+        }
+    }
+
+    foreach description $loose {
+        set cell [dict get $description name]
+        set instance [instance_name $cell ""]
+        set connections {}
+        foreach pin [loose_pins $description] {
+            set net [string tolower "${instance}_$pin"]
+            lappend inouts $net
+            lappend connections ".$pin\($net\)"
+        }
+        lappend instances [list $cell $instance $connections]
+    }
+
+    set ports [concat $inputs $outputs $inouts]
+    set lines [list "module $name ([join $ports {, }]);"]
+    foreach {kind nets} [list input $inputs output $outputs inout $inouts wire $wires] {
+        if {[llength $nets]} {
+            lappend lines "  $kind [join $nets {, }];"
+        }
+    }
+    foreach instance $instances {
+        lassign $instance cell label connections
+        lappend lines "  $cell $label ([join $connections {, }]);"
+    }
+    lappend lines "endmodule"
+    join $lines \n
+}
+
+# Write the netlist of the named cells; every name must have a description
+proc odcml::block::write {names path {copies ""}} {
+    set descriptions [lmap cell $names {odcml::describe $cell}]
+    set text [netlist $descriptions $copies]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "// Generated by odcml from the descriptions in cells/; do not edit"
+    puts $channel $text
+    close $channel
+}
+
+# The parts of a routed block's DEF that the rails bench needs, in um:
+# rows {name {x y orient}}, components {name {master x y orient}}, vias
+# {name {cut cuts}}, wires {net {{layer width x0 y0 x1 y1} ...}} and
+# placed {net {{via x y} ...}}. A line of those sections that does not
+# read is an error.
+proc odcml::block::read_def {path} {
+    if {[catch {open $path r} channel]} {
+        error "odcml: block: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp {\nUNITS DISTANCE MICRONS (\d+) ;} $text -> units]} {
+        error "odcml: block: $path has no UNITS line"
+    }
+    set units [expr {double($units)}]
+    set result [dict create rows {} components {} vias {} wires {} placed {}]
+
+    foreach {- name x y orient} [regexp -all -inline -line {^ROW (\S+) \S+ (-?\d+) (-?\d+) (\S+) DO \d+ BY \d+ STEP \d+ \d+ ;$} $text] {
+        dict set result rows $name [list [expr {$x / $units}] [expr {$y / $units}] $orient]
+    }
+    if {![dict size [dict get $result rows]]} {
+        error "odcml: block: $path has no rows"
+    }
+
+    foreach {section pattern} {
+        COMPONENTS {^- (\S+) (\S+) \+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+) ;$}
+        VIAS {^- (\S+) .*\+ LAYERS \S+ (\S+) \S+\s.*;$}
+    } {
+        if {![regexp "\n$section (\\d+) ;\n(.*?)\nEND $section" $text -> count body]} {
+            error "odcml: block: $path has no $section section"
+        }
+        set items [regexp -all -inline -- {-[^;]*;} $body]
+        if {[llength $items] != $count} {
+            error "odcml: block: $path: $section says $count, holds [llength $items]"
+        }
+        foreach item $items {
+            set item [regsub -all {\s+} $item " "]
+            if {$section eq "COMPONENTS"} {
+                if {![regexp $pattern $item -> name master x y orient]} {
+                    error "odcml: block: $path: unread component '$item'"
+                }
+                dict set result components $name [list $master [expr {$x / $units}] [expr {$y / $units}] $orient]
+            } else {
+                if {![regexp $pattern $item -> name cut]} {
+                    error "odcml: block: $path: unread via '$item'"
+                }
+                set cuts 1
+                if {[regexp {\+ ROWCOL (\d+) (\d+)} $item -> rows columns]} {
+                    set cuts [expr {$rows * $columns}]
+                }
+                dict set result vias $name [list $cut $cuts]
+            }
+        }
+    }
+
+    if {![regexp {\nSPECIALNETS (\d+) ;\n(.*?)\nEND SPECIALNETS} $text -> count body]} {
+        error "odcml: block: $path has no SPECIALNETS section"
+    }
+    set nets [regexp -all -inline -- {-[^;]*;} $body]
+    set wires {}
+    set placed {}
+    if {[llength $nets] != $count} {
+        error "odcml: block: $path: SPECIALNETS says $count, holds [llength $nets]"
+    }
+    foreach net $nets {
+        set net [regsub -all {\s+} $net " "]
+        if {![regexp {^- (\S+) \( [^)]*\) \+ USE \S+ (.*);$} $net -> name routing]} {
+            error "odcml: block: $path: unread special net '[string range $net 0 60]'"
+        }
+        if {![regexp {^\+ ROUTED (.*)$} [string trim $routing] -> routing]} {
+            error "odcml: block: $path: special net $name has no ROUTED wiring"
+        }
+        foreach piece [regexp -all -inline {\S.*?(?= NEW |$)} $routing] {
+            set piece [string trim [regsub {^NEW } $piece ""]]
+            if {[regexp {^(\S+) (\d+) \+ SHAPE \S+ \( (-?\d+) (-?\d+) \) \( (-?\d+|\*) (-?\d+|\*) \)$} $piece -> layer width x0 y0 x1 y1]} {
+                if {$x1 eq "*"} {set x1 $x0}
+                if {$y1 eq "*"} {set y1 $y0}
+                dict lappend wires $name [list $layer {*}[lmap value [list $width $x0 $y0 $x1 $y1] {expr {$value / $units}}]]
+            } elseif {[regexp {^\S+ \d+ \+ SHAPE \S+ \( (-?\d+) (-?\d+) \) (\S+)$} $piece -> x y via]} {
+                if {![dict exists $result vias $via]} {
+                    error "odcml: block: $path: special net $name uses undefined via $via"
+                }
+                dict lappend placed $name [list $via [expr {$x / $units}] [expr {$y / $units}]]
+            } else {
+                error "odcml: block: $path: unread wiring of $name: '$piece'"
+            }
+        }
+    }
+    dict set result wires $wires
+    dict set result placed $placed
+    return $result
+}
