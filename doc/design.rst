@@ -92,7 +92,8 @@ signal pins           Metal2 on the vertical tracks x = 0.24 + k x 0.48 um; each
 substrate taps        one ptap1 strip on VEE under the bottom rail of every cell, 0.6 um
                       in from each side; there are no tap cells
 edges                 nothing but the rails within 0.5 um of a left or right edge
-block straps          VCC, VEE and VB all strapped on TopMetal1; Metal4 carries no strap
+block straps          VCC, VB and VEE on TopMetal1, 3.0 um wide, a group every 40 um;
+                      Metal4 carries no strap
 ===================== =====================================================================
 
 The height comes from the tallest device column, which in the buffers is the tail
@@ -115,9 +116,10 @@ Two-level cells (latch, mux, XOR, AND) cannot stack a third row of devices in th
 height, so their lower pair will sit beside the tail rather than under the upper pairs.
 
 Rails carry every tail's current. The SG13G2 process specification (section 2.15, 11 years
-at 105 C) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA per via. A
-3 um Metal5 rail carries 6 mA, and Metal1 adds 3 mA. The rails bench, which comes with
-the bias cell, measures the VEE shift and the density on real rows.
+at 105 C) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1,
+0.4 mA per cut of Via1 to Via4 and 1.4 mA per TopVia1 cut. A 3 um Metal5 rail carries
+6 mA, and Metal1 adds 3 mA. The rails bench measures the VEE shift and the density on a
+row and on the routed block.
 
 VB straps
 ~~~~~~~~~
@@ -126,8 +128,8 @@ Every rail via stack has a Metal4 landing, and stacks sit wherever the cells put
 so a vertical Metal4 strap across a row's rails would short VB to VCC or VEE
 somewhere. VB is therefore strapped on TopMetal1, between the VCC and VEE straps, and
 its strap drops through Metal5 and Metal4 only onto the Metal3 VB rail at mid-row,
-where no cell draws Metal4 or Metal5. signoff's routed check (LVS of the whole block)
-will show any such short once the block exists.
+where no cell draws Metal4 or Metal5. signoff's routed check runs LVS on the whole
+block, where such a short would show (see Routed block).
 
 Generator
 ---------
@@ -160,6 +162,8 @@ extracted    ``signoff extract``                      no                        
 Liberty      tcl/odcml/characterise.tcl, liberty.tcl  yes                        ``lib/odcml_tt.lib``, ``lib/odcml_ss.lib``
 Verilog      tcl/odcml/verilog.tcl, delays from tt    yes                        ``verilog/NAME.v``
 Vbe table    scripts/vbe_table.tcl (ngspice)          yes                        ``tcl/odcml/vbe_table.tcl``
+block        tcl/odcml/block.tcl (netlist), OpenROAD  netlist only               ``block/odcml_block.v``,
+             and KLayout (block/)                                                ``build/block/``
 ============ ======================================== ========================== ================================
 
 ``make`` writes every view into ``build/``, and ``make update`` copies the committed
@@ -407,49 +411,130 @@ values at tt (Metal1 0.110, Metal2 to Metal5 0.088 ohm per square, 9 ohm per via
 and its tech LEF's values at ss (0.135, 0.103 and 20 ohm). Neither set has a
 temperature coefficient, so the 125 C of ss does not raise them further.
 
-From ``make test`` at commit 675c513:
+The bench then does the same for the routed block (see Routed block), read from its
+DEF. Each rail line there is the Metal5 followpin that pdngen lays over a row edge,
+with the Metal1 rails of the cells on both sides of it in runs of abutting cells and
+their via stacks between the two. The TopMetal1 straps come down onto the lines
+through their TopVia1 arrays, and the VB straps onto the Metal3 VB stripes through
+Via3, Via4 and TopVia1. We feed the VCC and VEE straps at both ends, where a chip's
+grid would reach them, so the block's figures include the straps' own resistance
+(TopMetal1 0.018 ohm per square and 2.2 ohm per TopVia1 cut at tt, 0.021 and 4.0 ohm
+at ss). Every placed cell draws its real current from its nodes in one operating
+point, and the bench reports the worse of the row and the block for each figure.
 
-================= ============ ============ ==================================
-figure            tt           ss           limit (specification)
-================= ============ ============ ==================================
-vee_shift_mv      1.80 mV      2.70 mV      7.5 mV
-density_share     0.891        0.775        1.0
-================= ============ ============ ==================================
+From ``.ci/run`` on a fresh clone of commit 10e8c08:
 
-The largest VEE shift from the bias cell is at the odcml_buf_2 at 264 um, and the
-highest density at a VEE via stack at 240 um, 0.71 mA through two cuts rated 0.4 mA
-each at tt. The stacks dominate the rail's resistance, so Metal1 stays nearly at one
-potential between straps and the cells' VEE move together. ``tests/rails.test`` checks
-the network at one point with near-ideal stacks: eight cells of 1 mA between straps 40
-um apart rise 0.489 mV over the first cell at 22.5 um by the distributed-load formula
+================= ============ ============ ============ ============ =====================
+figure            row, tt      row, ss      block, tt    block, ss    limit (specification)
+================= ============ ============ ============ ============ =====================
+vee_shift_mv      1.80 mV      2.70 mV      2.56 mV      5.30 mV      7.5 mV
+density_share     0.891        0.775        0.575        0.527        1.0
+================= ============ ============ ============ ============ =====================
+
+In the row the largest VEE shift from the bias cell is at the odcml_buf_2 at 264 um,
+and the highest density at a VEE via stack at 240 um, 0.71 mA through two cuts rated
+0.4 mA each at tt. The stacks dominate the rail's resistance, so Metal1 stays nearly
+at one potential between straps and the cells' VEE move together. In the block the
+largest shift is at buf_2_0, in the bias cell's own row, and the highest density is on
+the VCC Metal1 shared by the two lower rows, 1.73 mA in 3 um. The block's ss shift is
+the larger because its supply enters only at the strap ends through TopVia1 arrays of
+4 ohm per cut.
+
+The bench first ran with 1.8 um straps, whose TopVia1 arrays have three cuts on a
+rail. One VCC crossing then carried 4.3 mA, 1.44 mA per cut against the 1.4 mA
+allowed, so the straps are now 3.0 um wide with nine cuts per crossing.
+
+ngspice prints every node with 12 digits (``numdgt``), because the default six digits
+leave about 10 uV of rounding, which on a segment of a few milliohms reads as
+milliamps of false current.
+
+``tests/rails.test`` checks the networks at one point each. With near-ideal stacks,
+eight cells of 1 mA between straps 40 um apart rise 0.489 mV over the first cell at
+22.5 um, by the distributed-load formula and in ngspice. On a two-row DEF of our own
+(``tests/cases/block_small.def``), 1 mA drawn at an odcml_buf_1 rises 1.017 mV through
+its Metal1 and Metal5, nine TopVia1 cuts and the strap's two ends in parallel, by hand
 and in ngspice.
 
 The own row wire_density (the Z nets and every cell's own tail and load wiring) is not
 measured by this bench and stays open.
+
+Routed block
+------------
+
+The block holds every row cell of the library, so a new cell is routed in the issue
+that builds it. ``tclsh scripts/block.tcl`` writes its Verilog netlist from the cell
+descriptions: the cells with logic form one differential chain from the ports a and
+a_n to y and y_n, four times over (eight buffers today), and the pins of a cell without
+logic become ports of their own (bias_1_t and bias_1_t_n for the termination). Supply
+and bias pins are left to the global connections. The netlist is committed
+(``block/odcml_block.v``) and compared with the rebuilt one by signoff.
+
+``block/block.tcl`` is our own OpenROAD script. It makes three rows of odcml_site at
+50 % utilisation, 4.8 um in from the die on every side. initialize_floorplan puts rows
+on multiples of their height from the die's edge, which would cost a whole row of
+margin, so the script makes the rows again with odb. The Metal2 and Metal4 tracks are
+moved to x = 0.24 + k x 0.48 um, the pins' tracks. A cell that draws TopMetal1 (today
+only the bias cell, whose MIM plate is VEE) is placed first, fixed, in a gap between
+two strap groups, and the script stops if it does not fit a gap. The ports go on the
+left and right edges on Metal3, and global and detailed placement follow. The power
+grid is built by pdngen:
+
+================= ============================================================
+net               grid
+================= ============================================================
+VCC, VEE          Metal5 followpins, 3.0 um, over the cells' rails
+VB                Metal3 stripe, 0.96 um, at every mid-row (11.34 um into the row)
+VCC, VB, VEE      TopMetal1 straps, 3.0 um wide and 1.8 um apart, a group of three
+                  every 40 um from 4 um into the core
+connections       TopVia1 arrays onto the followpins, and Via3 to TopVia1 stacks
+                  onto the VB stripes
+================= ============================================================
+
+All three straps come from one pdngen stripe command, ``pdngen -skip_trim`` keeps the
+VB stripes across the whole core, and the signals are routed on Metal2 to Metal4. The
+script stops when the router leaves a violation. ``block/stream.py`` then streams the
+DEF through KLayout with the cells' own GDS for every macro, never their LEF.
+
+From ``.ci/run`` on a fresh clone of commit 10e8c08:
+
+=============================== =======================================
+item                            figure
+=============================== =======================================
+block                           110.88 x 77.64 um, 3 rows, 9 cells
+core utilisation                0.50 (3440 of 6891 um2)
+router violations               0
+signoff routed, DRC             no violation in the kit's KLayout deck
+signoff routed, LVS             55 devices match
+signal wires using Via1         none
+=============================== =======================================
+
+Z nets wide enough for a tail current come with the ZGL cells. signoff does not check
+the block's antennas, timing or density.
 
 CI
 --
 
 ``.ci/run`` installs its Debian packages, checks that the machine's EDA tools and the
 PDK are there, runs ``make test`` and prints ``signoff/pending``. Each stage prints its
-wall time. The stages of ``.ci/run`` on a fresh clone of commit 675c513, measured on
+wall time. The stages of ``.ci/run`` on a fresh clone of commit 10e8c08, measured on
 2 cores (``taskset -c 0,1``):
 
 ================ ====== ==================
 stage            time   budget on 2 cores
 ================ ====== ==================
-install          3 s
-devices          10 s
-layout           0 s
+install          4 s
+devices          7 s
+layout           1 s
 schematic        0 s
-extract          3 s
-build, in all    16 s   5 min
-characterise     37 s   15 min
+extract          2 s
+build, in all    10 s   5 min
+characterise     30 s   15 min
 verilog, table   1 s
-unit tests       2 s
-headroom         2 s
-signoff run      64 s   30 min
-whole run        123 s  60 min
+routed block     7 s    5 min
+unit tests       4 s
+headroom         1 s
+signoff run      55 s   30 min
+whole run        112 s  60 min
 ================ ====== ==================
 
 One characterisation process (a buffer at one corner, 32 points with a bias cell
@@ -465,5 +550,4 @@ cores. That gives about 10 min in all, inside the plan's 15 min. The estimate as
 that the sequential cells' transients are no longer than the buffers'. If they are
 twice as long, it passes 15 min. One bias cell shared by all the instances of a deck
 would then save most of the added time, at the cost of a heavier load on VB than in
-signoff's own runs, which was not tried. The routed block and the line benches are not
-in CI yet.
+signoff's own runs, which was not tried. The line benches are not in CI yet.

@@ -26,10 +26,10 @@ First review
 3  ZGL driver with its L1 input on the output pair  high     The output pair switches at L2 behind input emitter     line_zgl errors and swing rows, headroom: not run yet
    into a common-base receiver: the on device                followers; the receiver's input bias is stated as a
    saturates and the receiver's swing halves                 number
-4  0.96 um Metal1 rails carry 0.96 mA, while a row  high     Rails on Metal1 doubled by Metal5, 3 um wide, via       rails bench on a 17-cell row at tt and ss (run at
-   draws 6 mA or more; far tails lose 23 to 45 %             stacks at most 4.8 um apart, TopMetal1 straps every     675c513): VEE shift 2.70 mV against 7.5 mV, density
-   of their current                                          40 um; a rails bench measures the VEE shift and         share 0.891. Slice and routed block: not built yet
-                                                             density
+4  0.96 um Metal1 rails carry 0.96 mA, while a row  high     Rails on Metal1 doubled by Metal5, 3 um wide, via       rails bench on a 17-cell row and on the routed
+   draws 6 mA or more; far tails lose 23 to 45 %             stacks at most 4.8 um apart, TopMetal1 straps every     block at tt and ss (run at 10e8c08): VEE shift 5.30
+   of their current                                          40 um; a rails bench measures the VEE shift and         mV against 7.5 mV, density share 0.891. Slice: not
+                                                             density                                                 built yet
 5  Characterisation on 2 cores takes 94 min before  high     One transient per complementary pair, one ngspice       .ci/run on 2 cores at commit 14dbd45 (run):
    any signoff check                                         process per cell and corner, 4 x 4 and 3 x 3 grids,     characterisation of both buffers at tt and ss took
                                                              a stage budget measured on 2 cores                      14 s. Budget table and the estimate for twelve
@@ -80,7 +80,7 @@ S3 A yield threshold chosen for 99 % expected       medium   The threshold is th
    10 mV sigma misses 200 mV in 31 % of parts and            design, never the threshold
    still reports 99 %
 S4 Vertical Metal4 VB straps cross the rails, whose high     VB is strapped on TopMetal1 and drops to its Metal3     template rule in tcl/odcml/template.tcl. signoff's
-   via stacks put a Metal4 landing at least every            rail only at mid-row, where no cell draws Metal4 or     routed LVS shows any such short: not run yet (block
-   4.8 um at any x, so some strap shorts VB to VCC           Metal5. Metal4 carries no strap                         not built)
+   via stacks put a Metal4 landing at least every            rail only at mid-row, where no cell draws Metal4 or     routed DRC and LVS of the block (55 devices match)
+   4.8 um at any x, so some strap shorts VB to VCC           Metal5. Metal4 carries no strap                         pass (run at 10e8c08)
    or VEE
 == ================================================ ======== ====================================================== ======================================================

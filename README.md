@@ -12,7 +12,7 @@ The library runs from one supply, VCC = 2.8 V +/- 5 % (2.66 to 2.94 V), with VEE
 on the substrate. Logic pins are at CML levels, high at VCC and low at VCC - 0.3 V.
 Switching devices are npn13G2 and current sources are npn13G2V, biased from a shared
 rail VB. doc/design.rst explains the supply, the levels, the slice template, the
-characterisation, the bias cell and the benches, doc/headroom.rst reports every
+characterisation, the bias cell, the benches and the routed block, doc/headroom.rst reports every
 device's headroom, and doc/design_review.rst holds the review of the plan.
 
 ## Cells
@@ -33,9 +33,9 @@ Every other cell of the library is still on the open list, `signoff/pending`.
 | xschem 3.4 | schematics and their netlists |
 | Magic 8.3 | layout and LEF |
 | netgen | LVS (run by `signoff`) |
-| KLayout with its Python module | the kit's PCells and DRC deck |
+| KLayout with its Python module | the kit's PCells and DRC deck, the block's GDS |
 | ngspice 45 | characterisation and simulation with the kit's models |
-| OpenROAD | the routed block (not built yet) |
+| OpenROAD | the routed block of every row cell (`block/block.tcl`) |
 | `signoff` | the sign-off command |
 | tclsh 8.6 with tcltest, GNU make | the generator and its tests |
 
@@ -49,6 +49,7 @@ the shared lock and never edited). Its last line is the verdict, and only
 
 ```
 make          # builds every view of every cell into build/
+make block    # places and routes the block of every row cell into build/block/
 make headroom # our own headroom run at the fast HBT model, 2.94 V and 125 C
 make test     # runs the project's tests, the headroom run and signoff run
 ```
@@ -56,6 +57,6 @@ make test     # runs the project's tests, the headroom run and signoff run
 `make` also extracts each layout with `signoff extract` and characterises the
 extracted netlists, one ngspice process per cell and corner (`make JOBS=N` sets how
 many run at once; the default is the number of cores). `make update` copies the
-rebuilt schematics, netlists, LEF, Liberty, Verilog and bench decks over the
-committed ones. `signoff run` fails when a committed view differs from the rebuilt one,
+rebuilt schematics, netlists, LEF, Liberty, Verilog, bench decks and the block's
+netlist over the committed ones. `signoff run` fails when a committed view differs from the rebuilt one,
 so run it and commit after changing a cell or the generator.
