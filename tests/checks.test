@@ -257,7 +257,7 @@ proc tail_vce_edge {stack} {
     set high 3.4
     for {set step 0} {$step < 40} {incr step} {
         set vcc [expr {($low + $high) / 2.0}]
-        set nodes [odcml::check::nodes_level1 $stack hbt_bcs $vcc 125]
+        set nodes [odcml::check::nodes_cml_buffer $stack hbt_bcs $vcc 125]
         if {[dict get $nodes common_emitter] - [dict get $nodes tail_emitter] > 2.2} {
             set high $vcc
         } else {
@@ -360,9 +360,9 @@ test headroom-stack-garbled {a non-numeric stack entry fails} -body {
     headroom_refusal [stack_of $buf_1 tail_a 1mA]
 } -match glob -result {odcml: buf_test: stack tail_a = '1mA' is not a positive number}
 
-test headroom-levels {a stack of unknown depth fails} -body {
-    headroom_refusal [stack_of $buf_1 levels 3]
-} -result {odcml: buf_test: stack of 3 levels is not checked yet}
+test headroom-topology {a topology with no headroom model fails} -body {
+    headroom_refusal [dict replace $buf_1 topology nokit_buffer]
+} -result {odcml: buf_test: topology nokit_buffer has no headroom model}
 
 test headroom-no-tail {a single-level stack without its tail device fails} -body {
     set description $buf_1

@@ -15,7 +15,7 @@ set temperature 125
 # Check figures
 set description [odcml::describe odcml_buf_1]
 set stack [dict get $description stack]
-set nodes [odcml::check::nodes_level1 $stack $corner $vcc $temperature]
+set nodes [odcml::check::nodes_cml_buffer $stack $corner $vcc $temperature]
 set label [odcml::check::condition_label $corner $vcc $temperature]
 
 # The range is narrowed to the simulated condition, so every figure is taken there.

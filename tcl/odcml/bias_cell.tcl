@@ -91,6 +91,8 @@ proc odcml::bias::decoupling {name top bottom farads} {
 
 # Parameter checks
 
+dict set odcml::check::required bias_cell {reference_ma pulldown_ma rated_tails decoupling_ff termination_ohm termination_ma}
+
 proc odcml::check::parameters_bias_cell {name parameters} {
     variable tail_nx_max
     dict with parameters {}
@@ -111,7 +113,7 @@ proc odcml::check::parameters_bias_cell {name parameters} {
 }
 
 # Terminal voltages {device model vc vb ve} of the reference and its follower
-proc odcml::check::biases_levelbias {description stack corner vcc temperature} {
+proc odcml::check::biases_bias_cell {description stack corner vcc temperature} {
     foreach key {reference_a replica_nx re_ohms ref_ohms pulldown_ohms} {
         if {![dict exists $stack $key] || ![is_number [dict get $stack $key]] || [dict get $stack $key] <= 0} {
             error "stack $key is missing or not a positive number"

@@ -19,10 +19,8 @@ namespace eval odcml::check {
     # Below this swing the off device keeps more than about 1 % of the tail at 125 C
     variable swing_min 0.15
 
-    variable required {
-        cml_buffer {nx tail_ma load swing}
-        bias_cell {reference_ma pulldown_ma rated_tails decoupling_ff termination_ohm termination_ma}
-    }
+    # Parameters of each topology, set by the topology's own file
+    variable required {}
 
     # Comparisons allow this much so a value exactly at its limit passes
     variable slack 1e-9
@@ -68,67 +66,6 @@ proc odcml::check::parameters {name topology parameters} {
     }
     parameters_$topology $name $parameters
     dict create {*}[concat {*}[lmap key $names {list $key [dict get $parameters $key]}]]
-}
-
-proc odcml::check::parameters_cml_buffer {name parameters} {
-    variable nx_range
-    variable icmax_per_nx
-    variable tail_length
-    variable tail_current_per_um
-    variable tail_nx_max
-    variable vbc_max
-    variable swing_min
-    variable slack
-    dict with parameters {}
-
-    # Pair size
-    lassign $nx_range nx_min nx_max
-    if {![string is integer -strict $nx] || $nx < $nx_min || $nx > $nx_max} {
-        fail $name "parameter nx = '$nx' must be an integer from $nx_min to $nx_max (npn13G2 model range)"
-    }
-
-    # Tail current
-    if {![is_number $tail_ma] || $tail_ma <= 0} {
-        fail $name "parameter tail_ma = '$tail_ma' must be a positive number of mA"
-    }
-    set tail_a [expr {$tail_ma * 1e-3}]
-    if {$tail_a > $icmax_per_nx * $nx + $slack * 1e-3} {
-        fail $name [format "parameter tail_ma = %g mA is over the specification's ICMAX of %g mA per Nx (%g mA at nx = %d)" \
-            $tail_ma [expr {$icmax_per_nx * 1e3}] [expr {$icmax_per_nx * 1e3 * $nx}] $nx]
-    }
-    if {[tail_nx $tail_a] > $tail_nx_max} {
-        fail $name [format "parameter tail_ma = %g mA is over the %g mA an npn13G2v tail carries (Nx %d, %g mA per Nx per um of El at El %g um)" \
-            $tail_ma [expr {$tail_current_per_um * 1e3 * $tail_length * $tail_nx_max}] $tail_nx_max \
-            [expr {$tail_current_per_um * 1e3}] $tail_length]
-    }
-
-    # Load kind
-    set kinds [dict keys $odcml::devices::resistor]
-    if {$load ni $kinds} {
-        fail $name "parameter load = '$load' is not a load kind ([join $kinds { or }])"
-    }
-
-    # Swing, so that the pair switches fully and the on device stays out of saturation
-    if {![is_number $swing]} {
-        fail $name "parameter swing = '$swing' must be a number of volts"
-    }
-    if {$swing < $swing_min - $slack} {
-        fail $name [format "parameter swing = %g V is below %g V, so the pair does not switch fully" $swing $swing_min]
-    }
-    if {$swing > $vbc_max + $slack} {
-        fail $name [format "parameter swing = %g V puts Vbc of the on npn13G2 at %g V, over the specification's %g V" \
-            $swing $swing $vbc_max]
-    }
-
-    # Resistors must be drawable in the cell height
-    set max_length $odcml::template::load_length_max
-    if {[catch {odcml::devices::size_resistor $load [expr {$swing / $tail_a}] $tail_a $max_length} message]} {
-        fail $name "parameter load = $load with swing $swing V and tail_ma $tail_ma: $message"
-    }
-    set re_ohms [expr {$odcml::template::v_re / $tail_a}]
-    if {[catch {odcml::devices::size_resistor rppd $re_ohms $tail_a $max_length} message]} {
-        fail $name "parameter tail_ma = $tail_ma: emitter resistor $message"
-    }
 }
 
 # Vbe table lookup, interpolated in log current
@@ -222,58 +159,17 @@ proc odcml::check::bias_scale {corner vcc temperature} {
     expr {[dict get $nodes current] / [dict get $bias_stack reference_a]}
 }
 
-# Node voltages of a single-level stack with input A high. The tail current,
-# and with it V_Re and the swing, follow the bias cell's reference.
-proc odcml::check::nodes_level1 {stack corner vcc temperature} {
-    dict with stack {}
-    set scale [bias_scale $corner $vcc $temperature]
-    set current [expr {$tail_a * $scale}]
-    set vbe_pair [vbe npn13G2 $corner $temperature [expr {$current / $nx}]]
-    set vbe_tail [vbe npn13G2v $corner $temperature [expr {$current / $tail_nx}]]
-    set v_re [expr {$odcml::template::v_re * $scale}]
-    set drop [expr {$swing * $scale}]
-    dict create \
-        scale $scale \
-        input_high $vcc \
-        input_low [expr {$vcc - $swing}] \
-        common_emitter [expr {$vcc - $vbe_pair}] \
-        tail_emitter $v_re \
-        vb [expr {$v_re + $vbe_tail}] \
-        output_high $vcc \
-        output_low [expr {$vcc - $drop}]
-}
-
-# Terminal voltages {device model vc vb ve} of every HBT in a single-level
-# stack. Each pair device is taken on and off, which covers both input states.
-proc odcml::check::biases_level1 {description stack corner vcc temperature} {
-    set tails {}
-    set pair {}
-    foreach device [dict get $description devices] {
-        switch -- [dict get $device model] {
-            npn13G2v {lappend tails $device}
-            npn13G2 {lappend pair $device}
+# Each named key of a stack must hold a positive number
+proc odcml::check::stack_numbers {stack keys} {
+    foreach key $keys {
+        if {![dict exists $stack $key]} {
+            error "stack has no $key"
+        }
+        set value [dict get $stack $key]
+        if {![is_number $value] || $value <= 0} {
+            error "stack $key = '$value' is not a positive number"
         }
     }
-    if {[llength $tails] != 1} {
-        error "a single-level stack needs one npn13G2v tail, the description has [llength $tails]"
-    }
-    set tail [lindex $tails 0]
-    set common [dict get $tail nets C]
-    set pair [lmap device $pair {expr {[dict get $device nets E] eq $common ? $device : [continue]}}]
-    if {[llength $pair] != 2} {
-        error "a single-level stack needs two npn13G2 on net $common, the description has [llength $pair]"
-    }
-
-    set nodes [nodes_level1 $stack $corner $vcc $temperature]
-    dict with nodes {}
-    set biases {}
-    foreach device $pair {
-        set name [dict get $device name]
-        lappend biases [list $name npn13G2 $output_low $input_high $common_emitter]
-        lappend biases [list $name npn13G2 $output_high $input_low $common_emitter]
-    }
-    lappend biases [list [dict get $tail name] npn13G2v $common_emitter $vb $tail_emitter]
-    return $biases
 }
 
 proc odcml::check::headroom {name description} {
@@ -287,25 +183,9 @@ proc odcml::check::headroom {name description} {
         fail $name "description has no stack"
     }
     set stack [dict get $description stack]
-    if {[catch {dict get $stack levels} levels]} {
-        fail $name "stack has no levels"
-    }
-    set keys {levels nx tail_a tail_nx swing}
-    if {$levels eq "bias"} {
-        set keys {}
-    }
-    foreach key $keys {
-        if {[catch {dict exists $stack $key} present] || !$present} {
-            fail $name "stack has no $key"
-        }
-        set value [dict get $stack $key]
-        if {![is_number $value] || $value <= 0} {
-            fail $name "stack $key = '$value' is not a positive number"
-        }
-    }
-    set levels [dict get $stack levels]
-    if {[info commands ::odcml::check::biases_level$levels] eq ""} {
-        fail $name "stack of $levels levels is not checked yet"
+    set topology [dict get $description topology]
+    if {[info commands ::odcml::check::biases_$topology] eq ""} {
+        fail $name "topology $topology has no headroom model"
     }
     if {![dict exists $description devices]} {
         fail $name "description has no devices"
@@ -317,7 +197,7 @@ proc odcml::check::headroom {name description} {
     foreach corner $corners {
         foreach vcc $supply {
             foreach temperature $temperatures {
-                if {[catch {biases_level$levels $description $stack $corner $vcc $temperature} biases]} {
+                if {[catch {biases_$topology $description $stack $corner $vcc $temperature} biases]} {
                     fail $name [regsub {^odcml: } $biases {}]
                 }
                 foreach bias $biases {
