@@ -15,6 +15,12 @@ namespace eval odcml::template {
     # Emitter degeneration drop of every tail and follower pull-down
     variable v_re 0.15
 
+    # ZGL line. The receiver's common-base pair has its bases this far below
+    # VCC at 2.8 V, from a divider on VCC, so the drop scales with VCC. Each
+    # receiver emitter carries this share of the line current as keep-alive.
+    variable zgl_base_drop 0.1
+    variable zgl_keepalive_share 0.15
+
     # Longest straight load segment that fits between the pair and the VCC rail
     variable load_length_max 1.6e-6
 
@@ -35,6 +41,12 @@ proc odcml::template::track_x {index} {
 proc odcml::template::vb_y {} {
     variable height
     expr {$height / 2.0}
+}
+
+# The ZGL receiver's base voltage at a supply
+proc odcml::template::zgl_base {vcc} {
+    variable zgl_base_drop
+    expr {$vcc * (1.0 - $zgl_base_drop / 2.8)}
 }
 
 proc odcml::template::write_site_lef {path} {
