@@ -1,4 +1,5 @@
-# Characterise every cell at tt and ss and write build/lib/odcml_CORNER.lib
+# Characterise every cell at tt and ss and write build/lib/odcml_CORNER.lib,
+# and build/lib/odcml_ecl_CORNER.lib for the cells with L2 inputs
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require odcml
@@ -22,8 +23,16 @@ if {[catch {odcml::characterise::run $names $corners build/extracted/{cell}.spic
 }
 file mkdir build/lib
 foreach corner $corners {
-    odcml::liberty::write build/lib/odcml_$corner.lib odcml_$corner $corner [dict get $results $corner] build/lef/{cell}.lef
-    puts "wrote build/lib/odcml_$corner.lib"
+    set libraries {}
+    dict for {name result} [dict get $results $corner] {
+        set library [odcml::characterise::library [odcml::describe $name]]
+        dict set libraries $library $name $result
+    }
+    dict for {library cells} $libraries {
+        set base [expr {$library eq "" ? "odcml_$corner" : "odcml_${library}_$corner"}]
+        odcml::liberty::write build/lib/$base.lib $base $corner $cells build/lef/{cell}.lef $library
+        puts "wrote build/lib/$base.lib"
+    }
 }
 puts [format "characterised %d cells at %d corners in %.1f s on %d jobs" [llength $names] [llength $corners] \
     [expr {([clock milliseconds] - $started) / 1000.0}] $jobs]

@@ -1,4 +1,4 @@
-# Verilog models into build/verilog, with delays from build/lib/odcml_tt.lib
+# Verilog models into build/verilog, with delays from the typical Liberty of each cell
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require odcml
@@ -7,10 +7,12 @@ set names $argv
 if {$names eq ""} {
     set names [odcml::cell_names]
 }
-set liberty [file join $odcml::root build lib odcml_tt.lib]
 set folder [file join $odcml::root build verilog]
 file mkdir $folder
 foreach name $names {
-    odcml::verilog::write [odcml::describe $name] [file join $folder $name.v] $liberty
+    set description [odcml::describe $name]
+    set library [odcml::characterise::library $description]
+    set base [expr {$library eq "" ? "odcml_tt" : "odcml_${library}_tt"}]
+    odcml::verilog::write $description [file join $folder $name.v] [file join $odcml::root build lib $base.lib]
     puts "wrote build/verilog/$name.v"
 }

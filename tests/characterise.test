@@ -177,6 +177,49 @@ test lef-area-missing {a LEF with no SIZE line fails} -body {
     refusal {odcml::liberty::lef_area $liberty}
 } -match glob -result {*has no SIZE line}
 
+# Levels and libraries
+
+test drive-l1 {an L1 pin swings from VCC - 0.3 V to VCC at any corner} -body {
+    lmap value [odcml::template::drive L1 ss 2.66] {format %.3f $value}
+} -result {2.360 2.660}
+
+test drive-corner {an L2 pin's level is the corner's own} -body {
+    lmap value [concat [odcml::template::drive L2 tt 2.8] [odcml::template::drive L2 ss 2.66]] {format %.3f $value}
+} -result {1.621 1.921 1.563 1.844}
+
+test drive-unknown {a level with no values at a corner fails} -body {
+    refusal {odcml::template::drive L3 tt 2.8}
+} -result {odcml: no level L3 at corner tt}
+
+test drive-unknown-corner {a corner with no levels fails} -body {
+    refusal {odcml::template::drive L2 nokit 2.8}
+} -result {odcml: no level L2 at corner nokit}
+
+test level-share {a share of the swing is measured from the low level} -body {
+    format %.3f [odcml::characterise::level tt L1 0.2]
+} -result 2.560
+
+test library-l1 {a cell with L1 inputs goes into the main library} -body {
+    odcml::characterise::library $buffer
+} -result {}
+
+test library-l2 {a cell with an L2 input goes into the ECL library} -body {
+    odcml::characterise::library [dict set buffer pins A level L2]
+} -result ecl
+
+test fixture-bias {a buffer's fixture is the bias cell alone} -body {
+    lassign [odcml::characterise::fixture_of $buffer] lines cells
+    list [llength $lines] $cells
+} -result {2 odcml_bias_1}
+
+test library-cell-none {a topology with no cell in the library fails} -body {
+    refusal {odcml::library_cell nokit_buffer}
+} -result {odcml: the library needs exactly one nokit_buffer cell, it has 0}
+
+test library-cell-two {a topology with two cells fails} -body {
+    refusal {odcml::library_cell cml_buffer}
+} -result {odcml: the library needs exactly one cml_buffer cell, it has 2}
+
 # The stand-in VB fixture is the same in the characteriser and in signoff
 test fixture-same {signoff/odcml.toml carries the characteriser's fixture lines} -body {
     set channel [open signoff/odcml.toml r]

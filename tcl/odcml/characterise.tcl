@@ -63,11 +63,47 @@ proc odcml::characterise::header {corner_name} {
     lappend lines ".temp $temp" ".param vdd=$vdd"
 }
 
-# Level of an L1 pin at a share of its swing, in volts
-proc odcml::characterise::level {vdd share} {
-    set low [expr {$vdd + [dict get $odcml::template::levels L1 low]}]
-    set high [expr {$vdd + [dict get $odcml::template::levels L1 high]}]
+# Voltage of a pin's level at a share of its swing
+proc odcml::characterise::level {corner_name pin_level share} {
+    set vdd [dict get [corner $corner_name] vdd]
+    lassign [odcml::template::drive $pin_level $corner_name $vdd] low high
     expr {$low + $share * ($high - $low)}
+}
+
+# The library file a cell goes into: L2 inputs have a library of their own,
+# whose thresholds are shares of the L2 swing
+proc odcml::characterise::library {description} {
+    set pins [dict get $description pins]
+    foreach port [dict get $description ports] {
+        if {[dict exists $pins $port level] && [dict get $pins $port level] eq "L2"} {
+            return ecl
+        }
+    }
+    return ""
+}
+
+# The fixture around a cell: VB from the bias cell, and for a ZGL driver a
+# ZGL receiver on a supply of its own as the line's far end. Returns {lines
+# cells}.
+proc odcml::characterise::fixture_of {description} {
+    variable fixture
+    variable fixture_cells
+    set lines [split [string trim $fixture] \n]
+    set cells $fixture_cells
+    if {[dict get $description topology] eq "zgl_driver"} {
+        set receiver [odcml::describe [odcml::library_cell zgl_receiver]]
+        set connections [lmap port [dict get $receiver ports] {
+            switch -- $port {
+                Z - Z_N - VB - VEE {set port}
+                VCC {set port receiver_vcc}
+                default {string tolower "receiver_$port"}
+            }
+        }]
+        lappend lines "vreceiver_supply receiver_vcc 0 {vdd}" \
+            "xreceiver [join $connections] [dict get $receiver name]"
+        lappend cells [dict get $receiver name]
+    }
+    list $lines $cells
 }
 
 proc odcml::characterise::point_name {slew_index load_index} {
@@ -130,8 +166,6 @@ proc odcml::characterise::node {port point} {
 # One deck holds the whole grid: an instance per slew and load, each with
 # its own supply source, so that one transient gives every arc at once.
 proc odcml::characterise::deck {description netlist corner_name} {
-    variable fixture
-    variable fixture_cells
     variable rise_at
     variable fall_at
     variable stop_at
@@ -148,9 +182,11 @@ proc odcml::characterise::deck {description netlist corner_name} {
     set input [dict get [lindex $arcs 0] input]
     set complement [dict get [lindex $arcs 0] complement]
 
-    set low [level $vdd 0.0]
-    set high [level $vdd 1.0]
-    set middle [level $vdd 0.5]
+    set pin_level [dict get $description pins $input level]
+    set low [level $corner_name $pin_level 0.0]
+    set high [level $corner_name $pin_level 1.0]
+    set middle [level $corner_name $pin_level 0.5]
+    lassign [fixture_of $description] fixture fixture_cells
 
     set lines [list "* $name characterisation at $corner_name, $vdd V, $temp C" {*}[header $corner_name]]
     lappend lines ".include \"[file normalize $netlist]\""
@@ -168,7 +204,7 @@ proc odcml::characterise::deck {description netlist corner_name} {
     }
     lappend lines ".subckt point [join $ports]" \
         "xdut [join [dict get $description ports]] $name" \
-        {*}[split [string trim $fixture] \n] ".ends"
+        {*}$fixture ".ends"
 
     set measures {}
     set levels {}
@@ -389,7 +425,7 @@ proc odcml::characterise::run {names corner_names netlist_pattern folder limit} 
         set description [odcml::describe $name]
         dict set descriptions $name $description
         set netlist [string map [list {{cell}} $name] $netlist_pattern]
-        foreach needed [list $netlist {*}[lmap cell $odcml::characterise::fixture_cells {
+        foreach needed [list $netlist {*}[lmap cell [lindex [fixture_of $description] 1] {
                 string map [list {{cell}} $cell] $netlist_pattern}]] {
             if {![file exists $needed]} {
                 error "odcml: $name: no extracted netlist $needed (run signoff extract first)"
@@ -537,8 +573,9 @@ proc odcml::characterise::tables {description values corner_name {label ""}} {
     variable energy_window
     variable charge_window
     set vdd [dict get [corner $corner_name] vdd]
-    set swing [expr {[level $vdd 1.0] - [level $vdd 0.0]}]
     set arcs [arcs $description]
+    set pin_level [dict get $description pins [dict get [lindex $arcs 0] input] level]
+    set swing [expr {[level $corner_name $pin_level 1.0] - [level $corner_name $pin_level 0.0]}]
     set input [string tolower [dict get [lindex $arcs 0] input]]
     set complement [string tolower [dict get [lindex $arcs 0] complement]]
 

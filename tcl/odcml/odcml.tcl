@@ -58,6 +58,20 @@ proc odcml::describe {name} {
     return $description
 }
 
+# The one cell of the library with the given topology
+proc odcml::library_cell {topology} {
+    set found {}
+    foreach name [cell_names] {
+        if {[dict get [load_cell $name] topology] eq $topology} {
+            lappend found $name
+        }
+    }
+    if {[llength $found] != 1} {
+        error "odcml: the library needs exactly one $topology cell, it has [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
 proc odcml::cell_names {} {
     variable root
     lmap path [lsort [glob -directory [file join $root cells] *.tcl]] {file rootname [file tail $path]}

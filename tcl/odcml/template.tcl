@@ -12,6 +12,14 @@ namespace eval odcml::template {
     # Logic levels as offsets from VCC (V)
     variable levels {L1 {low -0.3 high 0.0}}
 
+    # Levels that sit a Vbe below VCC, as offsets from VCC at each corner
+    # (V): L2 is an ECL buffer's output, and line a ZGL receiver's emitters
+    # with the line current on one side and only the keep-alive on the other
+    variable corner_levels {
+        tt {L2 {low -1.179 high -0.879} line {low -0.989 high -0.904}}
+        ss {L2 {low -1.097 high -0.816} line {low -0.923 high -0.812}}
+    }
+
     # Emitter degeneration drop of every tail and follower pull-down
     variable v_re 0.15
 
@@ -41,6 +49,20 @@ proc odcml::template::track_x {index} {
 proc odcml::template::vb_y {} {
     variable height
     expr {$height / 2.0}
+}
+
+# Low and high voltage of a level at a corner of the given supply
+proc odcml::template::drive {level corner vdd} {
+    variable levels
+    variable corner_levels
+    if {[dict exists $levels $level]} {
+        set offsets [dict get $levels $level]
+    } elseif {[dict exists $corner_levels $corner $level]} {
+        set offsets [dict get $corner_levels $corner $level]
+    } else {
+        error "odcml: no level $level at corner $corner"
+    }
+    list [expr {$vdd + [dict get $offsets low]}] [expr {$vdd + [dict get $offsets high]}]
 }
 
 # The ZGL receiver's base voltage at a supply
