@@ -127,4 +127,58 @@ test hand-tail-vce {the tail's Vce of odcml_buf_1 is VCC - Vbe - I x Re within 3
     list [format %.2f $hand] [expr {abs($simulated - $hand) / $hand < 0.03}]
 } -result {1.88 1}
 
+# The chain across levels, with stand-in descriptions of a ZGL pair and an
+# ECL buffer (pins only; no devices)
+
+proc stand_in {name topology in out {parameters {}}} {
+    lassign $in a a_n level_in
+    lassign $out y y_n level_out
+    dict create name $name topology $topology parameters $parameters devices {} \
+        ports [list $a $a_n $y $y_n VB VCC VEE] \
+        pins [dict create \
+            $a [dict create direction input level $level_in pair $a_n] \
+            $a_n [dict create direction input level $level_in pair $a] \
+            $y [dict create direction output level $level_out pair $y_n function $a] \
+            $y_n [dict create direction output level $level_out pair $y function !$a] \
+            VB {direction input use bias} VCC {direction inout use power} VEE {direction inout use ground}]
+}
+
+set bias [odcml::describe odcml_bias_1]
+set buffer [odcml::describe odcml_buf_1]
+set driver [stand_in drv zgl_driver {A A_N L1} {Z Z_N line} {line_ohm 60}]
+set receiver [stand_in rcv zgl_receiver {Z Z_N line} {Y Y_N L1}]
+set ecl [stand_in ecl ecl_buffer {A A_N L2} {Y Y_N L2}]
+
+proc chain {descriptions} {
+    lmap entry [odcml::headroom::instances $descriptions] {
+        lassign $entry instance description connections
+        if {$description eq ""} {
+            list $instance [llength $connections]
+        } else {
+            list $instance [dict get $description name] [lrange $connections 0 1]
+        }
+    }
+}
+
+test chain-levels {the driver reaches its receiver over the line, and the ECL buffer comes after a level shift} -body {
+    chain [list $bias $ecl $buffer $driver $receiver]
+} -result {{xbias odcml_bias_1 {0 0}} {xc1 odcml_buf_1 {a0 a0_n}} {xc2 drv {y1 y_n1}} {rline3 2} {xc3 rcv {z2_far z_n2_far}} {xshift4 4} {xc4 ecl {y3_l2 y_n3_l2}}}
+
+test chain-line-resistance {the line carries the driver's rated resistance} -body {
+    set entry [lsearch -inline -index 0 [odcml::headroom::instances [list $bias $driver $receiver]] rline2]
+    lindex $entry 2
+} -result {{rline2_p z1 z1_far 60} {rline2_n z_n1 z_n1_far 60}}
+
+test chain-no-receiver {a ZGL driver with no receiver after it fails} -body {
+    refusal {odcml::headroom::instances [list $bias $buffer $driver]}
+} -result {odcml: headroom: the line from the ZGL driver reaches no receiver}
+
+test chain-receiver-alone {a receiver with no driver fails} -body {
+    refusal {odcml::headroom::instances [list $bias $receiver]}
+} -result {odcml: headroom: rcv takes line, and nothing in the chain makes it from L1}
+
+test chain-l2-to-line {a line input after an L2 output fails} -body {
+    refusal {odcml::headroom::instances [list $bias $ecl $receiver]}
+} -result {odcml: headroom: rcv takes line, and nothing in the chain makes it from L2}
+
 cleanupTests

@@ -17,16 +17,18 @@ namespace eval odcml::headroom {
     }
 }
 
-# The chain: every cell with logic in library order, each driving the next,
-# the first driven from the bench's sources, the bias cell feeding VB.
-# Returns {instance description connections} for every cell.
+# The chain: every cell with logic, each driving the next, the first driven
+# from the bench's L1 sources and the bias cell feeding VB. A cell takes the
+# chain where its input level is the chain's; a ZGL driver reaches its
+# receiver through the line's series resistance at its rated value, and an
+# L2 input is made from L1 by two emitter followers of the bench's own.
+# Returns {instance description connections} for every cell, where a bench
+# part has no description and its SPICE lines as connections.
 proc odcml::headroom::instances {descriptions} {
     set instances {}
-    set input {a0 a0_n}
-    set index 0
+    set logic {}
     foreach description $descriptions {
         set name [dict get $description name]
-        set pins [dict get $description pins]
         if {[dict get $description topology] eq "bias_cell"} {
             set connections {}
             foreach port [dict get $description ports] {
@@ -37,13 +39,62 @@ proc odcml::headroom::instances {descriptions} {
                 }
             }
             lappend instances [list xbias $description $connections]
-            continue
-        }
-        if {![odcml::characterise::logic $description]} {
+        } elseif {[odcml::characterise::logic $description]} {
+            lappend logic $description
+        } else {
             error "odcml: $name: only the bias cell and single-input cells join the headroom chain so far"
         }
-        set arcs [odcml::characterise::arcs $description]
+    }
+    if {[lsearch -index 0 $instances xbias] < 0} {
+        error "odcml: the headroom chain needs the bias cell"
+    }
+
+    set input {a0 a0_n}
+    set level L1
+    set line_ohms ""
+    set index 0
+    while {[llength $logic]} {
+        set position 0
+        foreach description $logic {
+            if {[input_level $description] eq $level} {
+                break
+            }
+            incr position
+        }
+        if {$position == [llength $logic]} {
+            set position 0
+        }
+        set description [lindex $logic $position]
+        set logic [lreplace $logic $position $position]
+        set name [dict get $description name]
+        set wanted [input_level $description]
         incr index
+
+        # Between levels
+        if {$level eq "line"} {
+            if {$wanted ne "line"} {
+                error "odcml: headroom: the line from the ZGL driver reaches no receiver but $name"
+            }
+            set far [lmap node $input {string cat $node _far}]
+            lappend instances [list "rline$index" "" [list \
+                "rline${index}_p [lindex $input 0] [lindex $far 0] $line_ohms" \
+                "rline${index}_n [lindex $input 1] [lindex $far 1] $line_ohms"]]
+            set input $far
+        } elseif {$level ne $wanted} {
+            if {$level ne "L1" || $wanted ne "L2"} {
+                error "odcml: headroom: $name takes $wanted, and nothing in the chain makes it from $level"
+            }
+            set shifted [lmap node $input {string cat $node _l2}]
+            lappend instances [list "xshift$index" "" [list \
+                "xshift${index}_p vcc [lindex $input 0] [lindex $shifted 0] 0 npn13g2 nx=1" \
+                "ishift${index}_p [lindex $shifted 0] 0 1m" \
+                "xshift${index}_n vcc [lindex $input 1] [lindex $shifted 1] 0 npn13g2 nx=1" \
+                "ishift${index}_n [lindex $shifted 1] 0 1m"]]
+            set input $shifted
+        }
+
+        set pins [dict get $description pins]
+        set arcs [odcml::characterise::arcs $description]
         set instance "xc$index"
         set connections {}
         foreach port [dict get $description ports] {
@@ -68,11 +119,20 @@ proc odcml::headroom::instances {descriptions} {
             dict get $arc output
         }]
         set input [list "[string tolower [lindex $output 0]]$index" "[string tolower [lindex $complement 0]]$index"]
+        set level [dict get $pins [lindex $output 0] level]
+        if {$level eq "line"} {
+            set line_ohms [dict get $description parameters line_ohm]
+        }
     }
-    if {[lsearch -index 0 $instances xbias] < 0} {
-        error "odcml: the headroom chain needs the bias cell"
+    if {$level eq "line"} {
+        error "odcml: headroom: the line from the ZGL driver reaches no receiver"
     }
     return $instances
+}
+
+proc odcml::headroom::input_level {description} {
+    set input [dict get [lindex [odcml::characterise::arcs $description] 0] input]
+    dict get $description pins $input level
 }
 
 # Every HBT of the chain with the bench's node of each terminal
@@ -80,6 +140,9 @@ proc odcml::headroom::devices {instances} {
     set devices {}
     foreach entry $instances {
         lassign $entry instance description connections
+        if {$description eq ""} {
+            continue
+        }
         set ports [dict get $description ports]
         foreach device [dict get $description devices] {
             set model [dict get $device model]
@@ -136,6 +199,10 @@ proc odcml::headroom::deck {descriptions} {
     set outputs {}
     foreach entry $instances {
         lassign $entry instance description connections
+        if {$description eq ""} {
+            lappend lines {*}$connections
+            continue
+        }
         lappend lines "$instance [join $connections] [dict get $description name]"
         if {$instance ne "xbias"} {
             set outputs [lmap port [dict get $description ports] node $connections {
