@@ -172,7 +172,8 @@ proc odcml::rails::write_deck {title header netlists resistors taps instances no
     foreach netlist $netlists {
         lappend lines ".include \"[file normalize $netlist]\""
     }
-    lappend lines "vsupply vcc 0 {vdd}" "va a 0 {vdd}" "van a_n 0 {vdd - 0.3}"
+    lappend lines "vsupply vcc 0 {vdd}" "va a 0 {vdd}" "van a_n 0 {vdd - 0.3}" \
+        "va2 a2 0 {vdd - 0.9}" "va2n a2_n 0 {vdd - 1.2}"
     foreach resistor $resistors {
         lassign $resistor name from to ohms
         lappend lines "r$name $from $to [format %.6g $ohms]"
@@ -189,17 +190,27 @@ proc odcml::rails::write_deck {title header netlists resistors taps instances no
     join $lines \n
 }
 
-# One cell on its supply nodes: A held high, the termination on VEE, any
-# other pin left to a node of its own
+# One cell on its supply nodes: its input pair held with the true side high
+# at the pair's level, a ZGL driver's line outputs on the cell's own VCC (the
+# receiver's loads would carry that current), the termination on VEE, and
+# any other pin on a node of its own
 proc odcml::rails::instance {label description supplies} {
+    set pins [dict get $description pins]
     set connections {}
     foreach port [dict get $description ports] {
-        switch -- $port {
-            VCC - VEE - VB {lappend connections [dict get $supplies $port]}
-            T - T_N {lappend connections [dict get $supplies VEE]}
-            A {lappend connections a}
-            A_N {lappend connections a_n}
-            default {lappend connections [string tolower "${port}_$label"]}
+        set pin [dict get $pins $port]
+        set level [expr {[dict exists $pin level] ? [dict get $pin level] : ""}]
+        if {$port in {VCC VEE VB}} {
+            lappend connections [dict get $supplies $port]
+        } elseif {$port in {T T_N}} {
+            lappend connections [dict get $supplies VEE]
+        } elseif {[dict get $pin direction] eq "input" && $level in {L1 L2}} {
+            set node [expr {$level eq "L1" ? "a" : "a2"}]
+            lappend connections [expr {[string match *_N $port] ? "${node}_n" : $node}]
+        } elseif {[dict get $pin direction] eq "output" && $level eq "line"} {
+            lappend connections [dict get $supplies VCC]
+        } else {
+            lappend connections [string tolower "${port}_$label"]
         }
     }
     return "$label [join $connections] [dict get $description name]"
