@@ -258,6 +258,109 @@ odcml_buf_2 18.24 x 22.68  413.7 um2   2            2 mA, npn13G2V Nx 2
 
 Both pass signoff's drc, lvs, pex, lef, original and abutment checks (`make test`).
 
+ZGL driver
+----------
+
+odcml_zgldrv_1 (topology ``zgl_driver``) is the sending half of Ha and Brewer's
+transimpedance-transconductance pair. It takes A and A_N at L1 through two emitter
+followers and switches its tail current between the two line wires Z and Z_N with an
+npn13G2 pair at L2. The receiver's common-base pair takes the wires on its emitters, so
+the line carries the tail current as DC, all of it on one wire while the clock stops.
+A high takes the tail from Z_N, so Z follows A at the receiver.
+
+====== ========== ================================ ================================
+device model      nets                             size
+====== ========== ================================ ================================
+Q1, Q2 npn13G2    C VCC, B A / A_N, E FA / FA_N     Nx 1 (followers)
+Q3, Q4 npn13G2V   C FA / FA_N, B VB                 Nx 1, El 2.5 um (pull-downs)
+Q5     npn13G2    C Z_N, B FA, E tail               Nx 2
+Q6     npn13G2    C Z, B FA_N, E tail               Nx 2
+Q7     npn13G2V   C tail, B VB, E degeneration      Nx 2, El 2.5 um (tail)
+R1, R2 rppd       pull-down emitters to VEE         300 ohm, w 0.7 um (0.5 mA)
+R3     rppd       degeneration to VEE               75 ohm, w 2.7 um (2 mA)
+====== ========== ================================ ================================
+
+The description takes nx 2, tail_ma 2.0, follower_ma 0.5 and line_ohm 60, the largest
+series resistance per wire that the cell is rated for (about 3 mm of line in the paper).
+Beside the refusals of the buffers for nx and the currents, the generator refuses a
+follower current over ICMAX of its Nx 1 follower or over the npn13G2V pull-down's rating,
+a line_ohm that is not a positive number, and either emitter resistor that does not fit
+(below about 19.5 uA). The pull-down's rating is tested first, because a follower of
+Nx 1 would otherwise never reach it past ICMAX.
+
+Headroom
+~~~~~~~~
+
+The headroom model follows every current with the bias cell's reference, as for the
+buffers. The followers sit one Vbe at the follower current below A, the pair's common
+emitter one more Vbe below the high follower. The receiver's bases sit at
+``odcml::template::zgl_base`` (VCC - 0.1 V at 2.8 V, scaling with VCC), and its pair is
+taken at the driver's nx. The on emitter carries the tail current and its 15 %
+keep-alive share, and the off emitter the share alone. The on wire sits a further tail
+current times line_ohm below, and this drop sets the pair's Vbc:
+
+============ ========= ============ ========= ============================
+device       quantity  worst        limit     where
+============ ========= ============ ========= ============================
+Q5, Q6       Vbc       0.313 V      0.5 V     hbt_wcs, 2.94 V, 125 C
+Q5, Q6       Vce       0.855 V      1.6 V     hbt_wcs, 2.94 V, 0 C
+Q1, Q2       Vce       1.200 V      1.6 V     hbt_wcs, 2.94 V, 0 C
+Q3, Q4       Vce       1.989 V      2.2 V     hbt_bcs, 2.94 V, 125 C
+Q7 (tail)    Vce       1.192 V      2.2 V     hbt_bcs, 2.94 V, 125 C
+Q7 (tail)    Vbc       0.098 V      0.5 V     hbt_wcs, 2.66 V, 0 C
+============ ========= ============ ========= ============================
+
+The reverse Vbe stays negative everywhere (-0.412 V at worst, on the pair). The pair's
+Vbc reaches 0.5 V at a line of 135 ohm per wire, and the headroom check refuses anything
+more (tests/zgl_driver.test). With the tail and pull-downs at their drawn sizes and an
+ideal receiver, ngspice gives 0.299 V for the pair's Vbc at hbt_wcs, 2.94 V and 125 C,
+against the model's 0.313 V. The pull-downs share the tail's VB at half its current
+density, so they draw about 16 % more than the model's follower current and hold FA
+about 10 mV lower. The model's figure is therefore the higher one.
+
+Layout
+~~~~~~
+
+Three rows of devices do not fit the height, so the pull-downs and the tail share the
+lower row on the tap strip (R1, Q3, Q7, R3, Q4, R2 from the left, with the npn13G2V
+boxes of Q3 and Q7 abutting), and the followers and the pair share the upper row, the
+pair on the centre line and the followers outside it. Each pull-down's collector rises
+on Metal1 under its follower's emitter, short of the follower's base bar, and reaches
+the emitter pad on Metal2. A thin Metal2 branch from there takes FA to the outer end of
+the pair device's base. Each input runs from the outer end of its follower's base,
+down between the rows and in to the two tracks beside the centre line, where A and A_N
+point down. The tail's collector rises between the pair's base bars onto their Metal2
+emitter bar. The bases of Q3, Q4 and Q7 climb on Metal3 to the VB rail.
+
+Z and Z_N carry the full tail current, so their wiring is sized for 2 mA. Each
+collector bar is covered over its whole 3.7 um by Metal1, which reaches a via array of
+18 Via1 cuts. From there a Metal2 wire 1.0 um high runs to a Metal2 pin 1.0 um wide,
+centred on the track 0.72 um from the centre line, and the pin runs up to 20.68 um. The
+two pins are 0.44 um apart. The other paths are sized at their own currents:
+
+==================================== =============================== ==========
+path                                 wiring                          cuts
+==================================== =============================== ==========
+Z, Z_N (2 mA)                        3.7 um Metal1, 1.0 um Metal2    18 Via1
+tail riser onto the emitter bar      2.0 um Metal1                   12 Via1
+pull-down collector to follower      0.5 um Metal1, 0.5 um Metal2    2 Via1
+R1, R2 upper heads (0.5 mA)          Metal1 over the head's outside  2 Via1
+R3 upper head (2 mA)                 1.0 um Metal2 strap             6 Via1
+follower collectors to VCC           1.85 um Metal1
+==================================== =============================== ==========
+
+The collector bars of the npn13G2V devices are thickened over their whole length by
+our Metal1, so the current that runs along a bar to its riser stays within 1 mA/um. The
+head of a 0.7 um resistor takes a single cut, too few for 0.5 mA, so a second row stands
+on Metal1 over the head's outer edge. The layout build counts the cuts of every via on these
+paths by Magic's own cut rule and stops when a via has too few for its current. The
+cut counts above were read back from the GDS.
+
+The cell is 33.60 x 22.68 um (762.0 um2), set by the lower row. It passes signoff's
+drc, lvs, pex, lef, original and abutment checks. It is not characterised yet, and
+neither the routed block, the rails row nor the headroom bench is written for its line
+outputs.
+
 Characterisation and Liberty
 ----------------------------
 

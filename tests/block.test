@@ -35,14 +35,48 @@ test one-cell-bias {the bias cell alone gives its termination pins as ports} -bo
     list [lindex [split $text \n] 0] [string match "*odcml_bias_1 bias_1 (.T(bias_1_t), .T_N(bias_1_t_n));*" $text]
 } -result {{module odcml_block (bias_1_t, bias_1_t_n);} 1}
 
-test all-cells {every cell is used; the chain passes each pair on, true pin to true pin} -body {
+test all-cells {every cell of the library is used, the cells with logic copies times} -body {
     set text [odcml::block::netlist $all 2]
     set used [lsort -unique [lmap line [instances $text] {lindex $line 0}]]
-    list $used [llength [instances $text]] \
+    set logic [llength [lmap description $all {
+        if {![odcml::characterise::logic $description]} continue
+        set description
+    }]]
+    list [expr {$used eq [lsort [odcml::cell_names]]}] [expr {[llength [instances $text]] == 2 * $logic + [llength $all] - $logic}] \
         [string match "*buf_1_0 (.A(a), .A_N(a_n), .Y(n1), .Y_N(n1_n));*" $text] \
-        [string match "*buf_2_0 (.A(n1), .A_N(n1_n), .Y(n2), .Y_N(n2_n));*" $text] \
-        [string match "*buf_2_1 (.A(n3), .A_N(n3_n), .Y(y), .Y_N(y_n));*" $text]
-} -result {{odcml_bias_1 odcml_buf_1 odcml_buf_2} 5 1 1 1}
+        [string match "*buf_2_0 (.A(n1), .A_N(n1_n), .Y(n2), .Y_N(n2_n));*" $text]
+} -result {1 1 1 1}
+
+# Chains across levels, with stand-in descriptions (pins only)
+
+proc stand_in {name topology in out} {
+    lassign $in a a_n level_in
+    lassign $out y y_n level_out
+    dict create name $name topology $topology parameters {} devices {} \
+        ports [list $a $a_n $y $y_n VB VCC VEE] \
+        pins [dict create \
+            $a [dict create direction input level $level_in pair $a_n] \
+            $a_n [dict create direction input level $level_in pair $a] \
+            $y [dict create direction output level $level_out pair $y_n function $a] \
+            $y_n [dict create direction output level $level_out pair $y function !$a] \
+            VB {direction input use bias} VCC {direction inout use power} VEE {direction inout use ground}]
+}
+
+set driver [stand_in odcml_drv zgl_driver {A A_N L1} {Z Z_N line}]
+set receiver [stand_in odcml_rcv zgl_receiver {Z Z_N line} {Y Y_N L1}]
+set ecl [stand_in odcml_ecl ecl_buffer {A A_N L2} {Y Y_N L2}]
+
+test chain-levels {the line goes from driver to receiver, and the ECL buffers form a chain of their own} -body {
+    set text [odcml::block::netlist [list $ecl $buffer $driver $receiver] 2]
+    lrange [split $text \n] 0 0
+} -result {{module odcml_block (a, a_n, a2, a2_n, y, y_n, y2, y2_n);}}
+
+test chain-line {the driver's line reaches the receiver's Z pins} -body {
+    set text [odcml::block::netlist [list $ecl $buffer $driver $receiver] 1]
+    list [string match "*odcml_drv drv_0 (.A(n1), .A_N(n1_n), .Z(n2), .Z_N(n2_n));*" $text] \
+        [string match "*odcml_rcv rcv_0 (.Z(n2), .Z_N(n2_n), .Y(y), .Y_N(y_n));*" $text] \
+        [string match "*odcml_ecl ecl_0 (.A(a2), .A_N(a2_n), .Y(y2), .Y_N(y2_n));*" $text]
+} -result {1 1 1}
 
 test no-supply-pins {supply and bias pins are left to the global connections} -body {
     regexp {\.(VCC|VEE|VB)\(} [odcml::block::netlist $all 1]

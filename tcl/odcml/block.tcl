@@ -48,11 +48,21 @@ proc odcml::block::instance_name {cell copy} {
     return "${base}_$copy"
 }
 
-# The block's netlist from a list of cell descriptions. Cells with logic
-# form one chain, pair by pair, from the ports a/a_n to y/y_n, repeated
-# copies times; a second input or output pair of a cell gets ports of its
-# own. Every pin of a cell with no logic goes to a port. Supply and bias
-# pins are left to the block's global connections.
+# The input level of a cell's first pair
+proc odcml::block::input_level {description} {
+    set pair [lindex [pairs $description input] 0]
+    dict get $description pins [lindex $pair 0] level
+}
+
+# The block's netlist from a list of cell descriptions. The cells with logic,
+# copies times over, form chains pair by pair: a cell joins the chain whose
+# output level is its input level, so a ZGL driver's line goes to a receiver
+# and an ECL buffer's input comes from another ECL buffer. The first chain
+# runs from the ports a/a_n to y/y_n, the next from a2/a2_n to y2/y2_n, and
+# so on, each starting at an L1 input where one is left. A second input or
+# output pair of a cell gets ports of its own, and every pin of a cell with
+# no logic goes to a port. Supply and bias pins are left to the block's
+# global connections.
 proc odcml::block::netlist {descriptions {copies ""}} {
     variable name
     if {$copies eq ""} {
@@ -65,12 +75,21 @@ proc odcml::block::netlist {descriptions {copies ""}} {
         error "odcml: block: copies must be a whole number of at least 1, not '$copies'"
     }
 
-    set chain {}
+    set waiting {}
     set loose {}
+    for {set copy 0} {$copy < $copies} {incr copy} {
+        foreach description $descriptions {
+            if {![odcml::characterise::logic $description]} {
+                continue
+            }
+            if {![llength [pairs $description input]] || ![llength [pairs $description output]]} {
+                error "odcml: block: [dict get $description name] has logic but no input or output pair"
+            }
+            lappend waiting [list $description [instance_name [dict get $description name] $copy]]
+        }
+    }
     foreach description $descriptions {
-        if {[odcml::characterise::logic $description]} {
-            lappend chain $description
-        } else {
+        if {![odcml::characterise::logic $description]} {
             lappend loose $description
         }
     }
@@ -80,52 +99,56 @@ proc odcml::block::netlist {descriptions {copies ""}} {
     set inouts {}
     set wires {}
     set instances {}
+    set chain 0
     set current {}
+    set level ""
     set index 0
-    for {set copy 0} {$copy < $copies} {incr copy} {
-        foreach description $chain {
-            set cell [dict get $description name]
-            set instance [instance_name $cell $copy]
-            set connections {}
-            set inner [pairs $description input]
-            set outer [pairs $description output]
-            if {![llength $inner] || ![llength $outer]} {
-                error "odcml: block: $cell has logic but no input or output pair"
+    while {[llength $waiting]} {
+        set position [lsearch -exact [lmap entry $waiting {input_level [lindex $entry 0]}] $level]
+        if {$position < 0 || $current eq ""} {
+            # End the chain at ports and start the next one
+            if {$current ne ""} {
+                close_chain $chain $current wires outputs instances
             }
-            foreach pair $inner position [odcml::characterise::range [llength $inner]] {
-                if {$position == 0 && $current eq ""} {
-                    set current {a a_n}
-                    lappend inputs a a_n
-                }
-                if {$position == 0} {
-                    set nets $current
-                } else {
-                    set nets [lmap pin $pair {string tolower "${instance}_$pin"}]
-                    lappend inputs {*}$nets
-                }
-                foreach pin $pair net $nets {
-                    lappend connections ".$pin\($net\)"
-                }
-            }
-            foreach pair $outer position [odcml::characterise::range [llength $outer]] {
-                if {$position == 0 && [llength $instances] == $copies * [llength $chain] - 1} {
-                    set nets {y y_n}
-                    lappend outputs {*}$nets
-                } elseif {$position == 0} {
-                    incr index
-                    set nets [list "n$index" "n${index}_n"]
-                    set current $nets
-                    lappend wires {*}$nets
-                } else {
-                    set nets [lmap pin $pair {string tolower "${instance}_$pin"}]
-                    lappend outputs {*}$nets
-                }
-                foreach pin $pair net $nets {
-                    lappend connections ".$pin\($net\)"
-                }
-            }
-            lappend instances [list $cell $instance $connections]
+            incr chain
+            set suffix [expr {$chain == 1 ? "" : $chain}]
+            set current [list "a$suffix" "a${suffix}_n"]
+            lappend inputs {*}$current
+            set position [expr {max(0, [lsearch -exact [lmap entry $waiting {input_level [lindex $entry 0]}] L1])}]
         }
+        lassign [lindex $waiting $position] description instance
+        set waiting [lreplace $waiting $position $position]
+        set connections {}
+        foreach pair [pairs $description input] position [odcml::characterise::range [llength [pairs $description input]]] {
+            if {$position == 0} {
+                set nets $current
+            } else {
+                set nets [lmap pin $pair {string tolower "${instance}_$pin"}]
+                lappend inputs {*}$nets
+            }
+            foreach pin $pair net $nets {
+                lappend connections ".$pin\($net\)"
+            }
+        }
+        foreach pair [pairs $description output] position [odcml::characterise::range [llength [pairs $description output]]] {
+            if {$position == 0} {
+                incr index
+                set nets [list "n$index" "n${index}_n"]
+                set current $nets
+                set level [dict get $description pins [lindex $pair 0] level]
+                lappend wires {*}$nets
+            } else {
+                set nets [lmap pin $pair {string tolower "${instance}_$pin"}]
+                lappend outputs {*}$nets
+            }
+            foreach pin $pair net $nets {
+                lappend connections ".$pin\($net\)"
+            }
+        }
+        lappend instances [list [dict get $description name] $instance $connections]
+    }
+    if {$current ne ""} {
+        close_chain $chain $current wires outputs instances
     }
 
     foreach description $loose {
@@ -153,6 +176,17 @@ proc odcml::block::netlist {descriptions {copies ""}} {
     }
     lappend lines "endmodule"
     join $lines \n
+}
+
+# The last pair of a chain leaves the block as y/y_n (y2/y2_n ...)
+proc odcml::block::close_chain {chain current wires_name outputs_name instances_name} {
+    upvar 1 $wires_name wires $outputs_name outputs $instances_name instances
+    set suffix [expr {$chain == 1 ? "" : $chain}]
+    set ports [list "y$suffix" "y${suffix}_n"]
+    set wires [lrange $wires 0 end-2]
+    lappend outputs {*}$ports
+    set map [list "([lindex $current 0])" "([lindex $ports 0])" "([lindex $current 1])" "([lindex $ports 1])"]
+    lset instances end 2 [lmap connection [lindex $instances end 2] {string map $map $connection}]
 }
 
 # Write the netlist of the named cells; every name must have a description

@@ -86,6 +86,49 @@ proc odcml::layout::via {layers x1 y1 x2 y2} {
     }
 }
 
+# Cuts that Magic puts in a via area of Via1 to Via3: 0.19 um squares with
+# a 5 nm border, 0.22 um apart, or 0.29 um apart once both sides pass 1.42 um
+proc odcml::layout::cuts {width height} {
+    set spacing [expr {$width > 1.42 && $height > 1.42 ? 0.29 : 0.22}]
+    set count 1
+    foreach side [list $width $height] {
+        set count [expr {$count * max(0, int(floor(($side - 0.01 + $spacing) / (0.19 + $spacing) + 1e-6)))}]
+    }
+    return $count
+}
+
+proc odcml::layout::cuts_needed {current} {
+    variable via_current
+    if {![odcml::check::is_number $current] || $current <= 0} {
+        error "odcml: via current '$current' is not a positive number of amperes"
+    }
+    expr {int(ceil($current / $via_current - 1e-9))}
+}
+
+# The shortest via area of a given width that holds the cuts for a current,
+# 20 nm over the exact fit
+proc odcml::layout::via_length {width current} {
+    set needed [cuts_needed $current]
+    for {set rows 1} {$rows <= 20} {incr rows} {
+        set length [expr {max(0.3, $rows * 0.41 - 0.21 + 0.02)}]
+        if {[cuts $width $length] >= $needed} {
+            return $length
+        }
+    }
+    error [format "odcml: no via of %.2f um width carries %.2f mA" $width [expr {$current * 1e3}]]
+}
+
+# A via array on a path that carries a current; too few cuts stop the build
+proc odcml::layout::current_via {layers x1 y1 x2 y2 current} {
+    set needed [cuts_needed $current]
+    set count [cuts [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    if {$count < $needed} {
+        error [format "odcml: the via at (%.2f, %.2f) holds %d cuts, and %.2f mA needs %d" \
+            $x1 $y1 $count [expr {$current * 1e3}] $needed]
+    }
+    via $layers $x1 $y1 $x2 $y2
+}
+
 # A via area centred on (x, y) with the given metal width
 proc odcml::layout::via_at {layers x y width height} {
     via $layers [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
@@ -188,7 +231,7 @@ proc odcml::layout::tap_strip {width} {
     place $key 0.6 0.25
 }
 
-# A placed tail or replica with its emitter resistor placed right of it: the
+# A placed tail or replica with its emitter resistor placed beside it: the
 # emitter pad to the resistor's upper head on Metal2, its lower head to VEE on
 # Metal1, and the base up to the VB rail on Metal3
 proc odcml::layout::tail_wiring {tail tail_x tail_y degeneration re_x current} {
@@ -201,8 +244,15 @@ proc odcml::layout::tail_wiring {tail tail_x tail_y degeneration re_x current} {
     lassign [moved [terminal $tail E] $tail_x $tail_y] tx1 ty1 tx2 ty2
     set strap [expr {[wire_width metal2 $current] / 2.0}]
     set strap_y [expr {($sy1 + $sy2) / 2.0}]
-    rect metal2 $tx1 [expr {$strap_y - $strap}] $sx2 [expr {$strap_y + $strap}]
-    via via1 [expr {$sx1 + 0.05}] $sy1 [expr {$sx2 - 0.05}] $sy2
+    rect metal2 [expr {min($tx1, $sx1)}] [expr {$strap_y - $strap}] [expr {max($tx2, $sx2)}] [expr {$strap_y + $strap}]
+
+    # A narrow head holds one row of cuts, too few for its current; the
+    # further rows stand on Metal1 over its outer edge, away from the body.
+    set via_top [expr {max($sy2, $sy1 + [via_length [expr {$sx2 - $sx1 - 0.1}] $current])}]
+    if {$via_top > $sy2} {
+        rect metal1 $sx1 $sy1 $sx2 [expr {$via_top + 0.05}]
+    }
+    current_via via1 [expr {$sx1 + 0.05}] $sy1 [expr {$sx2 - 0.05}] $via_top $current
 
     lassign [moved [terminal $tail B] $tail_x $tail_y] ux1 uy1 ux2 uy2
     set base_x [expr {($ux1 + $ux2) / 2.0}]
