@@ -21,14 +21,18 @@ set widths [odcml::rails::widths [odcml::cell_names] lef/{cell}.lef]
 
 # The row
 
-test row-tails {the buffers repeat until their tails reach the rated 24} -body {
+test row-tails {the cells repeat until their current sources reach the rated 24 tails, and no further} -body {
     set cells [odcml::rails::row $descriptions $widths]
     set tails 0
     foreach cell $cells {
-        incr tails [lindex $cell 3]
+        set tails [expr {$tails + [lindex $cell 3]}]
     }
-    list [lindex $cells 0 0] [llength $cells] $tails
-} -result {odcml_bias_1 17 24}
+    list [lindex $cells 0 0] [expr {$tails >= 24}] [expr {$tails - [lindex $cells end 3] < 24}]
+} -result {odcml_bias_1 1 1}
+
+test load-driver {a ZGL driver loads VB with its tail and both followers} -body {
+    format %.2f [odcml::rails::load_ma [odcml::describe odcml_zgldrv_1]]
+} -result 3.00
 
 test row-no-bias {a row with no bias cell fails} -body {
     refusal {odcml::rails::row [lrange $descriptions 1 end] $widths}

@@ -25,7 +25,8 @@ namespace eval odcml::rails {
 }
 
 # The row: the bias cell at the left, then the cells with logic in library
-# order, repeated until their tails reach the bias cell's rated load.
+# order, repeated until their current sources reach the bias cell's rated
+# load.
 # Returns {name x width tails} for each cell, x from the row's left edge.
 proc odcml::rails::row {descriptions widths} {
     set bias {}
@@ -50,16 +51,29 @@ proc odcml::rails::row {descriptions widths} {
     while {$tails < $rated} {
         foreach description $logic {
             set name [dict get $description name]
-            set count [expr {int(round([dict get $description stack tail_a] / 1e-3))}]
+            set count [load_ma $description]
             lappend cells [list $name $x [dict get $widths $name] $count]
             set x [expr {$x + [dict get $widths $name]}]
-            incr tails $count
+            set tails [expr {$tails + $count}]
             if {$tails >= $rated} {
                 break
             }
         }
     }
     return $cells
+}
+
+# A cell's load on the bias cell in 1 mA tails: every npn13G2V current
+# source of its stack, followers and keep-alives in pairs
+proc odcml::rails::load_ma {description} {
+    set stack [dict get $description stack]
+    set total [dict get $stack tail_a]
+    foreach key {follower_a keepalive_a} {
+        if {[dict exists $stack $key]} {
+            set total [expr {$total + 2 * [dict get $stack $key]}]
+        }
+    }
+    expr {$total / 1e-3}
 }
 
 # Resistor network of one rail (Metal1 doubled by Metal5, stacks between
