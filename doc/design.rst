@@ -205,9 +205,11 @@ nothing is written when:
 - nx is not an integer from 1 to 10 (the npn13G2 model's range);
 - tail_ma is not positive, is above ICMAX (3.5 mA per Nx, process specification
   section 3.1), or needs an npn13G2V tail above Nx = 4 (0.5 mA per Nx per um of El, El = 2.5 um);
+- follower_ma (ECL buffer) fails the same limits as tail_ma, the npn13G2V limit being
+  that of its pull-downs, or its pull-downs' emitter resistor does not fit the cell height;
 - load is neither rppd nor rsil, or its resistor does not fit the cell height;
 - swing is below 0.15 V (the pair does not switch fully) or above 0.5 V (the on device's
-  Vbc equals the swing);
+  Vbc equals the swing; in the ECL buffer the on cascode's);
 - any device of the stack breaks its headroom: Vbc at the slow model, 2.66 V and 0 C,
   Vce at the fast model, 2.94 V and 125 C, and reverse Vbe, taken as the worst over the
   whole range.
@@ -360,6 +362,92 @@ The cell is 33.60 x 22.68 um (762.0 um2), set by the lower row. It passes signof
 drc, lvs, pex, lef, original and abutment checks. It is not characterised yet, and
 neither the routed block, the rails row nor the headroom bench is written for its line
 outputs.
+
+ECL buffer
+----------
+
+odcml_eclbuf_1 takes its inputs at L2 and gives its outputs at L2, so it can drive
+and be driven by ECL lines and the lower pairs of two-level cells. Its pair would see
+two Vbe from base to collector if its collectors went to the loads directly, so each
+collector is cascoded by an npn13G2 with its base at VCC, and emitter followers bring
+the cascode collectors X and X_N down a Vbe to Y and Y_N:
+
+====== ========== ================================ =====================================
+device model      nets                             size
+====== ========== ================================ =====================================
+Q1, Q2 npn13G2    C CA, CB; B A, A_N; E tail       Nx = nx (the pair)
+Q3, Q4 npn13G2    C X_N, X; B VCC; E CA, CB        Nx = nx (the cascodes)
+Q5, Q6 npn13G2    C VCC; B X, X_N; E Y, Y_N        Nx = nx (the followers)
+Q7, Q8 npn13G2V   C Y, Y_N; B VB; E to R3, R4      Nx for follower_ma, El 2.5 um
+Q9     npn13G2V   C tail; B VB; E to R5            Nx for tail_ma, El 2.5 um (the tail)
+R1, R2 load       VCC to X_N, X                    swing / tail_ma, 300 ohm in odcml_eclbuf_1
+R3, R4 rppd       pull-down emitters to VEE        V_Re / follower_ma, 150 ohm
+R5     rppd       tail emitter to VEE              V_Re / tail_ma, 150 ohm
+====== ========== ================================ =====================================
+
+odcml_eclbuf_1 runs nx 1, a 1 mA tail, 1 mA followers and a 0.3 V swing with rppd
+loads. Its VB pin carries the bases of three npn13G2V, so it loads the bias cell
+like three 1 mA tails.
+
+Headroom
+~~~~~~~~
+
+The generator's model drives the pair from an ECL buffer like itself, so A high is
+VCC less a follower's Vbe and A low a swing lower. The pair's common emitter sits a
+Vbe under A high and the on cascode's emitter a Vbe under VCC, so the on pair device
+has Vbc of about zero. The off cascode carries the off device's current, which is
+exp(swing / VT) smaller, so its emitter sits a swing over the on one's. As in the
+CML buffer every current, V_Re and the swing follow the bias cell's reference. The
+worst figures over the range:
+
+========== ========= ============ ========= ============================
+device     quantity  worst        limit     where
+========== ========= ============ ========= ============================
+Q1, Q2     Vce       1.236 V      1.6 V     hbt_wcs, 2.94 V, 0 C
+Q1, Q2     Vbc       0.000 V      0.5 V     every condition
+Q3, Q4     Vce       0.653 V      1.6 V     hbt_wcs, 2.66 V, 0 C
+Q3, Q4     Vbc       0.385 V      0.5 V     hbt_bcs, 2.94 V, 125 C
+Q5, Q6     Vce       1.236 V      1.6 V     hbt_wcs, 2.94 V, 0 C
+Q7, Q8     Vce       1.951 V      2.2 V     hbt_bcs, 2.94 V, 125 C
+Q9 (tail)  Vce       1.154 V      2.2 V     hbt_bcs, 2.94 V, 125 C
+Q9 (tail)  Vbc       0.130 V      0.5 V     hbt_wcs, 2.66 V, 0 C
+========== ========= ============ ========= ============================
+
+The reverse Vbe stays negative everywhere (-0.412 V at most, the pair and cascodes).
+The tail sits two Vbe under VCC here instead of one, so at the slow model, 2.66 V and
+0 C its collector is 0.13 V under its base and its Vce only 0.73 V. The off pair
+device's Vce (1.182 V) and the pull-downs' (1.951 V) were compared with an ngspice
+operating point of the whole stack at hbt_bcs, 2.94 V and 125 C with A high
+(tests/ecl_buffer.test, 5 % allowed), which gives 1.182 V and 1.941 V.
+
+Layout
+~~~~~~
+
+The cell is 41.28 x 22.68 um (936.2 um2). The tail stands on the centre line on the
+tap strip, as in the CML buffer, with its emitter resistor on its right and a
+pull-down on each side, each with its own emitter resistor on its right. Over the VB
+rail the six npn13G2 abut in one row, from the left: Q5, Q4, Q2, Q1, Q3, Q6. The
+pair's emitter bar, the tail riser and the inputs on the two centre tracks are those
+of the CML buffer.
+
+- Each cascode has its load over it, fed as in the CML buffer, and its base goes to
+  VCC on a 0.3 um Metal1 strap at its boundary with the pair; it carries base current
+  only.
+- The pair's collectors reach the cascode emitters on a 0.5 um Metal2 band through
+  four Via1 cuts each. The band starts at the lower edge of the collector bar, because
+  a band centred on the bar would come within 0.11 um of the pair's emitter pads.
+- X and X_N leave the outer end of each cascode's collector on Metal2, go down the
+  boundary between cascode and follower and enter the inner end of the follower's base.
+- Each follower's collector rises to VCC on 1.0 um of Metal1. Its current leaves the
+  emitter pad downward on 0.5 um Metal2, runs under the upper row and lands on the
+  pull-down's collector through four Via1 cuts.
+- Y and Y_N go up from the emitter pads on 0.2 um Metal2 and along to the two centre
+  tracks 0.9 um over the collector bars, where their pins point up.
+
+The cell passes signoff's drc, lvs, pex, lef, original and abutment checks. It has no
+Liberty, Verilog or place in the routed block yet: the characteriser, the headroom
+bench's chain and signoff's ``levels`` all drive the inputs at L1, and the ECL buffer
+needs its inputs at L2.
 
 Characterisation and Liberty
 ----------------------------

@@ -20,9 +20,12 @@ First review
    Vbc 0.514 V static and 0.63 V at the clock                generator evaluates every stack at the slow model and   until its check exists). headroom bench, signoff rows
    crossing, over 0.5 V                                      0 C before any layout exists                            at tt and ss (run at 675c513 on the buffers and the
                                                                                                                      bias cell; two-level cells not built yet)
-2  ECL buffer with its input at L2: the off input   high     No npn13G2 has its base at L2 and its collector at     headroom Vce rows and LVS of the ECL buffer and AND2:
-   device has Vce = 1.75 V at 25 C, over 1.6 V;              VCC or L1. The ECL input pair is cascoded and the       not run yet (cells not built)
-   the same in the AND2's B_N branch                         AND2's B_N branch gets a dummy upper device
+2  ECL buffer with its input at L2: the off input   high     No npn13G2 has its base at L2 and its collector at     tests/ecl_buffer.test (run): the generator's worst
+   device has Vce = 1.75 V at 25 C, over 1.6 V;              VCC or L1. The ECL input pair is cascoded and the       Vce of the off input device is 1.236 V, and ngspice
+   the same in the AND2's B_N branch                         AND2's B_N branch gets a dummy upper device             agrees at the fast model. LVS of the ECL buffer
+                                                                                                                     passes. headroom bench rows of the ECL buffer and
+                                                                                                                     the AND2: not run yet (the bench drives L1 only;
+                                                                                                                     AND2 not built)
 3  ZGL driver with its L1 input on the output pair  high     The output pair switches at L2 behind input emitter     line_zgl errors and swing rows, headroom: not run yet
    into a common-base receiver: the on device                followers; the receiver's input bias is stated as a
    saturates and the receiver's swing halves                 number
