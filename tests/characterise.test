@@ -185,7 +185,7 @@ test drive-l1 {an L1 pin swings from VCC - 0.3 V to VCC at any corner} -body {
 
 test drive-corner {an L2 pin's level is the corner's own} -body {
     lmap value [concat [odcml::template::drive L2 tt 2.8] [odcml::template::drive L2 ss 2.66]] {format %.3f $value}
-} -result {1.621 1.921 1.563 1.844}
+} -result {1.628 1.920 1.557 1.847}
 
 test drive-unknown {a level with no values at a corner fails} -body {
     refusal {odcml::template::drive L3 tt 2.8}
@@ -219,6 +219,42 @@ test library-cell-none {a topology with no cell in the library fails} -body {
 test library-cell-two {a topology with two cells fails} -body {
     refusal {odcml::library_cell cml_buffer}
 } -result {odcml: the library needs exactly one cml_buffer cell, it has 2}
+
+test level-expression-corners {a level expression gives the corner's level at each corner's supply} -body {
+    set expression [odcml::characterise::level_expression L2 1.0]
+    set values {}
+    foreach corner {tt ss} {
+        set vdd [dict get [odcml::characterise::corner $corner] vdd]
+        lappend values [expr {abs([expr [string map [list vdd $vdd] $expression]] - [odcml::characterise::level $corner L2 1.0]) < 1e-4}]
+    }
+    set values
+} -result {1 1}
+
+test level-expression-fixed {a level that is the same offset at both corners has no slope} -body {
+    odcml::characterise::level_expression L1 0.1
+} -result {vdd - 0.2700}
+
+# Each cell's own levels in signoff/odcml.toml are the characteriser's
+test levels-config {the [[cell]] levels of signoff/odcml.toml are the level expressions} -body {
+    set channel [open signoff/odcml.toml]
+    set text [read $channel]
+    close $channel
+    set checked {}
+    foreach {- name levels} [regexp -all -inline {\[\[cell\]\]\nname = "(\w+)"\nlevels = \{([^\n]*)\}} $text] {
+        set description [odcml::describe $name]
+        foreach {- pin low high} [regexp -all -inline {(\w+) = \["([^"]*)", "([^"]*)"\]} $levels] {
+            set pin_level [dict get $description pins $pin level]
+            set output [expr {[dict get $description pins $pin direction] eq "output"}]
+            set shares [expr {$output ? {0.1 0.9} : {0.0 1.0}}]
+            set expected [lmap share $shares {odcml::characterise::level_expression $pin_level $share}]
+            if {[list $low $high] ne $expected} {
+                return "$name $pin: [list $low $high] is not $expected"
+            }
+            lappend checked "$name $pin"
+        }
+    }
+    expr {[llength $checked] > 0}
+} -result 1
 
 # The stand-in VB fixture is the same in the characteriser and in signoff
 test fixture-same {signoff/odcml.toml carries the characteriser's fixture lines} -body {

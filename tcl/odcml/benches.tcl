@@ -92,3 +92,28 @@ proc odcml::benches::figures {log names} {
     }
     return $values
 }
+
+# One operating point of a deck in folder: the log
+proc odcml::benches::simulate {folder name deck} {
+    set ::env(PDK) ihp-sg13g2
+    file mkdir $folder
+    set out [open [file join $folder $name.sp] w]
+    puts $out $deck
+    close $out
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b $name.sp 2>@1} log]
+    } finally {
+        cd $here
+    }
+    set out [open [file join $folder $name.log] w]
+    puts $out $log
+    close $out
+    if {$status} {
+        error "odcml: $name: ngspice failed, see [file join $folder $name.log]"
+    }
+    return $log
+}
+

@@ -70,6 +70,33 @@ proc odcml::characterise::level {corner_name pin_level share} {
     expr {$low + $share * ($high - $low)}
 }
 
+# A level at a share of its swing as a signoff expression in vdd. signoff
+# takes no corner params beside the specification's corners, so a level that
+# differs between them is written as the straight line through its value at
+# each of the two corners' supplies.
+proc odcml::characterise::level_expression {pin_level share} {
+    variable corners
+    if {[dict size $corners] != 2} {
+        error "odcml: a level expression needs exactly two corners"
+    }
+    lassign [dict keys $corners] first second
+    set offsets {}
+    set supplies {}
+    foreach name [list $first $second] {
+        set vdd [dict get $corners $name vdd]
+        lappend supplies $vdd
+        lappend offsets [expr {[level $name $pin_level $share] - $vdd}]
+    }
+    lassign $supplies vdd_first vdd_second
+    lassign $offsets offset_first offset_second
+    if {abs($offset_first - $offset_second) < 1e-6} {
+        return [format "vdd %s %.4f" [expr {$offset_first < 0 ? "-" : "+"}] [expr {abs($offset_first)}]]
+    }
+    set slope [expr {($offset_second - $offset_first) / ($vdd_first - $vdd_second)}]
+    format "vdd %s %.4f %s %.4f * (%g - vdd)" [expr {$offset_first < 0 ? "-" : "+"}] [expr {abs($offset_first)}] \
+        [expr {$slope < 0 ? "-" : "+"}] [expr {abs($slope)}] $vdd_first
+}
+
 # The library file a cell goes into: L2 inputs have a library of their own,
 # whose thresholds are shares of the L2 swing
 proc odcml::characterise::library {description} {

@@ -267,7 +267,7 @@ proc odcml::rails::run {header netlists names corner lef_pattern folder} {
         dict set descriptions $name [odcml::describe $name]
     }
     set cells [row [dict values $descriptions] [widths $names $lef_pattern]]
-    set log [simulate $folder rails [deck $header $netlists $descriptions $cells $corner]]
+    set log [odcml::benches::simulate $folder rails [deck $header $netlists $descriptions $cells $corner]]
     set voltages [parse $log [deck_nodes $cells $corner]]
 
     set resistors {}
@@ -283,29 +283,6 @@ proc odcml::rails::run {header netlists names corner lef_pattern folder} {
         density_at $what density_current_ma [expr {$current * 1000}] \
         vee_shift_at "[lindex $cells $index 0] at [format %.2f [lindex $cells $index 1]] um" \
         length_um [expr {[lindex $cells end 1] + [lindex $cells end 2]}] cells [llength $cells]
-}
-
-# One operating point of a deck in folder: the log
-proc odcml::rails::simulate {folder name deck} {
-    file mkdir $folder
-    set out [open [file join $folder $name.sp] w]
-    puts $out $deck
-    close $out
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b $name.sp 2>@1} log]
-    } finally {
-        cd $here
-    }
-    set out [open [file join $folder $name.log] w]
-    puts $out $log
-    close $out
-    if {$status} {
-        error "odcml: rails: ngspice failed, see [file join $folder $name.log]"
-    }
-    return $log
 }
 
 # Node voltages from the deck's output; every expected node must be there
@@ -622,7 +599,7 @@ proc odcml::rails::run_block {header netlists def_path corner lef_pattern folder
         dict set descriptions $name [odcml::describe $name]
     }
     set network [block_network $def [widths $masters $lef_pattern] $corner]
-    set log [simulate $folder rails_block [block_deck $header $netlists $descriptions $def $network]]
+    set log [odcml::benches::simulate $folder rails_block [block_deck $header $netlists $descriptions $def $network]]
     set voltages [parse $log [network_nodes $network]]
 
     # The bias cell first, then every cell with a tail

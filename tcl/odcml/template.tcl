@@ -16,8 +16,8 @@ namespace eval odcml::template {
     # (V): L2 is an ECL buffer's output, and line a ZGL receiver's emitters
     # with the line current on one side and only the keep-alive on the other
     variable corner_levels {
-        tt {L2 {low -1.179 high -0.879} line {low -0.989 high -0.904}}
-        ss {L2 {low -1.097 high -0.816} line {low -0.923 high -0.812}}
+        tt {L2 {low -1.172 high -0.880} line {low -0.989 high -0.904}}
+        ss {L2 {low -1.103 high -0.813} line {low -0.923 high -0.812}}
     }
 
     # Emitter degeneration drop of every tail and follower pull-down
