@@ -34,12 +34,12 @@ test parse-complete {every expected value is read} -body {
 test parse-missing {a missing delay names the arc and the grid point} -body {
     set log [good_log [lsearch -all -inline -not -exact $names delay_y_rise_s2l3]]
     refusal {odcml::characterise::parse $log $names odcml_buf_1}
-} -result {odcml: odcml_buf_1: no value for Y rise delay at slew 10 ps, load 10 fF (delay_y_rise_s2l3)}
+} -result {odcml: odcml_buf_1: no value for Y rise delay at slew 10 ps, load 7 fF (delay_y_rise_s2l3)}
 
 test parse-garbled {a value that is no number names the arc and the grid point} -body {
     set log [string map {"slew_y_n_fall_s4l1 = 1.000000e-12" "slew_y_n_fall_s4l1 = failed"} [good_log $names]]
     refusal {odcml::characterise::parse $log $names odcml_buf_1}
-} -result {odcml: odcml_buf_1: value 'failed' of Y_N fall slew at slew 40 ps, load 1 fF (slew_y_n_fall_s4l1) is not a number}
+} -result {odcml: odcml_buf_1: value 'failed' of Y_N fall slew at slew 20 ps, load 1 fF (slew_y_n_fall_s4l1) is not a number}
 
 test parse-nan {nan is no value} -body {
     set log [string map {"delay_y_fall_m1n2 = 1.000000e-12" "delay_y_fall_m1n2 = nan"} [good_log $names]]
@@ -275,7 +275,7 @@ set tail_a [dict get $buffer stack tail_a]
 
 test tables-miss {a point between grid points far off its table stops the run} -body {
     set bent $values
-    dict set bent delay_y_rise_m3n3 [expr {[dict get $values delay_y_rise_m3n3] + 2e-12}]
+    dict set bent delay_y_rise_m4n4 [expr {[dict get $values delay_y_rise_m4n4] + 2e-12}]
     refusal {odcml::characterise::tables $buffer $bent tt "odcml_buf_1 at tt"}
 } -match glob -result {odcml: odcml_buf_1 at tt: Y cell_rise between slews 20 and 40 ps and loads 10 and 16 fF:*add a grid point there}
 

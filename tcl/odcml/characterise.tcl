@@ -8,8 +8,8 @@ namespace eval odcml::characterise {
     }
 
     # Table grid: input slew (20 to 80 % of the L1 swing) and output load
-    variable slews_ps {5 10 20 40}
-    variable loads_ff {1 4 10 16 25}
+    variable slews_ps {5 10 15 20 40}
+    variable loads_ff {1 4 7 10 16 25}
 
     # VB comes from the library's bias cell, on a supply of its own so that
     # its current is not counted as the cell's. signoff/odcml.toml carries
