@@ -234,10 +234,16 @@ odcml_buf_2 R1, R2 150 ohm (load)   2.0 um 0.89 um 150.0 ohm
 odcml_buf_2 R3     75 ohm (V_Re)    2.7 um 0.51 um 74.8 ohm
 =========== ====== ================ ====== ======= =========
 
-An rsil load of CML swing is tens of microns long (300 ohm at 1 mA is about 43 um
-at 1 um width), so it fits neither straight nor in the eight segments the sizing
-allows, and the check refuses it. Segmented loads are not drawn yet either. This stays
-on the open list.
+A resistor longer than its floorplan allows is cut into up to eight equal segments in
+series, each its own device in the schematic (R1, R1b, R1c ...), so LVS matches them
+one by one. A segment over 10 um keeps its 10 nm grid. The kit's rsil PCell has no
+bends parameter (only rppd and rhigh have one), so long rsil loads are always drawn
+as straight segments joined on Metal1. The buffers keep a 1.6 um slot for each load
+between the pair and the VCC rail, so their check still refuses an rsil load of CML
+swing (300 ohm at 1 mA is about 43 um at 1 um width). The ZGL receiver gives its
+loads the cell's full height instead (see ZGL receiver). Its load, sized the same way,
+is four segments of w 2.3 um and l 11.08 um for 150 ohm at 2.3 mA, and ngspice gives
+149.4 ohm for the four in series at res_typ and 27 C (tests/devices.test).
 
 CML buffer layout
 ~~~~~~~~~~~~~~~~~
@@ -585,6 +591,133 @@ bench at tt and compares three figures with the generator's model of the cell: t
 termination with its drawn resistance by the kit symbol's formula (63.9 ohm, bench
 63.8 ohm), VB with the generator's solve of the loop (0.985 V, bench 0.982 V) and a
 tail's current with the solved reference current (1.000 mA, bench 1.009 mA).
+
+ZGL receiver
+------------
+
+odcml_zglrcv_1 ends a ZGL line. The ZGL driver sinks its 2 mA tail from one wire or
+the other, and the receiver's common-base npn13G2 pair takes the wires on its
+emitters, Z on Q1 and Z_N on Q2. The current steered into a wire pulls that side's
+collector down, so Y follows the wire that the driver leaves alone: Y = Z, as Z = A at
+the driver. A keep-alive source on each emitter keeps the off side conducting, and the
+pair's bases sit at RB, which a divider on VCC sets inside the cell.
+
+====== ========== ======================================== ==========================================
+device model      nets                                     size
+====== ========== ======================================== ==========================================
+Q1     npn13G2    C Y, B RB, E Z                           Nx 2
+Q2     npn13G2    C Y_N, B RB, E Z_N                       Nx 2
+Q3, Q4 npn13G2V   C Z or Z_N, B VB, E keepalive(_n)        Nx 1, El 2.5 um, 0.3 mA each
+R1, R2 rsil       VCC to Y or Y_N                          150 ohm: 4 segments, w 2.3 um, l 11.08 um
+R3     rppd       VCC to RB                                500 ohm, w 0.5 um, l 0.70 um
+R4     rppd       RB to VEE                                13.5 kohm: 3 segments, w 0.5 um, l 8.49 um
+R5, R6 rppd       keepalive(_n) to VEE                     500 ohm, w 0.5 um, l 0.70 um
+====== ========== ======================================== ==========================================
+
+The description takes nx, tail_ma (the line current that the driver's tail sets), load
+and swing. Each keep-alive is 0.15 times the line current (``zgl_keepalive_share``), so
+each emitter carries 2.3 mA when its wire is on, and each load, R_L = swing / tail,
+carries that as DC. The generator refuses a description when:
+
+- nx is not an integer from 1 to 10;
+- tail_ma is not positive, its keep-alive needs an npn13G2V above Nx = 4, or the line
+  current and keep-alive together are above ICMAX (3.5 mA per Nx). With nx at most 10,
+  ICMAX always refuses first, so the keep-alive's own refusal shows only in its message;
+- load is neither rppd nor rsil;
+- swing is below 0.15 V, or puts Vbc of the on device over 0.5 V at the design
+  condition (swing x 1.15 - 0.1 V, so above 0.5217 V);
+- a resistor does not fit: the loads and R4 in at most eight segments of at most 14.0
+  and 9.5 um, the keep-alive emitter resistors and R3 straight within 1.6 um, which
+  needs a line current of at least 1.04 mA.
+
+Base bias
+~~~~~~~~~
+
+R3 and R4 run 0.2 mA at 2.8 V and set RB to VCC x (1 - 0.1 V / 2.8 V), 2.70 V at
+2.8 V, the template's ``zgl_base``. As a ratio it follows VCC. A current source at
+RB was not used, because an npn13G2V with its collector there would see more than
+2.2 V. ``tests/zgl_receiver.test`` checks RB in ngspice on the committed netlist, with
+the driver's tail as an ideal sink on Z and VB from the check's own nodes, at the three
+HBT and three resistor corners, 2.66 and 2.94 V, 0 and 125 C. RB stays between -7.35
+and +2.26 mV of ``zgl_base``. The worst is at hbt_wcs, res_bcs, 2.94 V and 125 C, where
+the pair's base currents are largest and R3, whose heads are a larger share of it than
+of R4, falls least with the sheet resistance.
+
+Headroom of the receiver
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At each condition the driver's tail and both keep-alives scale with the bias cell's
+reference, and the loads keep their drawn value. RB is ``zgl_base``, each emitter is a
+Vbe below it at its own current (tail plus keep-alive on, keep-alive alone off), each
+collector is VCC less its emitter current times R_L, and each keep-alive source has
+V_Re on its emitter and VB one Vbe at its current above that. The check's worst figures:
+
+============ ========= ============ ========= ============================
+device       quantity  worst        limit     where
+============ ========= ============ ========= ============================
+Q1, Q2       Vce       0.895 V      1.6 V     hbt_wcs, 2.94 V, 0 C
+Q1, Q2       Vbc       0.338 V      0.5 V     hbt_bcs, 2.94 V, 125 C
+Q3, Q4       Vce       1.937 V      2.2 V     hbt_bcs, 2.94 V, 125 C
+Q3, Q4       Vbc       -0.708 V     0.5 V     hbt_wcs, 2.66 V, 0 C
+============ ========= ============ ========= ============================
+
+No reverse Vbe is above -0.69 V. The keep-alive source's 1.937 V was compared with the
+same ngspice bench at hbt_bcs, typical resistors, 2.94 V and 125 C, which gives
+1.935 V.
+
+The model holds R_L at its drawn value, which suits rppd loads but not rsil. rsil's
+temperature coefficient in the kit's model is 3100 ppm/K against rppd's 170 ppm/K, so
+at 125 C the load is 195.2 ohm instead of 149.4 ohm, and the on collector falls
+further. With the kit's loads the bench above gives the pair a Vbc of 0.472 V at
+hbt_bcs, typical resistors, 2.94 V and 125 C (the model says 0.338 V), and 0.513 to
+0.541 V at the high-resistance corner res_wcs at 2.94 V and 125 C, over the 0.5 V
+limit. This is on the open list (``study:zglrcv_load_temperature``).
+
+Receiver layout
+~~~~~~~~~~~~~~~
+
+The pair stands over the keep-alive sources on both sides of the centre line, Q1 over
+Q3 on the left and Q2 over Q4 on the right, each source with its emitter resistor on
+the outer side and its base on Metal3 to the VB rail. The loads stand outside them,
+each a row of four segments that abut, since only EXTBlock surrounds rsil poly. The
+first segment is fed from the VCC rail, and the last one is strapped across to its
+collector. A load of an odd number of segments starts at its bottom and takes a 2.3 um
+Metal1 riser to the VCC rail on its outer side. Such loads (swing 0.4 V, or rppd
+loads) passed drc and lvs in a trial build, and no library cell uses them yet. The
+divider stands at the left edge, with R4's three segments under the base bus and R3
+over it. The bus crosses the left load on Metal2, clear of any riser, and runs on
+Metal1 along both base bars.
+
+Every path of DC current is sized from its current at the limits of the process
+specification (section 2.15):
+
+==================================== ==================================================
+path                                 drawn
+==================================== ==================================================
+Z and Z_N, 2.3 mA                    Metal2 1.2 um wide from each pair emitter down to its
+                                     keep-alive collector, pin 1.2 um wide; Via1 at each
+                                     keep-alive collector 15 cuts (6 needed); the pair's
+                                     own emitter vias 16 cuts
+loads, 2.3 mA                        Metal1 joins 2.3 um tall, VCC feed 2.3 um wide, strap
+                                     to the collector 2.3 um tall over the collector bar
+keep-alive, 0.3 mA                   Metal2 0.3 um, one Via1 cut onto the emitter resistor
+divider, 0.2 mA                      Metal1 0.3 um; the bus on Metal2 0.3 um with one Via1
+                                     cut at each end
+==================================== ==================================================
+
+Y and Y_N take the two tracks at the centre line and leave the collectors above the
+ends of the Z wires. Each Z wire covers the next two tracks on its own side, so Z and
+Z_N stand side by side, 0.72 um apart.
+
+=============== ============== =========== ============ ================
+cell            size           area        Nx (pair)    line current
+=============== ============== =========== ============ ================
+odcml_zglrcv_1  46.08 x 22.68  1045.1 um2  2            2 mA, 0.3 mA keep-alive
+=============== ============== =========== ============ ================
+
+It passes signoff's drc, lvs, pex, lef, original and abutment checks. Its
+characterisation, Liberty and Verilog, and its place in the block, the rails row and
+the headroom chain, wait for the ZGL driver.
 
 Rails
 -----

@@ -59,8 +59,10 @@ First review
                                                                                                                      over ambient; reported in the Headroom document
 12 A straight 300 ohm rsil load is about 20 um      low      Height set by the tallest device column, rsil loads     height 22.68 um holds the buffers (drc run). At 1 mA
    long, and two npn13G2 fit a 15.12 um height               bent                                                    per um of width an rsil load of CML swing is about
-   only when rotated                                                                                                 43 um, which the fit check refuses (tests/checks.test);
-                                                                                                                     segmented rsil loads are not drawn (pending row)
+   only when rotated                                                                                                 43 um. The kit's rsil PCell has no bends, so the ZGL
+                                                                                                                     receiver draws its loads as four straight segments
+                                                                                                                     (drc and lvs run); the buffers' fit check still
+                                                                                                                     refuses rsil (tests/checks.test)
 == ================================================ ======== ====================================================== ======================================================
 
 Second review
@@ -69,10 +71,10 @@ Second review
 == ================================================ ======== ====================================================== ======================================================
 #  failing case                                     severity fix                                                    covered by
 == ================================================ ======== ====================================================== ======================================================
-S1 A ZGL line carries the driver's tail current as  high     Inside cells every tail, load and supply wire and via   buffers: sized by rule (lvs and drc run). Supply rails:
-   DC: 1 mA on one wire while the clock stops,               array is sized from the tail current (1 mA/um Metal1,   rails bench (run). Z nets and cell wiring, own row
-   against about 0.4 mA for a minimum Metal2 wire            2 mA/um Metal2 to Metal5, 0.4 mA per via). Z nets get   wire_density: not run yet
-   or a single via, and nothing checks it                    a wide-wire, multi-via routing rule, and the rails
+S1 A ZGL line carries the driver's tail current as  high     Inside cells every tail, load and supply wire and via   buffers and ZGL receiver: sized by rule, the receiver's
+   DC: 1 mA on one wire while the clock stops,               array is sized from the tail current (1 mA/um Metal1,   Z nets 1.2 um Metal2 with 15 Via1 cuts (lvs and drc
+   against about 0.4 mA for a minimum Metal2 wire            2 mA/um Metal2 to Metal5, 0.4 mA per via). Z nets get   run). Supply rails: rails bench (run). Z nets and
+   or a single via, and nothing checks it                    a wide-wire, multi-via routing rule, and the rails      cell wiring, own row wire_density: not run yet
                                                              bench measures every such wire
 S2 The termination has no stated line or value. A   medium   T and T_N terminate the far end of an ECL line only.    own row term_ohm on the bias bench (run at 675c513):
    matched 64 ohm across a ZGL receiver of about             A ZGL line is terminated by its receiver's low input    63.8 ohm at tt, 68.6 ohm at ss. line_ecl with the

@@ -93,3 +93,10 @@ current at each condition is the bias cell's reference current there, solved fro
 same table (0.83 to 1.28 times its design value), and V_Re and the swing scale with
 it. At hbt_bcs, 2.94 V and 125 C the check gives the buffers' pair a Vbc of 0.385 V
 and the tail a Vce of 1.951 V, against 0.387 V and 1.951 V from the run above.
+
+The ZGL receiver is not in the bench's chain yet, which needs a ZGL driver in front of
+it. Its check gives the keep-alive sources a Vce of 1.937 V and the pair a Vbc of
+0.338 V, both at hbt_bcs, 2.94 V and 125 C (see ZGL receiver in the design document).
+The check holds the rsil loads at their 25 C value. With the kit's loads at 125 C an
+ngspice bench of the cell gives the pair 0.472 V at typical resistors and up to 0.541 V
+at res_wcs, which is over the limit.

@@ -42,6 +42,39 @@ foreach {case kind ohms current} {
     } -match glob -result [list 1 1 *]
 }
 
+# Ohms of a chain of equal segments carrying the given current, the way the
+# layout joins them
+proc simulated_chain_ohms {kind w l segments current} {
+    set lines [list "* segmented resistor check" ".lib cornerRES.lib res_typ" "I1 0 n0 $current"]
+    for {set index 0} {$index < $segments} {incr index} {
+        set to [expr {$index == $segments - 1 ? 0 : "n[expr {$index + 1}]"}]
+        lappend lines "X$index n$index $to 0 $kind w=$w l=$l b=0 m=1"
+    }
+    set log [ngspice_run [join [list {*}$lines \
+        ".control" \
+        "set num_threads=1" \
+        "option temp=27" \
+        "op" \
+        "echo \"resistor_row \$&v(n0)\"" \
+        ".endc" \
+        ".end"] \n]]
+    if {![regexp -line {^resistor_row (\S+)\s*$} $log -> volts]} {
+        error "no operating point in the ngspice output:\n$log"
+    }
+    expr {$volts / $current}
+}
+
+test load-rsil-receiver {the receiver's rsil load, as drawn in segments, is within 2 % of its sized value in ngspice} -body {
+    set description [odcml::describe odcml_zglrcv_1]
+    set stack [dict get $description stack]
+    set segments [odcml::layout::resistor_segments $description R1]
+    set parameters [dict get [lindex $segments 0] parameters]
+    set current [expr {[dict get $stack tail_a] + [dict get $stack keepalive_a]}]
+    set simulated [simulated_chain_ohms rsil [dict get $parameters w] [dict get $parameters l] [llength $segments] $current]
+    set sized [dict get $stack load_ohms]
+    list [llength $segments] [expr {abs($simulated - $sized) <= 0.02 * $sized}] [format %.1f $simulated]
+} -match glob -result {4 1 *}
+
 test width-follows-current {twice the current gives at least twice the width} -body {
     set narrow [lindex [odcml::devices::size_resistor rppd 300.0 1.0e-3 1.6e-6] 0]
     set wide [lindex [odcml::devices::size_resistor rppd 150.0 2.0e-3 1.6e-6] 0]

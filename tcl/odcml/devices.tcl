@@ -46,11 +46,12 @@ proc odcml::devices::size_resistor {kind ohms current_a max_length} {
         error "load $kind of [format %.1f $ohms] ohm is too low to draw"
     }
 
+    # Segments over 10 um keep their 10 nm grid in four digits
     for {set segments 1} {$segments <= 8} {incr segments} {
         set each [expr {$ohms / $segments - 2.0 * [dict get $r head] / $w}]
         set l [expr {round($each * ($w + [dict get $r bias]) / [dict get $r sheet] / $grid) * $grid}]
         if {$l <= $max_length + 1e-12 && $l >= [dict get $r lmin]} {
-            return [list [format %.2e $w] [format %.2e $l] $segments]
+            return [list [format %.2e $w] [format [expr {$l < 1e-5 ? "%.2e" : "%.3e"}] $l] $segments]
         }
     }
     error "load $kind of [format %.1f $ohms] ohm does not fit the cell height in 8 segments"

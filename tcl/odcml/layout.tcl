@@ -86,8 +86,9 @@ proc odcml::layout::via {layers x1 y1 x2 y2} {
     }
 }
 
-# Cuts that Magic puts in a via area of Via1 to Via3: 0.19 um squares with
+# Cuts that Magic puts in a via area of Via1 to Via4: 0.19 um squares with
 # a 5 nm border, 0.22 um apart, or 0.29 um apart once both sides pass 1.42 um
+# (four cuts a side; 1.42 x 1.45 um holds 12 cuts and 1.43 x 1.43 um 9)
 proc odcml::layout::cuts {width height} {
     set spacing [expr {$width > 1.42 && $height > 1.42 ? 0.29 : 0.22}]
     set count 1
@@ -127,6 +128,7 @@ proc odcml::layout::current_via {layers x1 y1 x2 y2 current} {
             $x1 $y1 $count [expr {$current * 1e3}] $needed]
     }
     via $layers $x1 $y1 $x2 $y2
+    return $count
 }
 
 # A via area centred on (x, y) with the given metal width
@@ -261,12 +263,86 @@ proc odcml::layout::tail_wiring {tail tail_x tail_y degeneration re_x current} {
     rect metal3 [expr {$base_x - 0.25}] [expr {$base_y - 0.2}] [expr {$base_x + 0.25}] [odcml::template::vb_y]
 }
 
-# Resistors of more than one segment in series are not drawn yet
-proc odcml::layout::single_segments {description} {
+# Resistors of more than one segment in series are drawn only where a
+# floorplan names them
+proc odcml::layout::single_segments {description {drawn {}}} {
     foreach entry [dict get $description devices] {
-        if {[dict exists $entry segments] && [dict get $entry segments] > 1} {
+        if {[dict exists $entry segments] && [dict get $entry segments] > 1 &&
+            [regsub {[b-h]$} [dict get $entry name] {}] ni $drawn} {
             error "odcml: [dict get $description name]: resistors of more than one segment are not drawn yet"
         }
+    }
+}
+
+# The series segments of one resistor in order: R1, R1b, R1c ...
+proc odcml::layout::resistor_segments {description name} {
+    set found {}
+    foreach entry [dict get $description devices] {
+        set entry_name [dict get $entry name]
+        if {$entry_name eq $name || ([string match {*[b-h]} $entry_name] && [string range $entry_name 0 end-1] eq $name)} {
+            lappend found $entry
+        }
+    }
+    if {![llength $found]} {
+        error "odcml: [dict get $description name] has no resistor $name"
+    }
+    set count [expr {[dict exists [lindex $found 0] segments] ? [dict get [lindex $found 0] segments] : 1}]
+    if {[llength $found] != $count} {
+        error "odcml: [dict get $description name]: resistor $name has [llength $found] segments, its sizing says $count"
+    }
+    return $found
+}
+
+# Segments of one resistor side by side, step apart (negative to the left),
+# joined in series on Metal1 at alternate ends, the first join at the bottom
+# or the top. Each join is as tall as its current needs, since the current
+# crosses it sideways. Returns the free heads of the first and the last
+# segment, placed.
+proc odcml::layout::serpentine {key count x y step current first} {
+    lassign [heads $key] low high
+    set join [wire_width metal1 $current]
+    set first_end [expr {$first eq "bottom" ? 0 : 1}]
+    set pads {}
+    for {set index 0} {$index < $count} {incr index} {
+        set segment_x [expr {$x + $index * $step}]
+        place $key $segment_x $y
+        lappend pads [list [moved $low $segment_x $y] [moved $high $segment_x $y]]
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        set end [expr {$index % 2 ? $first_end : 1 - $first_end}]
+        lassign [lindex $pads $index-1 $end] ax1 ay1 ax2 ay2
+        lassign [lindex $pads $index $end] bx1 by1 bx2 by2
+        if {$end == 0} {
+            rect metal1 [expr {min($ax1, $bx1)}] [expr {$ay2 - max($join, $ay2 - $ay1)}] [expr {max($ax2, $bx2)}] $ay2
+        } else {
+            rect metal1 [expr {min($ax1, $bx1)}] $ay1 [expr {max($ax2, $bx2)}] [expr {$ay1 + max($join, $ay2 - $ay1)}]
+        }
+    }
+    set last_end [expr {($count - 1) % 2 ? 1 - $first_end : $first_end}]
+    list [lindex $pads 0 [expr {1 - $first_end}]] [lindex $pads end $last_end]
+}
+
+# A Metal1 riser from a placed head to the height end, gap outside the head
+# on one side (-1 left, 1 right). The piece that joins them is as tall as
+# the riser is wide and lies outside the resistor's body.
+proc odcml::layout::head_riser {head side width gap end} {
+    lassign $head x1 y1 x2 y2
+    set tall [expr {max($width, $y2 - $y1)}]
+    if {$end > $y2} {
+        set cy1 [expr {$y2 - $tall}]
+        set cy2 $y2
+    } else {
+        set cy1 $y1
+        set cy2 [expr {$y1 + $tall}]
+    }
+    if {$side < 0} {
+        set outer [expr {$x1 - $gap - $width}]
+        rect metal1 $outer $cy1 $x2 $cy2
+        rect metal1 $outer [expr {min($cy1, $end)}] [expr {$outer + $width}] [expr {max($cy2, $end)}]
+    } else {
+        set outer [expr {$x2 + $gap + $width}]
+        rect metal1 $x1 $cy1 $outer $cy2
+        rect metal1 [expr {$outer - $width}] [expr {min($cy1, $end)}] $outer [expr {max($cy2, $end)}]
     }
 }
 

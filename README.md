@@ -22,6 +22,7 @@ device's headroom, and doc/design_review.rst holds the review of the plan.
 | odcml_buf_1 | CML buffer, Nx = 1, 1 mA | layout, LVS and DRC clean; Liberty at tt and ss |
 | odcml_buf_2 | CML buffer, Nx = 2, 2 mA | layout, LVS and DRC clean; Liberty at tt and ss |
 | odcml_bias_1 | VB reference for 24 tails of 1 mA, VB decoupling, 64 ohm line termination | layout, LVS and DRC clean; bias bench at tt and ss |
+| odcml_zglrcv_1 | ZGL receiver, common-base Nx = 2 pair on a 2 mA line, rsil loads | layout, LVS and DRC clean; no Liberty yet |
 
 Every other cell of the library is still on the open list, `signoff/pending`.
 
