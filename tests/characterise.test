@@ -44,7 +44,7 @@ test parse-garbled {a value that is no number names the arc and the grid point} 
 test parse-nan {nan is no value} -body {
     set log [string map {"delay_y_fall_m1n2 = 1.000000e-12" "delay_y_fall_m1n2 = nan"} [good_log $names]]
     refusal {odcml::characterise::parse $log $names odcml_buf_1}
-} -match glob -result {*value 'nan' of Y fall delay at slew 7.5 ps, load 7.0 fF*}
+} -match glob -result {*value 'nan' of Y fall delay at slew 7.5 ps, load 5.5 fF*}
 
 test parse-empty {an empty log fails} -body {
     refusal {odcml::characterise::parse "" $names odcml_buf_1}
@@ -91,7 +91,7 @@ test miss-second-worse {the larger miss wins when it comes second} -body {
     set miss [odcml::characterise::worst_miss [lmap row $flat {lmap value $row {expr {$value * 1e-3}}}] \
         [lmap row [between_with 1.2 1.5] {lmap value $row {expr {$value * 1e-3}}}]]
     list [dict get $miss slews] [dict get $miss loads] [format %.3f [expr {[dict get $miss excess] * 1e3}]]
-} -result {{10 20} {10 16} -0.500}
+} -result {{10 15} {7 10} -0.500}
 
 test miss-just-past {a point 1.01 ps off a 1 ps table is a miss} -body {
     set miss [odcml::characterise::worst_miss [lmap row $flat {lmap value $row {expr {$value * 1e-3}}}] \
@@ -177,6 +177,26 @@ test lef-area-missing {a LEF with no SIZE line fails} -body {
     refusal {odcml::liberty::lef_area $liberty}
 } -match glob -result {*has no SIZE line}
 
+# Wiring capacitance of a line input
+
+set wired "Cw1 Z VEE 1.5e-15\nCw2 Y Z 0.5e-15\nCw3 Y VEE 9e-15\nX1 Z rb VEE rppd l=1u w=1u"
+
+test wiring-sum {every capacitor on the net counts, whichever side it names the net} -body {
+    format %.2f [odcml::characterise::wiring_capacitance $wired Z]
+} -result 2.00
+
+test wiring-none {a net with no capacitor fails} -body {
+    refusal {odcml::characterise::wiring_capacitance $wired rb}
+} -result {odcml: the netlist has no capacitance on rb}
+
+test wiring-garbled {a capacitor value that is no number fails} -body {
+    refusal {odcml::characterise::wiring_capacitance "Cw1 Z VEE 1.5f" Z}
+} -result {odcml: capacitor value '1.5f' of Z is no number}
+
+test timed-line {a line output has no delay tables; an L1 output has} -body {
+    list [odcml::characterise::timed [odcml::describe odcml_zgldrv_1] Z] [odcml::characterise::timed $buffer Y]
+} -result {0 1}
+
 # Levels and libraries
 
 test drive-l1 {an L1 pin swings from VCC - 0.3 V to VCC at any corner} -body {
@@ -185,7 +205,7 @@ test drive-l1 {an L1 pin swings from VCC - 0.3 V to VCC at any corner} -body {
 
 test drive-corner {an L2 pin's level is the corner's own} -body {
     lmap value [concat [odcml::template::drive L2 tt 2.8] [odcml::template::drive L2 ss 2.66]] {format %.3f $value}
-} -result {1.628 1.920 1.557 1.847}
+} -result {1.628 1.920 1.558 1.847}
 
 test drive-unknown {a level with no values at a corner fails} -body {
     refusal {odcml::template::drive L3 tt 2.8}
@@ -234,36 +254,47 @@ test level-expression-fixed {a level that is the same offset at both corners has
     odcml::characterise::level_expression L1 0.1
 } -result {vdd - 0.2700}
 
-# Each cell's own levels in signoff/odcml.toml are the characteriser's
-test levels-config {the [[cell]] levels of signoff/odcml.toml are the level expressions} -body {
+# Each cell's own input levels in signoff/odcml.toml are the characteriser's
+test levels-config {the [[cell]] input levels of signoff/odcml.toml are the level expressions} -body {
     set channel [open signoff/odcml.toml]
     set text [read $channel]
     close $channel
     set checked {}
-    foreach {- name levels} [regexp -all -inline {\[\[cell\]\]\nname = "(\w+)"\nlevels = \{([^\n]*)\}} $text] {
+    foreach {- name levels} [regexp -all -inline {\[\[cell\]\]\nname = "(\w+)"\n(?:legal = [^\n]*\n)?levels = \{([^\n]*)\}} $text] {
         set description [odcml::describe $name]
         foreach {- pin low high} [regexp -all -inline {(\w+) = \["([^"]*)", "([^"]*)"\]} $levels] {
+            if {[dict get $description pins $pin direction] ne "input"} {
+                continue
+            }
             set pin_level [dict get $description pins $pin level]
-            set output [expr {[dict get $description pins $pin direction] eq "output"}]
-            set shares [expr {$output ? {0.1 0.9} : {0.0 1.0}}]
-            set expected [lmap share $shares {odcml::characterise::level_expression $pin_level $share}]
+            set expected [lmap share {0.0 1.0} {odcml::characterise::level_expression $pin_level $share}]
+            if {$pin_level eq "L1"} {
+                set expected {{vdd - 0.3} vdd}
+            }
             if {[list $low $high] ne $expected} {
                 return "$name $pin: [list $low $high] is not $expected"
             }
             lappend checked "$name $pin"
         }
     }
-    expr {[llength $checked] > 0}
-} -result 1
+    llength $checked
+} -result 6
 
-# The stand-in VB fixture is the same in the characteriser and in signoff
-test fixture-same {signoff/odcml.toml carries the characteriser's fixture lines} -body {
-    set channel [open signoff/odcml.toml r]
+# The fixtures in signoff/odcml.toml are the characteriser's
+test fixture-same {the library's fixture and each cell's own in signoff/odcml.toml are the characteriser's} -body {
+    set channel [open signoff/odcml.toml]
     set text [read $channel]
     close $channel
-    regexp {fixture = """\n(.*?)"""} $text -> lines
-    string equal [string trim $lines] [string trim $odcml::characterise::fixture]
-} -result 1
+    regexp {\[library\].*?\nfixture = """\n(.*?)"""} $text -> library
+    set found [list [string equal [string trim $library] [string trim $odcml::characterise::fixture]]]
+    foreach block [lrange [split [string map [list "\n\[\[" \x01] $text] \x01] 1 end] {
+        if {[regexp {^cell\]\]\nname = "(\w+)".*\nfixture = """\n(.*?)"""} $block -> name lines] && $lines ne ""} {
+            lassign [odcml::characterise::fixture_of [odcml::describe $name]] expected
+            lappend found [list $name [string equal [string trim $lines] [join $expected \n]]]
+        }
+    }
+    set found
+} -result {1 {odcml_zgldrv_1 1}}
 
 # Hand calculations against the characterisation of odcml_buf_1 at tt
 

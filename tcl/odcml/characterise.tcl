@@ -175,6 +175,13 @@ proc odcml::characterise::arcs {description} {
     return $arcs
 }
 
+# An output has delay and slew tables unless it is a line: a ZGL driver's
+# output is a current into the receiver's emitters, whose voltage swings
+# about 80 mV and rings, so a crossing of it marks no logic edge
+proc odcml::characterise::timed {description output} {
+    expr {[dict get $description pins $output level] ne "line"}
+}
+
 proc odcml::characterise::evaluate {function pin value} {
     if {![regexp {^[!&|^A-Za-z_ ()]+$} $function]} {
         error "odcml: function '$function' is not a single-input function"
@@ -260,6 +267,9 @@ proc odcml::characterise::deck {description netlist corner_name} {
         foreach arc $arcs {
             set output [node [dict get $arc output] $point]
             lappend lines "c$output $output 0 ${load}f"
+            if {![timed $description [dict get $arc output]]} {
+                continue
+            }
             set first [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
             set second [expr {$first eq "rise" ? "fall" : "rise"}]
             set out [string tolower [dict get $arc output]]
@@ -485,7 +495,14 @@ proc odcml::characterise::run {names corner_names netlist_pattern folder limit} 
         set description [dict get $descriptions $name]
         if {[logic $description]} {
             set values [parse $log [expected $description] $label]
-            dict set results $corner_name $name [tables $description $values $corner_name $label]
+            set result [tables $description $values $corner_name $label]
+            set netlist [string map [list {{cell}} $name] $netlist_pattern]
+            foreach pin [dict keys [dict get $result capacitance]] {
+                if {[dict get $description pins $pin level] eq "line"} {
+                    dict set result capacitance $pin [wiring_capacitance [read_file $netlist] $pin]
+                }
+            }
+            dict set results $corner_name $name $result
         } else {
             set values [parse $log [passive_expected $description] $label]
             dict set results $corner_name $name [passive_tables $description $values $corner_name]
@@ -585,6 +602,30 @@ proc odcml::characterise::passive_tables {description values corner_name} {
     return $result
 }
 
+# A line input is a ZGL receiver's emitter, which takes the line's signal
+# current through VT over its bias current (tens of ohms), so charge over
+# swing measures that current and no capacitance. Liberty is given the
+# net's extracted wiring capacitance (fF) instead.
+proc odcml::characterise::wiring_capacitance {netlist net} {
+    set total 0.0
+    set found 0
+    foreach line [split $netlist \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]} {
+            if {$net in [list $first $second]} {
+                if {![string is double -strict $value]} {
+                    error "odcml: capacitor value '$value' of $net is no number"
+                }
+                set total [expr {$total + $value}]
+                incr found
+            }
+        }
+    }
+    if {!$found} {
+        error "odcml: the netlist has no capacitance on $net"
+    }
+    expr {$total * 1e15}
+}
+
 proc odcml::characterise::read_file {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -610,8 +651,13 @@ proc odcml::characterise::tables {description values corner_name {label ""}} {
     foreach arc $arcs {
         set out [string tolower [dict get $arc output]]
         set tables {}
+        set timed [timed $description [dict get $arc output]]
+        dict set tables timed $timed
         foreach {table kind edge} {cell_rise delay rise cell_fall delay fall
                 rise_transition slew rise fall_transition slew fall} {
+            if {!$timed} {
+                continue
+            }
             dict set tables $table [grid {
                 expr {[dict get $values ${kind}_${out}_${edge}_$point] * 1e9}
             }]

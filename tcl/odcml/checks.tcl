@@ -5,6 +5,10 @@ namespace eval odcml::check {
     variable supply {2.66 2.94}
     variable temperatures {0 125}
     variable corners {hbt_wcs hbt_typ hbt_bcs}
+    variable resistor_corners {res_typ res_wcs res_bcs}
+
+    # The resistor corner of the condition under evaluation
+    variable resistor_corner res_typ
 
     # Device limits
     variable nx_range {1 10}
@@ -27,6 +31,7 @@ namespace eval odcml::check {
 }
 
 source [file join [file dirname [file normalize [info script]]] vbe_table.tcl]
+source [file join [file dirname [file normalize [info script]]] resistor_table.tcl]
 
 proc odcml::check::fail {name message} {
     error "odcml: $name: $message" {} [list ODCML CHECK]
@@ -106,7 +111,31 @@ proc odcml::check::vbe {device corner temperature current} {
 # Headroom
 
 proc odcml::check::condition_label {corner vcc temperature} {
-    format "%s, %.2f V, %g C" $corner $vcc $temperature
+    variable resistor_corner
+    set label [format "%s, %.2f V, %g C" $corner $vcc $temperature]
+    if {$resistor_corner ne "res_typ"} {
+        append label ", $resistor_corner"
+    }
+    return $label
+}
+
+# A load of this kind against the rppd that sets every current (the bias
+# cell's reference resistor), at the resistor corner under evaluation: a
+# swing I x R_L scales by it. rppd loads track and give 1.
+proc odcml::check::load_scale {kind temperature} {
+    variable resistor_table
+    variable resistor_corner
+    foreach name [list $kind rppd] {
+        if {![dict exists $resistor_table $name $resistor_corner]} {
+            error "odcml: no resistor table for $name at $resistor_corner"
+        }
+        set row [dict get $resistor_table $name $resistor_corner]
+        if {![dict exists $row $temperature]} {
+            error "odcml: no resistor table for $name at $temperature C ([join [dict keys $row] {, }] C)"
+        }
+        set scale($name) [dict get $row $temperature]
+    }
+    expr {$scale($kind) / $scale(rppd)}
 }
 
 proc odcml::check::quantity_limit {quantity model} {
@@ -194,27 +223,35 @@ proc odcml::check::headroom {name description} {
     # Worst of every device and quantity over the operating range
     set found [dict create]
     set models [dict create]
-    foreach corner $corners {
-        foreach vcc $supply {
-            foreach temperature $temperatures {
-                if {[catch {biases_$topology $description $stack $corner $vcc $temperature} biases]} {
-                    fail $name [regsub {^odcml: } $biases {}]
-                }
-                foreach bias $biases {
-                    lassign $bias device model vc vb ve
-                    dict set models $device $model
-                    set values [dict create Vce [expr {$vc - $ve}] Vbc [expr {$vb - $vc}] {reverse Vbe} [expr {$ve - $vb}]]
-                    dict for {quantity value} $values {
-                        if {![dict exists $found $device $quantity] ||
-                            $value > [dict get $found $device $quantity value] + $slack} {
-                            dict set found $device $quantity [dict create device $device quantity $quantity \
-                                value $value limit [quantity_limit $quantity $model] \
-                                corner [condition_label $corner $vcc $temperature]]
+    variable resistor_corners
+    variable resistor_corner
+    try {
+        foreach resistor_corner $resistor_corners {
+            foreach corner $corners {
+                foreach vcc $supply {
+                    foreach temperature $temperatures {
+                        if {[catch {biases_$topology $description $stack $corner $vcc $temperature} biases]} {
+                            fail $name [regsub {^odcml: } $biases {}]
+                        }
+                        foreach bias $biases {
+                            lassign $bias device model vc vb ve
+                            dict set models $device $model
+                            set values [dict create Vce [expr {$vc - $ve}] Vbc [expr {$vb - $vc}] {reverse Vbe} [expr {$ve - $vb}]]
+                            dict for {quantity value} $values {
+                                if {![dict exists $found $device $quantity] ||
+                                    $value > [dict get $found $device $quantity value] + $slack} {
+                                    dict set found $device $quantity [dict create device $device quantity $quantity \
+                                        value $value limit [quantity_limit $quantity $model] \
+                                        corner [condition_label $corner $vcc $temperature]]
+                                }
+                            }
                         }
                     }
                 }
             }
         }
+    } finally {
+        set resistor_corner res_typ
     }
 
     set figures {}

@@ -33,7 +33,7 @@ proc odcml::topology::cml_buffer {name parameters} {
             VEE {direction inout use ground}
         } \
         devices $devices \
-        stack [dict create levels 1 nx $nx tail_a $tail tail_nx $tail_nx swing $swing load_ohms $load_ohms]
+        stack [dict create levels 1 nx $nx tail_a $tail tail_nx $tail_nx swing $swing load $load load_ohms $load_ohms]
 }
 
 # Parameters
@@ -100,7 +100,8 @@ proc odcml::check::parameters_cml_buffer {name parameters} {
 }
 
 # Node voltages of a single-level stack with input A high. The tail current,
-# and with it V_Re and the swing, follow the bias cell's reference.
+# and with it V_Re and the swing, follow the bias cell's reference, and the
+# swing follows the load against that reference's rppd.
 proc odcml::check::nodes_cml_buffer {stack corner vcc temperature} {
     dict with stack {}
     set scale [bias_scale $corner $vcc $temperature]
@@ -108,7 +109,7 @@ proc odcml::check::nodes_cml_buffer {stack corner vcc temperature} {
     set vbe_pair [vbe npn13G2 $corner $temperature [expr {$current / $nx}]]
     set vbe_tail [vbe npn13G2v $corner $temperature [expr {$current / $tail_nx}]]
     set v_re [expr {$odcml::template::v_re * $scale}]
-    set drop [expr {$swing * $scale}]
+    set drop [expr {$swing * $scale * [load_scale $load $temperature]}]
     dict create \
         scale $scale \
         input_high $vcc \

@@ -49,7 +49,7 @@ proc odcml::topology::ecl_buffer {name parameters} {
         } \
         devices $devices \
         stack [dict create levels 1 nx $nx tail_a $tail tail_nx $tail_nx follower_a $follower \
-            follower_nx $follower_nx swing $swing load_ohms $load_ohms]
+            follower_nx $follower_nx swing $swing load $load load_ohms $load_ohms]
 }
 
 # Parameters
@@ -145,7 +145,7 @@ proc odcml::check::nodes_ecl_buffer {stack corner vcc temperature} {
     set vbe_follower [vbe npn13G2 $corner $temperature [expr {$follower_current / $nx}]]
     set vbe_tail [vbe npn13G2v $corner $temperature [expr {$tail_current / $tail_nx}]]
     set v_re [expr {$odcml::template::v_re * $scale}]
-    set drop [expr {$swing * $scale}]
+    set drop [expr {$swing * $scale * [load_scale $load $temperature]}]
     set input_high [expr {$vcc - $vbe_follower}]
     set cascode_on [expr {$vcc - $vbe_pair}]
     dict create \

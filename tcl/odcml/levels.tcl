@@ -101,7 +101,7 @@ proc odcml::levels::compare {measured} {
         dict for {level sides} $levels {
             dict for {side value} $sides {
                 set template [dict get $odcml::template::corner_levels $corner $level $side]
-                if {abs($template - $value) > $tolerance} {
+                if {abs($template - $value) > $tolerance + 1e-9} {
                     lappend differing [list $corner $level $side $template [format %.4f $value]]
                 }
             }

@@ -117,18 +117,20 @@ proc odcml::liberty::write {path library corner_name results lef_pattern {kind "
             set function [expr {[dict get $arc sense] eq "positive_unate" ? $input : "!$input"}]
             lappend lines "    pin ($output) \{" \
                 "      direction : output;" \
-                "      function : \"$function\";" \
-                "      timing () \{" \
-                "        related_pin : \"$input\";" \
-                "        timing_sense : [dict get $arc sense];" \
-                "        timing_type : combinational;"
-            foreach table {cell_rise rise_transition cell_fall fall_transition} {
-                lappend lines "        $table (delay_template) \{" \
-                    "          [values [dict get $arc $table] {            }]" \
-                    "        \}"
+                "      function : \"$function\";"
+            if {![dict exists $arc timed] || [dict get $arc timed]} {
+                lappend lines "      timing () \{" \
+                    "        related_pin : \"$input\";" \
+                    "        timing_sense : [dict get $arc sense];" \
+                    "        timing_type : combinational;"
+                foreach table {cell_rise rise_transition cell_fall fall_transition} {
+                    lappend lines "        $table (delay_template) \{" \
+                        "          [values [dict get $arc $table] {            }]" \
+                        "        \}"
+                }
+                lappend lines "      \}"
             }
-            lappend lines "      \}" \
-                "      internal_power () \{" \
+            lappend lines "      internal_power () \{" \
                 "        related_pin : \"$input\";"
             foreach table {rise_power fall_power} {
                 lappend lines "        $table (energy_template) \{" \

@@ -16,8 +16,8 @@ namespace eval odcml::template {
     # (V): L2 is an ECL buffer's output, and line a ZGL receiver's emitters
     # with the line current on one side and only the keep-alive on the other
     variable corner_levels {
-        tt {L2 {low -1.172 high -0.880} line {low -0.989 high -0.904}}
-        ss {L2 {low -1.103 high -0.813} line {low -0.923 high -0.812}}
+        tt {L2 {low -1.172 high -0.880} line {low -1.043 high -0.964}}
+        ss {L2 {low -1.102 high -0.813} line {low -0.974 high -0.873}}
     }
 
     # Emitter degeneration drop of every tail and follower pull-down
@@ -26,7 +26,7 @@ namespace eval odcml::template {
     # ZGL line. The receiver's common-base pair has its bases this far below
     # VCC at 2.8 V, from a divider on VCC, so the drop scales with VCC. Each
     # receiver emitter carries this share of the line current as keep-alive.
-    variable zgl_base_drop 0.1
+    variable zgl_base_drop 0.15
     variable zgl_keepalive_share 0.15
 
     # Longest straight load segment that fits between the pair and the VCC rail

@@ -46,14 +46,17 @@ proc odcml::verilog::write {description path {liberty ""}} {
             lappend lines "  assign $port = [expression [dict get $pins $port function]];"
         }
     }
-    if {$liberty ne ""} {
+    set timed [lmap port $signals {
+        if {![dict exists $pins $port function] || ![odcml::characterise::timed $description $port]} continue
+        set port
+    }]
+    if {$liberty ne "" && [llength $timed]} {
         set inputs [lmap port $signals {
             if {[dict get $pins $port direction] ne "input" || [string match *_N $port]} continue
             set port
         }]
         lappend lines "  specify"
-        foreach port $signals {
-            if {![dict exists $pins $port function]} continue
+        foreach port $timed {
             foreach input $inputs {
                 set delays [lmap table {cell_rise cell_fall} {
                     format %.2f [expr {1000 * [odcml::liberty::read_delay $liberty $name $port $input \

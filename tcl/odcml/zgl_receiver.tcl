@@ -79,7 +79,7 @@ proc odcml::topology::zgl_receiver {name parameters} {
         } \
         devices $devices \
         stack [dict create levels line nx $nx tail_a $tail_a keepalive_a $keepalive_a \
-            keepalive_nx $keepalive_nx load_ohms $load_ohms]
+            keepalive_nx $keepalive_nx load $load load_ohms $load_ohms]
 }
 
 # Parameters
@@ -172,13 +172,14 @@ proc odcml::check::nodes_zgl_receiver {stack corner vcc temperature} {
     set keepalive [expr {$keepalive_a * $scale}]
     set base [odcml::template::zgl_base $vcc]
     set v_re [expr {$odcml::template::v_re * $scale}]
+    set ohms [expr {$load_ohms * [load_scale $load $temperature]}]
     dict create \
         scale $scale \
         base $base \
         emitter_on [expr {$base - [vbe npn13G2 $corner $temperature [expr {$on / $nx}]]}] \
         emitter_off [expr {$base - [vbe npn13G2 $corner $temperature [expr {$off / $nx}]]}] \
-        output_on [expr {$vcc - $on * $load_ohms}] \
-        output_off [expr {$vcc - $off * $load_ohms}] \
+        output_on [expr {$vcc - $on * $ohms}] \
+        output_off [expr {$vcc - $off * $ohms}] \
         keepalive_emitter $v_re \
         vb [expr {$v_re + [vbe npn13G2v $corner $temperature [expr {$keepalive / $keepalive_nx}]]}]
 }
