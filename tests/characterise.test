@@ -340,4 +340,41 @@ test hand-delay-fall-differs {the falling edge's slope is outside the rising edg
 } -result 0
 
 file delete $liberty
+# One figure of each new cell against a hand figure, at tt
+
+proc cell_values {name} {
+    set description [odcml::describe $name]
+    set log [file join build characterise tt $name deck.log]
+    list $description [odcml::characterise::parse [odcml::characterise::read_file $log] \
+        [odcml::characterise::expected $description] "$name at tt"]
+}
+
+# The follower puts Y one Vbe under the high collector (VCC)
+test hand-ecl-shift {the ECL buffer's high output is one follower Vbe under VCC within 10 mV} -body {
+    lassign [cell_values odcml_eclbuf_1] description values
+    set stack [dict get $description stack]
+    set hand [odcml::check::vbe npn13G2 hbt_typ 25 [expr {[dict get $stack follower_a] / [dict get $stack follower_nx]}]]
+    set shift [expr {2.8 - [dict get $values level_y_high_s1l1]}]
+    list [format %.3f $hand] [expr {abs($shift - $hand) < 0.010}]
+} -result {0.878 1}
+
+# The line current plus the keep-alive flows through R_L on the on side,
+# the keep-alive alone on the off side
+test hand-receiver-swing {the receiver's swing is the line current times R_L within 10 per cent} -body {
+    lassign [cell_values odcml_zglrcv_1] description values
+    set stack [dict get $description stack]
+    set swing [expr {[dict get $values level_y_high_s1l1] - [dict get $values level_y_low_s1l1]}]
+    set hand [expr {[dict get $stack tail_a] * [dict get $stack load_ohms]}]
+    list [format %.3f $hand] [expr {abs($swing - $hand) / $hand < 0.10}]
+} -result {0.299 1}
+
+# The driver draws its tail and both followers from VCC in either state
+test hand-driver-power {the driver's static power is VCC times its tail and two followers within 10 per cent} -body {
+    lassign [cell_values odcml_zgldrv_1] description values
+    set stack [dict get $description stack]
+    set hand [expr {2.8 * ([dict get $stack tail_a] + 2 * [dict get $stack follower_a]) * 1e6}]
+    set power [expr {-2.8 * [dict get $values current_vcc_low_s1l1] * 1e6}]
+    list [format %.0f $hand] [expr {abs($power - $hand) / $hand < 0.10}]
+} -result {8400 1}
+
 cleanupTests

@@ -190,7 +190,7 @@ test headroom-line-edge {a line 0.5 ohm under the Vbc edge passes, 0.5 ohm over 
 
 test headroom-pair-vbc {the pair's Vbc at 60 ohm stays well under 0.5 V} -body {
     set figure [find_figure [odcml::check::headroom drv_test $driver_1] Q5 Vbc]
-    expr {[dict get $figure value] > 0.25 && [dict get $figure value] < 0.35}
+    expr {[dict get $figure value] > 0.30 && [dict get $figure value] < 0.40}
 } -result 1
 
 # Garbled descriptions

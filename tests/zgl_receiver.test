@@ -87,9 +87,9 @@ test swing-minimum {0.15 V passes, 0.149 V is refused} -body {
 
 # Vbc of the on device is the swing with its keep-alive share less the
 # divider's 0.1 V: 0.5 V at a swing of 0.5217 V
-test swing-maximum {0.5217 V puts Vbc just under 0.5 V, 0.5218 V just over} -body {
-    list [refusal [receiver swing 0.5217]] [refusal [receiver swing 0.5218]]
-} -result {accepted {odcml: rcv_test: parameter swing = 0.5218 V puts Vbc of the on npn13G2 at 0.500 V, over the specification's 0.5 V}}
+test swing-maximum {0.5652 V puts Vbc just under 0.5 V, 0.5653 V just over} -body {
+    list [refusal [receiver swing 0.5652]] [refusal [receiver swing 0.5653]]
+} -result {accepted {odcml: rcv_test: parameter swing = 0.5653 V puts Vbc of the on npn13G2 at 0.500 V, over the specification's 0.5 V}}
 
 test swing-garbled {a swing that is no number is refused} -body {
     refusal [receiver swing 300mV]
@@ -165,11 +165,11 @@ test sizing-divider {the divider sets RB at the template's base voltage at 2.8 V
     set lower [dict get $values lower_ohms]
     list [format %.1f $upper] [format %.1f $lower] \
         [format %.6f [expr {2.8 * $lower / ($upper + $lower)}]] [format %.6f [odcml::template::zgl_base 2.8]]
-} -result {500.0 13500.0 2.700000 2.700000}
+} -result {600.0 10600.0 2.650000 2.650000}
 
-test zgl-base {the base voltage is 0.1 V under VCC at 2.8 V and scales with VCC} -body {
+test zgl-base {the base voltage is 0.15 V under VCC at 2.8 V and scales with VCC} -body {
     lmap vcc {2.66 2.8 2.94} {format %.4f [odcml::template::zgl_base $vcc]}
-} -result {2.5650 2.7000 2.8350}
+} -result {2.5175 2.6500 2.7825}
 
 # Headroom model
 
@@ -177,14 +177,20 @@ test headroom-figures {every HBT gets its three figures, the keep-alive Vce is w
     set figures [odcml::check::headroom rcv_test $rcv]
     set source [find_figure $figures Q4 Vce]
     list [llength $figures] [dict get $source corner] [dict get $source limit] [format %.3f [dict get $source value]]
-} -result {12 {hbt_bcs, 2.94 V, 125 C} 2.2 1.937}
+} -result {12 {hbt_bcs, 2.94 V, 125 C} 2.2 1.884}
 
-test headroom-pair {the pair's Vbc is the on side's drop less the divider's, at the highest bias current} -body {
+test headroom-pair {the pair's Vbc is the on side's drop less the divider's, at the highest bias current and the hot high-resistance rsil} -body {
     set figure [find_figure [odcml::check::headroom rcv_test $rcv] Q1 Vbc]
-    set nodes [odcml::check::nodes_zgl_receiver [dict get $rcv stack] hbt_bcs 2.94 125]
-    set expected [expr {2.3e-3 * [dict get $nodes scale] * 150.0 - 2.94 * 0.1 / 2.8}]
+    set odcml::check::resistor_corner res_wcs
+    try {
+        set nodes [odcml::check::nodes_zgl_receiver [dict get $rcv stack] hbt_bcs 2.94 125]
+        set ratio [odcml::check::load_scale rsil 125]
+    } finally {
+        set odcml::check::resistor_corner res_typ
+    }
+    set expected [expr {2.3e-3 * [dict get $nodes scale] * 150.0 * $ratio - 2.94 * 0.15 / 2.8}]
     list [dict get $figure corner] [expr {abs([dict get $figure value] - $expected) < 1e-9}]
-} -result {{hbt_bcs, 2.94 V, 125 C} 1}
+} -result {{hbt_bcs, 2.94 V, 125 C, res_wcs} 1}
 
 test headroom-states {each pair device is taken on and off, each source under both} -body {
     set biases [odcml::check::biases_zgl_receiver $rcv [dict get $rcv stack] hbt_typ 2.8 25]
@@ -201,24 +207,29 @@ test headroom-device-order {listing the devices in the other order gives the sam
 } -result 1
 
 test headroom-range-order {the worst condition does not depend on the order of the range} -setup {
-    set saved [list $odcml::check::supply $odcml::check::temperatures $odcml::check::corners]
+    set saved [list $odcml::check::supply $odcml::check::temperatures $odcml::check::corners $odcml::check::resistor_corners]
 } -body {
     set forward [odcml::check::headroom rcv_test $rcv]
     set odcml::check::supply [lreverse $odcml::check::supply]
     set odcml::check::temperatures [lreverse $odcml::check::temperatures]
     set odcml::check::corners [lreverse $odcml::check::corners]
+    set odcml::check::resistor_corners [lreverse $odcml::check::resistor_corners]
     set backward [odcml::check::headroom rcv_test $rcv]
-    list [dict get [find_figure $forward Q3 Vce] corner] [dict get [find_figure $backward Q3 Vce] corner] \
+    # The keep-alive's Vce does not depend on the loads, so its three resistor
+    # corners tie and the first in the range names it: only its value is compared
+    list [expr {[dict get [find_figure $forward Q3 Vce] value] == [dict get [find_figure $backward Q3 Vce] value]}] \
         [dict get [find_figure $forward Q1 Vbc] corner] [dict get [find_figure $backward Q1 Vbc] corner]
 } -cleanup {
-    lassign $saved odcml::check::supply odcml::check::temperatures odcml::check::corners
-} -result {{hbt_bcs, 2.94 V, 125 C} {hbt_bcs, 2.94 V, 125 C} {hbt_bcs, 2.94 V, 125 C} {hbt_bcs, 2.94 V, 125 C}}
+    lassign $saved odcml::check::supply odcml::check::temperatures odcml::check::corners odcml::check::resistor_corners
+} -result {1 {hbt_bcs, 2.94 V, 125 C, res_wcs} {hbt_bcs, 2.94 V, 125 C, res_wcs}}
 
-test headroom-vbc-over {a 260 ohm load saturates the on device at the highest bias current} -body {
+test headroom-vbc-over {a 162.3 ohm rsil load saturates the on device at the highest bias current and the hot high-resistance corner, 162.2 ohm does not} -body {
     set description $rcv
-    dict set description stack load_ohms 260.0
-    headroom_refusal $description
-} -result {odcml: rcv_test: Vbc of Q1 (npn13G2) 0.662 V over the specification's 0.5 V at hbt_bcs, 2.94 V, 125 C (2 limits fail)}
+    dict set description stack load_ohms 162.2
+    set inside [headroom_refusal $description]
+    dict set description stack load_ohms 162.3
+    list $inside [headroom_refusal $description]
+} -result {accepted {odcml: rcv_test: Vbc of Q1 (npn13G2) 0.500 V over the specification's 0.5 V at hbt_bcs, 2.94 V, 125 C, res_wcs (2 limits fail)}}
 
 test headroom-stack-missing {a stack without its keep-alive current fails} -body {
     set description $rcv

@@ -4,7 +4,7 @@
 
 namespace eval odcml::receiver {
     # Current of the base divider at 2.8 V
-    variable divider_current 0.2e-3
+    variable divider_current 0.25e-3
 
     # Longest straight segment of a load, between its Metal1 joins over the
     # VEE rail and under the VCC rail, and of the divider's lower resistor,
