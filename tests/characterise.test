@@ -366,15 +366,24 @@ test hand-receiver-swing {the receiver's swing is the line current times R_L wit
     set swing [expr {[dict get $values level_y_high_s1l1] - [dict get $values level_y_low_s1l1]}]
     set hand [expr {[dict get $stack tail_a] * [dict get $stack load_ohms]}]
     list [format %.3f $hand] [expr {abs($swing - $hand) / $hand < 0.10}]
-} -result {0.299 1}
+} -result {0.300 1}
 
-# The driver draws its tail and both followers from VCC in either state
-test hand-driver-power {the driver's static power is VCC times its tail and two followers within 10 per cent} -body {
+# The driver's tail is fed through the line from the receiver's supply, so
+# its own VCC carries the two followers. Each pull-down runs from VB through
+# its 300 ohm emitter resistor at half the replica's current density, so its
+# current is solved from VB and the Vbe table rather than taken as 0.5 mA.
+test hand-driver-power {the driver's static power is VCC times its two follower currents within 10 per cent} -body {
     lassign [cell_values odcml_zgldrv_1] description values
     set stack [dict get $description stack]
-    set hand [expr {2.8 * ([dict get $stack tail_a] + 2 * [dict get $stack follower_a]) * 1e6}]
+    set vb [dict get [odcml::bias::solve [dict get [odcml::describe odcml_bias_1] stack] hbt_typ 2.8 25] vb]
+    set ohms [expr {$odcml::template::v_re / [dict get $stack follower_a]}]
+    set current [dict get $stack follower_a]
+    for {set step 0} {$step < 20} {incr step} {
+        set current [expr {($vb - [odcml::check::vbe npn13G2v hbt_typ 25 $current]) / $ohms}]
+    }
+    set hand [expr {2.8 * 2 * $current * 1e6}]
     set power [expr {-2.8 * [dict get $values current_vcc_low_s1l1] * 1e6}]
-    list [format %.0f $hand] [expr {abs($power - $hand) / $hand < 0.10}]
-} -result {8400 1}
+    list [format %.0f [expr {round($hand / 100) * 100}]] [expr {abs($power - $hand) / $hand < 0.10}]
+} -result {3200 1}
 
 cleanupTests

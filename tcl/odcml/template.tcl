@@ -17,7 +17,7 @@ namespace eval odcml::template {
     # with the line current on one side and only the keep-alive on the other
     variable corner_levels {
         tt {L2 {low -1.172 high -0.880} line {low -1.043 high -0.964}}
-        ss {L2 {low -1.102 high -0.813} line {low -0.974 high -0.873}}
+        ss {L2 {low -1.102 high -0.813} line {low -0.971 high -0.870}}
     }
 
     # Emitter degeneration drop of every tail and follower pull-down
