@@ -56,10 +56,12 @@ benches:
 block: build/layout.stamp
 	$(STAGE) block bash -c 'set -o pipefail; $(TCLSH) scripts/block.tcl && openroad -no_init -exit block/block.tcl 2>&1 | tee build/block/openroad.log | grep -E "placed at|router violations|^block |ERROR|Error" && klayout -b -r block/stream.py'
 
-# The Vbe table is committed under tcl/odcml; this copy lets signoff compare them.
+# The Vbe and resistor tables are committed under tcl/odcml; these copies let
+# signoff compare them.
 table:
 	mkdir -p build
 	$(STAGE) table $(TCLSH) scripts/vbe_table.tcl -output build/vbe_table.tcl
+	$(STAGE) resistor_table $(TCLSH) scripts/resistor_table.tcl -output build/resistor_table.tcl
 
 # Copy the rebuilt views over the committed ones; commit the result.
 update: all

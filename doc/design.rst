@@ -302,7 +302,7 @@ Headroom
 The headroom model follows every current with the bias cell's reference, as for the
 buffers. The followers sit one Vbe at the follower current below A, the pair's common
 emitter one more Vbe below the high follower. The receiver's bases sit at
-``odcml::template::zgl_base`` (VCC - 0.1 V at 2.8 V, scaling with VCC), and its pair is
+``odcml::template::zgl_base`` (VCC - 0.15 V at 2.8 V, scaling with VCC), and its pair is
 taken at the driver's nx. The on emitter carries the tail current and its 15 %
 keep-alive share, and the off emitter the share alone. The on wire sits a further tail
 current times line_ohm below, and this drop sets the pair's Vbc:
@@ -310,8 +310,8 @@ current times line_ohm below, and this drop sets the pair's Vbc:
 ============ ========= ============ ========= ============================
 device       quantity  worst        limit     where
 ============ ========= ============ ========= ============================
-Q5, Q6       Vbc       0.313 V      0.5 V     hbt_wcs, 2.94 V, 125 C
-Q5, Q6       Vce       0.855 V      1.6 V     hbt_wcs, 2.94 V, 0 C
+Q5, Q6       Vbc       0.366 V      0.5 V     hbt_wcs, 2.94 V, 125 C
+Q5, Q6       Vce       0.803 V      1.6 V     hbt_wcs, 2.94 V, 0 C
 Q1, Q2       Vce       1.200 V      1.6 V     hbt_wcs, 2.94 V, 0 C
 Q3, Q4       Vce       1.989 V      2.2 V     hbt_bcs, 2.94 V, 125 C
 Q7 (tail)    Vce       1.192 V      2.2 V     hbt_bcs, 2.94 V, 125 C
@@ -319,10 +319,10 @@ Q7 (tail)    Vbc       0.098 V      0.5 V     hbt_wcs, 2.66 V, 0 C
 ============ ========= ============ ========= ============================
 
 The reverse Vbe stays negative everywhere (-0.412 V at worst, on the pair). The pair's
-Vbc reaches 0.5 V at a line of 135 ohm per wire, and the headroom check refuses anything
+Vbc reaches 0.5 V at a line of 114 ohm per wire, and the headroom check refuses anything
 more (tests/zgl_driver.test). With the tail and pull-downs at their drawn sizes and an
-ideal receiver, ngspice gives 0.299 V for the pair's Vbc at hbt_wcs, 2.94 V and 125 C,
-against the model's 0.313 V. The pull-downs share the tail's VB at half its current
+ideal receiver, ngspice gives 0.351 V for the pair's Vbc at hbt_wcs, 2.94 V and 125 C,
+against the model's 0.366 V. The pull-downs share the tail's VB at half its current
 density, so they draw about 16 % more than the model's follower current and hold FA
 about 10 mV lower. The model's figure is therefore the higher one.
 
@@ -364,10 +364,17 @@ on Metal1 over the head's outer edge. The layout build counts the cuts of every 
 paths by Magic's own cut rule and stops when a via has too few for its current. The
 cut counts above were read back from the GDS.
 
-The cell is 33.60 x 22.68 um (762.0 um2), set by the lower row. It passes signoff's
-drc, lvs, pex, lef, original and abutment checks. It is not characterised yet, and
-neither the routed block, the rails row nor the headroom bench is written for its line
-outputs.
+The cell is 33.60 x 22.68 um (762.0 um2), set by the lower row. Its pins:
+
+====== ========= ====== =====================================================
+pin    direction level  function
+====== ========= ====== =====================================================
+A, A_N input     L1     the data pair
+Z, Z_N output    line   Z = A: A high takes the tail current from Z_N
+VB     inout     bias   from the bias cell
+VCC    inout     supply the followers only; the tail comes through the line
+VEE    inout     ground
+====== ========= ====== =====================================================
 
 ECL buffer
 ----------
@@ -450,10 +457,22 @@ of the CML buffer.
 - Y and Y_N go up from the emitter pads on 0.2 um Metal2 and along to the two centre
   tracks 0.9 um over the collector bars, where their pins point up.
 
-The cell passes signoff's drc, lvs, pex, lef, original and abutment checks. It has no
-Liberty, Verilog or place in the routed block yet: the characteriser, the headroom
-bench's chain and signoff's ``levels`` all drive the inputs at L1, and the ECL buffer
-needs its inputs at L2.
+Its pins:
+
+====== ========= ====== =====================================================
+pin    direction level  function
+====== ========= ====== =====================================================
+A, A_N input     L2     the data pair, from another ECL buffer
+Y, Y_N output    L2     Y = A, a follower's Vbe under the load levels
+VB     inout     bias   from the bias cell (three npn13G2V bases)
+VCC    inout     supply
+VEE    inout     ground
+====== ========= ====== =====================================================
+
+The L2 levels were measured on the extracted cell with VB from the bias cell
+(``tests/levels.test``): VCC - 0.880 V and VCC - 1.172 V at tt, VCC - 0.813 V and
+VCC - 1.102 V at ss. The follower's Vbe from the Vbe table (0.878 V at 1 mA, 25 C)
+matches the high level within 10 mV (``tests/characterise.test``).
 
 Characterisation and Liberty
 ----------------------------
@@ -609,8 +628,8 @@ Q1     npn13G2    C Y, B RB, E Z                           Nx 2
 Q2     npn13G2    C Y_N, B RB, E Z_N                       Nx 2
 Q3, Q4 npn13G2V   C Z or Z_N, B VB, E keepalive(_n)        Nx 1, El 2.5 um, 0.3 mA each
 R1, R2 rsil       VCC to Y or Y_N                          150 ohm: 4 segments, w 2.3 um, l 11.08 um
-R3     rppd       VCC to RB                                500 ohm, w 0.5 um, l 0.70 um
-R4     rppd       RB to VEE                                13.5 kohm: 3 segments, w 0.5 um, l 8.49 um
+R3     rppd       VCC to RB                                600 ohm, straight, w 0.5 um
+R4     rppd       RB to VEE                                10.6 kohm: 3 segments, w 0.5 um
 R5, R6 rppd       keepalive(_n) to VEE                     500 ohm, w 0.5 um, l 0.70 um
 ====== ========== ======================================== ==========================================
 
@@ -625,7 +644,7 @@ carries that as DC. The generator refuses a description when:
   ICMAX always refuses first, so the keep-alive's own refusal shows only in its message;
 - load is neither rppd nor rsil;
 - swing is below 0.15 V, or puts Vbc of the on device over 0.5 V at the design
-  condition (swing x 1.15 - 0.1 V, so above 0.5217 V);
+  condition (swing x 1.15 - 0.15 V, so above 0.5652 V);
 - a resistor does not fit: the loads and R4 in at most eight segments of at most 14.0
   and 9.5 um, the keep-alive emitter resistors and R3 straight within 1.6 um, which
   needs a line current of at least 1.04 mA.
@@ -633,13 +652,13 @@ carries that as DC. The generator refuses a description when:
 Base bias
 ~~~~~~~~~
 
-R3 and R4 run 0.2 mA at 2.8 V and set RB to VCC x (1 - 0.1 V / 2.8 V), 2.70 V at
+R3 and R4 run 0.25 mA at 2.8 V and set RB to VCC x (1 - 0.15 V / 2.8 V), 2.65 V at
 2.8 V, the template's ``zgl_base``. As a ratio it follows VCC. A current source at
 RB was not used, because an npn13G2V with its collector there would see more than
 2.2 V. ``tests/zgl_receiver.test`` checks RB in ngspice on the committed netlist, with
 the driver's tail as an ideal sink on Z and VB from the check's own nodes, at the three
-HBT and three resistor corners, 2.66 and 2.94 V, 0 and 125 C. RB stays between -7.35
-and +2.26 mV of ``zgl_base``. The worst is at hbt_wcs, res_bcs, 2.94 V and 125 C, where
+HBT and three resistor corners, 2.66 and 2.94 V, 0 and 125 C. RB stays between -9.56
+and +1.74 mV of ``zgl_base``. The worst is at hbt_wcs, res_bcs, 2.94 V and 125 C, where
 the pair's base currents are largest and R3, whose heads are a larger share of it than
 of R4, falls least with the sheet resistance.
 
@@ -647,31 +666,33 @@ Headroom of the receiver
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 At each condition the driver's tail and both keep-alives scale with the bias cell's
-reference, and the loads keep their drawn value. RB is ``zgl_base``, each emitter is a
-Vbe below it at its own current (tail plus keep-alive on, keep-alive alone off), each
-collector is VCC less its emitter current times R_L, and each keep-alive source has
-V_Re on its emitter and VB one Vbe at its current above that. The check's worst figures:
+reference. RB is ``zgl_base``, each emitter is a Vbe below it at its own current (tail
+plus keep-alive on, keep-alive alone off), each collector is VCC less its emitter
+current times R_L, and each keep-alive source has V_Re on its emitter and VB one Vbe at
+its current above that. R_L is taken at every resistor corner and temperature against
+the rppd that sets the currents (see Resistor corners), because rsil has a temperature
+coefficient of 3100 ppm/K in the kit's model against rppd's 170 ppm/K: at 125 C and
+res_wcs the load is 1.37 times its value against rppd. The check's worst figures:
 
-============ ========= ============ ========= ============================
+============ ========= ============ ========= ====================================
 device       quantity  worst        limit     where
-============ ========= ============ ========= ============================
-Q1, Q2       Vce       0.895 V      1.6 V     hbt_wcs, 2.94 V, 0 C
-Q1, Q2       Vbc       0.338 V      0.5 V     hbt_bcs, 2.94 V, 125 C
-Q3, Q4       Vce       1.937 V      2.2 V     hbt_bcs, 2.94 V, 125 C
-Q3, Q4       Vbc       -0.708 V     0.5 V     hbt_wcs, 2.66 V, 0 C
-============ ========= ============ ========= ============================
+============ ========= ============ ========= ====================================
+Q1, Q2       Vce       0.953 V      1.6 V     hbt_wcs, 2.94 V, 0 C, res_bcs
+Q1, Q2       Vbc       0.450 V      0.5 V     hbt_bcs, 2.94 V, 125 C, res_wcs
+Q3, Q4       Vce       1.884 V      2.2 V     hbt_bcs, 2.94 V, 125 C
+Q3, Q4       Vbc       -0.661 V     0.5 V     hbt_wcs, 2.66 V, 0 C
+============ ========= ============ ========= ====================================
 
-No reverse Vbe is above -0.69 V. The keep-alive source's 1.937 V was compared with the
-same ngspice bench at hbt_bcs, typical resistors, 2.94 V and 125 C, which gives
-1.935 V.
+No reverse Vbe is above -0.69 V. At hbt_bcs, 2.94 V and 125 C the same ngspice bench
+gives 1.881 V for the keep-alive source's Vce (check 1.884 V) and 0.419 V for the
+pair's Vbc with the kit's loads at typical resistors (check 0.427 V), in
+``tests/zgl_receiver.test``. A load of 162.3 ohm instead of 150 ohm is refused.
 
-The model holds R_L at its drawn value, which suits rppd loads but not rsil. rsil's
-temperature coefficient in the kit's model is 3100 ppm/K against rppd's 170 ppm/K, so
-at 125 C the load is 195.2 ohm instead of 149.4 ohm, and the on collector falls
-further. With the kit's loads the bench above gives the pair a Vbc of 0.472 V at
-hbt_bcs, typical resistors, 2.94 V and 125 C (the model says 0.338 V), and 0.513 to
-0.541 V at the high-resistance corner res_wcs at 2.94 V and 125 C, over the 0.5 V
-limit. This is on the open list (``study:zglrcv_load_temperature``).
+The first version of the cell held R_L at its drawn value and had its bases 0.1 V under
+VCC. Its own ngspice bench then gave the pair 0.513 to 0.541 V of Vbc at res_wcs, 2.94 V
+and 125 C, which the check did not see. The check now takes the resistor corners, and
+the bases sit 0.15 V under VCC, which costs the driver's pair 0.05 V of Vbc (0.366 V at
+worst) and leaves the receiver 0.05 V under its limit.
 
 Receiver layout
 ~~~~~~~~~~~~~~~
@@ -715,9 +736,44 @@ cell            size           area        Nx (pair)    line current
 odcml_zglrcv_1  46.08 x 22.68  1045.1 um2  2            2 mA, 0.3 mA keep-alive
 =============== ============== =========== ============ ================
 
-It passes signoff's drc, lvs, pex, lef, original and abutment checks. Its
-characterisation, Liberty and Verilog, and its place in the block, the rails row and
-the headroom chain, wait for the ZGL driver.
+Its pins:
+
+====== ========= ====== =====================================================
+pin    direction level  function
+====== ========= ====== =====================================================
+Z, Z_N input     line   the emitters; each takes its wire's current
+Y, Y_N output    L1     Y = Z, VCC less the keep-alive drop when high
+VB     inout     bias   from the bias cell
+VCC    inout     supply loads and divider, and through them the driver's tail
+VEE    inout     ground
+====== ========= ====== =====================================================
+
+The ZGL line
+------------
+
+A ZGL line's levels are the receiver's emitters: RB less a Vbe at the tail plus the
+keep-alive on the wire that carries the tail, and RB less a Vbe at the keep-alive alone
+on the other. These are the far-end levels. The driver's collector sits the line's
+series resistance times the tail current below the far end on the wire that carries
+the tail, and at the far end's level on the other, since the keep-alive does not flow
+in the line. The far-end levels were measured on the extracted driver and receiver
+with VB from the bias cell (``tests/levels.test``); the near end adds 2 mA x 60 ohm at
+tt and that current scaled by the bias cell's reference at ss (0.936, from the bias
+bench) to the far end's low level:
+
+========== ==================== ==================== ============ ==================
+corner     far end, high / low  near end, low        swing, far   swing, near
+========== ==================== ==================== ============ ==================
+tt         VCC - 0.964 / 1.043  VCC - 1.163          79 mV        199 mV
+ss         VCC - 0.870 / 0.971  VCC - 1.083          101 mV       213 mV
+========== ==================== ==================== ============ ==================
+
+The line's own swing is set by the receiver, not by the driver, which is why it is
+small and why the receiver's input is no matched termination. signoff judges the
+receiver with its inputs at the far-end levels and the driver with a receiver as its
+fixture, and both pass logic at tt and ss.
+
+
 
 Rails
 -----

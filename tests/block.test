@@ -105,4 +105,20 @@ test unpaired-pin {an input with no partner fails} -body {
     refusal {odcml::block::netlist [list $broken] 1}
 } -result {odcml: block: odcml_buf_1 pin A has no partner}
 
+test copies-rating {the cells with logic repeat as often as one bias cell's rating allows} -body {
+    set load 0.0
+    foreach description $all {
+        if {[odcml::characterise::logic $description]} {
+            set load [expr {$load + [odcml::rails::load_ma $description]}]
+        }
+    }
+    set copies [odcml::block::copies $all]
+    list [expr {$copies * $load <= 24 + 1e-9}] [expr {($copies + 1) * $load > 24}]
+} -result {1 1}
+
+test copies-over {a library whose one copy overloads the bias cell fails} -body {
+    set heavy [dict set bias rated_tails 2]
+    refusal {odcml::block::copies [list $heavy $buffer [odcml::describe odcml_buf_2]]}
+} -result {odcml: block: one copy of the cells loads the bias cell with 3.0 tails, over its rated 2}
+
 cleanupTests

@@ -26,6 +26,20 @@ proc headroom_refusal {description} {
     return accepted
 }
 
+proc headroom_refusal_message {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return accepted
+}
+
+proc headroom_refusal_message {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return accepted
+}
+
 proc stack_of {description args} {
     dict set description stack [dict merge [dict get $description stack] $args]
 }
@@ -468,6 +482,43 @@ test cell-twice-unregistered {a refused description is not registered} -body {
     register_refusal cell_twice {nx 1 nx 1}
     dict exists $odcml::registered cell_twice
 } -result 0
+
+# Loads against the rppd that sets the currents
+
+proc at_resistor_corner {corner script} {
+    set odcml::check::resistor_corner $corner
+    try {
+        uplevel 1 $script
+    } finally {
+        set odcml::check::resistor_corner res_typ
+    }
+}
+
+test load-scale-rppd {an rppd load tracks the currents at every corner} -body {
+    lmap corner {res_typ res_wcs res_bcs} {at_resistor_corner $corner {odcml::check::load_scale rppd 125}}
+} -result {1.0 1.0 1.0}
+
+test load-scale-rsil {a hot rsil load at the high-resistance corner is the table's ratio to rppd} -body {
+    set table $odcml::check::resistor_table
+    set expected [expr {[dict get $table rsil res_wcs 125] / [dict get $table rppd res_wcs 125]}]
+    set scale [at_resistor_corner res_wcs {odcml::check::load_scale rsil 125}]
+    list [format %.3f $scale] [expr {abs($scale - $expected) < 1e-12}]
+} -result {1.373 1}
+
+test load-scale-temperature {a temperature the table does not hold fails} -body {
+    headroom_refusal_message {odcml::check::load_scale rsil 85}
+} -result {odcml: no resistor table for rsil at 85 C (-40, 0, 25, 125 C)}
+
+test load-scale-corner {a resistor corner the table does not hold fails} -body {
+    headroom_refusal_message {at_resistor_corner res_nokit {odcml::check::load_scale rsil 25}}
+} -result {odcml: no resistor table for rsil at res_nokit}
+
+test resistor-corner-reset {the headroom check leaves the resistor corner at res_typ, even when it refuses} -body {
+    set description $buf_1
+    dict set description stack tail_a 1mA
+    headroom_refusal $description
+    set odcml::check::resistor_corner
+} -result res_typ
 
 set failed [expr {$tcltest::numTests(Failed) > 0}]
 tcltest::cleanupTests

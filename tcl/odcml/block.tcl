@@ -2,9 +2,6 @@
 
 namespace eval odcml::block {
     variable name odcml_block
-
-    # Each cell with logic appears this many times along the chain
-    variable copies 4
 }
 
 # Differential pairs of one direction in port order: {pin partner} with the
@@ -66,7 +63,7 @@ proc odcml::block::input_level {description} {
 proc odcml::block::netlist {descriptions {copies ""}} {
     variable name
     if {$copies eq ""} {
-        set copies $odcml::block::copies
+        set copies [copies $descriptions]
     }
     if {![llength $descriptions]} {
         error "odcml: block: no cells"
@@ -187,6 +184,28 @@ proc odcml::block::close_chain {chain current wires_name outputs_name instances_
     lappend outputs {*}$ports
     set map [list "([lindex $current 0])" "([lindex $ports 0])" "([lindex $current 1])" "([lindex $ports 1])"]
     lset instances end 2 [lmap connection [lindex $instances end 2] {string map $map $connection}]
+}
+
+# As many copies of the cells with logic as one bias cell's rated load takes
+# (odcml::rails::load_ma counts each cell's current sources in 1 mA tails)
+proc odcml::block::copies {descriptions} {
+    set rated ""
+    set load 0.0
+    foreach description $descriptions {
+        if {[dict get $description topology] eq "bias_cell"} {
+            set rated [dict get $description rated_tails]
+        } elseif {[odcml::characterise::logic $description]} {
+            set load [expr {$load + [odcml::rails::load_ma $description]}]
+        }
+    }
+    if {$rated eq "" || $load == 0} {
+        return 1
+    }
+    set count [expr {int(floor($rated / $load + 1e-9))}]
+    if {$count < 1} {
+        error [format "odcml: block: one copy of the cells loads the bias cell with %.1f tails, over its rated %d" $load $rated]
+    }
+    return $count
 }
 
 # Write the netlist of the named cells; every name must have a description
