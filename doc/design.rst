@@ -214,6 +214,28 @@ nothing is written when:
   Vce at the fast model, 2.94 V and 125 C, and reverse Vbe, taken as the worst over the
   whole range.
 
+Resistor corners
+~~~~~~~~~~~~~~~~
+
+The headroom check runs every HBT corner, supply and temperature at each of the three
+resistor corners too. Every current in the library is set by the bias cell's rppd
+reference resistor, so a swing I x R_L follows the load against rppd: an rppd load
+cancels, while an rsil load does not. ``scripts/resistor_table.tcl`` writes
+``tcl/odcml/resistor_table.tcl`` from ngspice operating points of the kit's models (each
+kind against its own value at res_typ and 25 C), and ``make`` writes a second copy for
+signoff's rebuilt check. The ratio of rsil to rppd that the check applies:
+
+============ ========= ========= ========= =========
+corner       -40 C     0 C       25 C      125 C
+============ ========= ========= ========= =========
+res_typ      0.794     0.920     1.000     1.320
+res_wcs      0.828     0.960     1.042     1.373
+res_bcs      0.754     0.875     0.951     1.258
+============ ========= ========= ========= =========
+
+A figure that a resistor corner other than res_typ sets is labelled with it, for
+example ``hbt_bcs, 2.94 V, 125 C, res_wcs``.
+
 Resistor sizing
 ~~~~~~~~~~~~~~~
 
@@ -487,9 +509,18 @@ at once as there are cores (``make JOBS=N`` sets the number). Every figure is re
 a ``meas`` line, and a missing or unparsed value stops the run with the arc and grid
 point in the message.
 
-A and A_N are driven with complementary straight ramps between VCC - 0.3 V and VCC that
-cross at mid-swing, as signoff drives a ``legal`` pair. The grid is 4 slews (5, 10, 20
-and 40 ps, 20 to 80 %) by 5 loads (1, 4, 10, 16 and 25 fF) on both outputs. The Liberty
+The input pair is driven with complementary straight ramps between the low and high
+levels of its pin's level, crossing at mid-swing, as signoff drives a ``legal`` pair.
+L1 is VCC - 0.3 V to VCC at every corner. L2 (the ECL buffer) and line (the ZGL
+receiver's inputs) sit a Vbe under VCC, so their levels are measured on the extracted
+cells at each corner and kept in ``odcml::template::corner_levels``
+(``tests/levels.test`` holds them within 2 mV of a fresh measurement). signoff takes no
+params for the specification's corners, so in ``signoff/odcml.toml`` such a level is
+the straight line in vdd through its value at tt (2.8 V) and at ss (2.66 V), for
+example ``vdd - 0.8800 + 0.4786 * (2.8 - vdd)`` for the L2 high level, which
+``odcml::characterise::level_expression`` writes and a unit test compares. The grid is
+5 slews (5, 10, 15, 20 and 40 ps, 20 to 80 %) by 6 loads (1, 4, 7, 10, 16 and 25 fF) on
+both outputs. The Liberty
 thresholds are 50 % for delay and 20 % and 80 % for slew. signoff reads them as shares
 of each pin's swing: the input's drive levels, and the output's own settled levels in
 each run, so the characteriser measures the outputs the same way. With a fixed tail
@@ -499,16 +530,32 @@ reference both are within 2 mV of 300 mV.
 Each deck also holds the points midway between grid points. The characteriser fails
 when a table's interpolation misses one of them by more than 2.5 % or 1 ps, whichever
 is more, which is half of what signoff's arcs check allows. That is our rule for adding
-grid points where a table bends. The 16 fF load was added by it: with VB from the bias
+grid points where a table bends. The 15 ps slew and the 7 fF load were added for the
+ECL buffer, whose rising output slew at tt goes from 9.2 ps at 10 ps to 10.5 ps at 15
+ps and 9.8 ps at 20 ps, so the midpoint at 15 ps missed the table by 1.03 ps. The 16 fF
+load was added earlier: with VB from the bias
 cell, the fall transition of odcml_buf_1 between 10 and 25 fF at 5 to 10 ps missed
 by 1.06 ps, because a falling output leaves the resistor's time constant for the tail
-current's limit between those loads. The closest point now is the same table between
-16 and 25 fF, where it interpolates 7.54 ps against 6.98 ps from ngspice at tt.
+current's limit between those loads. 
 
 VB comes from the bias cell, instantiated beside every grid point's cell on a supply of
-its own, so that its current is not counted in the cell's supply current. The same
-lines are the cells' ``fixture`` in ``signoff/odcml.toml``, and a unit test holds the
-two equal. The bias cell itself, which has no logic, gets a Liberty cell with its area,
+its own, so that its current is not counted in the cell's supply current. The ZGL
+driver also gets the library's receiver on a supply of its own, because its outputs
+have a voltage only when a receiver takes them. The same lines are the cells'
+``fixture`` in ``signoff/odcml.toml``, and a unit test holds the two equal.
+
+The cells with L2 inputs go into a library file of their own,
+``lib/odcml_ecl_CORNER.lib``, the others into ``lib/odcml_CORNER.lib``. Both state their
+thresholds as shares of each pin's swing, which is how signoff reads them. Two things
+of the ZGL pair cannot be stated in Liberty, and are on the open list with that reason.
+The driver's output is a current into the receiver's emitters, whose voltage moves
+about 80 mV and rings, so a crossing of it marks no logic edge (the 20 to 80 % slew of
+Z came out anywhere from 1.5 ps to 496 ps in one table). Its pins Z and Z_N therefore
+have a function and internal energy but no timing arc. The receiver's inputs are its
+emitters, a resistance of VT over each emitter's current (tens of ohms) that takes the
+line's signal current, so charge over swing measures that current (about 3.2 pF at
+tt) and no capacitance; Liberty carries the net's extracted wiring capacitance (4.8
+fF) instead. The bias cell itself, which has no logic, gets a Liberty cell with its area,
 static power and the capacitance of its line pins T and T_N (both ramped together
 through the far end of an ECL line, VCC - 1.2 V to VCC - 0.9 V), marked ``dont_use``.
 
