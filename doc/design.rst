@@ -150,13 +150,20 @@ device list with its nets, the ports in order, and the stack that the headroom c
 reads. The schematic and the layout are both built from that list, so they share
 device names and nets.
 
+Each topology has one file of its own under ``tcl/odcml`` (``cml_buffer.tcl``,
+``ecl_buffer.tcl``, ``zgl_driver.tcl``, ``zgl_receiver.tcl``, ``bias_cell.tcl``), which
+holds its devices and pins, its parameter checks, its headroom model and its
+placement. The shared files hold what every topology uses: the template, the device
+sizing, the schematic writer, the drawing primitives of ``layout.tcl`` and the headroom
+engine of ``checks.tcl``.
+
 ============ ======================================== ========================== ================================
 view         written by                               committed                  path
 ============ ======================================== ========================== ================================
 schematic    tcl/odcml/schematic.tcl (xschem 3.4)     yes                        ``xschem/NAME.sch``, ``.sym``
 netlist      ``xschem -n`` from the schematic         yes                        ``netlists/NAME.spice``
 devices      scripts/devices.py, the kit's PCells     no                         ``build/devices/``
-layout       tcl/odcml/layout.tcl in Magic            no                         ``build/gds/NAME.gds``
+layout       the topology's file in Magic             no                         ``build/gds/NAME.gds``
 LEF          Magic ``lef write``; pins, site in Tcl   yes                        ``lef/NAME.lef``, ``lef/odcml_site.lef``
 extracted    ``signoff extract``                      no                         ``build/extracted/NAME.spice``
 Liberty      tcl/odcml/characterise.tcl, liberty.tcl  yes                        ``lib/odcml_tt.lib``, ``lib/odcml_ss.lib``
@@ -573,24 +580,46 @@ Other figures:
   adds the internal energy of both pins counts it twice.
 - The Verilog models take their specify delays from the tt Liberty at 10 ps and 4 fF.
 
-Figures of the committed Liberty at 10 ps and 4 fF for A to Y, from ``make`` at commit
-675c513:
+Figures of the committed Liberty at 10 ps and 4 fF, from ``make test`` at commit
+fcb7d0c (A to Y, and Z to Y for the receiver; the driver has no timing arc):
 
-=========== ====== ========= ========= ========= ========== ============ ============
-cell        corner rise      fall      rise slew fall slew  input cap    static power
-=========== ====== ========= ========= ========= ========== ============ ============
-odcml_buf_1 tt     2.88 ps   3.02 ps   8.65 ps   3.85 ps    8.97 fF      2.82 mW
-odcml_buf_2 tt     2.44 ps   2.45 ps   7.41 ps   3.56 ps    16.60 fF     5.63 mW
-odcml_buf_1 ss     3.40 ps   3.82 ps   9.40 ps   4.57 ps    10.30 fF     2.49 mW
-odcml_buf_2 ss     2.92 ps   3.16 ps   8.48 ps   4.30 ps    19.25 fF     4.97 mW
-=========== ====== ========= ========= ========= ========== ============ ============
+============== ====== ========= ========= ========= ========== ============ ============
+cell           corner rise      fall      rise slew fall slew  input cap    static power
+============== ====== ========= ========= ========= ========== ============ ============
+odcml_buf_1    tt     2.88 ps   3.02 ps   8.65 ps   3.85 ps    8.97 fF      2.82 mW
+odcml_buf_2    tt     2.44 ps   2.45 ps   7.41 ps   3.56 ps    16.60 fF     5.63 mW
+odcml_eclbuf_1 tt     4.31 ps   5.96 ps   9.23 ps   3.18 ps    8.55 fF      8.40 mW
+odcml_zgldrv_1 tt                                              4.01 fF      3.19 mW
+odcml_zglrcv_1 tt     2.95 ps   4.46 ps   10.38 ps  10.25 ps   4.77 fF      8.16 mW
+odcml_buf_1    ss     3.40 ps   3.82 ps   9.40 ps   4.57 ps    10.30 fF     2.49 mW
+odcml_buf_2    ss     2.92 ps   3.16 ps   8.48 ps   4.30 ps    19.25 fF     4.97 mW
+odcml_eclbuf_1 ss     5.37 ps   7.96 ps   10.02 ps  4.01 ps    9.80 fF      7.42 mW
+odcml_zgldrv_1 ss                                              4.35 fF      2.92 mW
+odcml_zglrcv_1 ss     4.86 ps   5.79 ps   11.41 ps  11.03 ps   4.77 fF      7.27 mW
+============== ====== ========= ========= ========= ========== ============ ============
 
-The output swing is 301 mV at tt and 299 mV at ss. signoff's logic check
-holds the outputs to 90 % of the 0.3 V swing (low at most VCC - 0.27 V) and high
-within 30 mV of VCC, at both corners. Two figures were compared with hand calculations
-in ``tests/characterise.test``: the swing against I x R_L (0.300 V) and the growth of
-the rising delay with load against ln 2 x R_L (208 fs per fF), each within the margin
-that the test states.
+The driver's static power is its two followers only: its tail current comes through
+the line from the receiver's supply, so the receiver's static power carries it (with
+its keep-alives and divider). The CML buffers' output swing is 301 mV at tt and 299 mV
+at ss. signoff's logic check holds the buffers' outputs to 90 % of the 0.3 V swing (low
+at most VCC - 0.27 V) and high within 30 mV of VCC, at both corners. One figure of each
+cell was compared with a hand calculation in ``tests/characterise.test``, each within
+the margin that the test states:
+
+============== =========================================== ============ ============
+cell           figure                                      hand         ngspice
+============== =========================================== ============ ============
+odcml_buf_1    output swing, I x R_L                       0.300 V      within 10 %
+odcml_buf_1    rising delay per fF of load, ln 2 x R_L     208 fs/fF    within 20 %
+odcml_eclbuf_1 high output, VCC less one follower Vbe      0.878 V      within 10 mV
+odcml_zglrcv_1 output swing, line current x R_L            0.300 V      within 10 %
+odcml_zgldrv_1 static power, VCC x two follower currents   3.2 mW       within 10 %
+============== =========================================== ============ ============
+
+The follower currents of the driver are solved from VB and the Vbe table, because its
+pull-downs run at half the replica's current density and draw about 16 % more than
+their nominal 0.5 mA. The falling delay's slope of odcml_buf_1 lies outside the rising
+edge's margin, so a swapped edge would be caught.
 
 Bias cell
 ---------
@@ -827,8 +856,10 @@ Rails
 
 The rails bench (``benches/rails.tcl``, a command that signoff runs at each corner)
 lays a row of the built cells out as it would stand in a block: the bias cell, then
-odcml_buf_1 and odcml_buf_2 in turn until their tails reach its rated load (17 cells,
-282 um). Each rail is Metal1 doubled by Metal5, 3 um wide, with the cells' via stacks
+the cells with logic in library order until their current sources (tails, followers
+and keep-alives, counted in 1 mA tails) reach its rated load (12 cells, 343 um). Each
+cell holds its input pair at its own level, and the ZGL driver's line outputs go to its
+own VCC node, where the receiver's loads would carry that current. Each rail is Metal1 doubled by Metal5, 3 um wide, with the cells' via stacks
 between them (two cuts per via level) and TopMetal1 straps every 40 um on the Metal5.
 Two rows of cells hang on the same rails, because a rail is shared with the flipped row
 beside it. The cells are the extracted netlists, with VB from each row's bias cell over
@@ -849,23 +880,32 @@ grid would reach them, so the block's figures include the straps' own resistance
 at ss). Every placed cell draws its real current from its nodes in one operating
 point, and the bench reports the worse of the row and the block for each figure.
 
-From ``.ci/run`` on a fresh clone of commit 10e8c08:
+From ``make test`` at commit fcb7d0c:
 
 ================= ============ ============ ============ ============ =====================
 figure            row, tt      row, ss      block, tt    block, ss    limit (specification)
 ================= ============ ============ ============ ============ =====================
-vee_shift_mv      1.80 mV      2.70 mV      2.56 mV      5.30 mV      7.5 mV
-density_share     0.891        0.775        0.575        0.527        1.0
+vee_shift_mv      3.21 mV      5.28 mV      2.88 mV      5.68 mV      7.5 mV
+density_share     1.390        1.363        0.984        0.895        1.0
 ================= ============ ============ ============ ============ =====================
 
-In the row the largest VEE shift from the bias cell is at the odcml_buf_2 at 264 um,
-and the highest density at a VEE via stack at 240 um, 0.71 mA through two cuts rated
-0.4 mA each at tt. The stacks dominate the rail's resistance, so Metal1 stays nearly
-at one potential between straps and the cells' VEE move together. In the block the
-largest shift is at buf_2_0, in the bias cell's own row, and the highest density is on
-the VCC Metal1 shared by the two lower rows, 1.73 mA in 3 um. The block's ss shift is
-the larger because its supply enters only at the strap ends through TopVia1 arrays of
-4 ohm per cut.
+The row's density is over its limit, and the row rail_density is on the open list. The
+row puts each cell's whole supply current into the rail at the cell's centre, and its
+two rows hold the same cells at the same x, so each odcml_zgldrv_1 puts 6 mA into one
+Metal1 node, and the Metal1 beside it carries 4.17 mA in 3 um against 3 mA at tt. The
+cell itself draws that current through three emitter resistors and its tap strip,
+which the row does not model yet. In the routed block, where the cells of two rows do
+not line up, the highest density is 0.984, on the VCC Metal1 shared by the two lower
+rows (2.95 mA in 3 um). The largest VEE shift from the bias cell is at odcml_buf_1 at
+328 um in the row and at buf_2_1 in the block. The block's ss shift is the larger
+because its supply enters only at the strap ends through TopVia1 arrays of 4 ohm per
+cut.
+
+With the buffers alone (at commit 10e8c08) the row gave 1.80 and 2.70 mV and a
+density of 0.891 at a VEE via stack (0.71 mA through two cuts rated 0.4 mA each), and
+the block 2.56 and 5.30 mV. An earlier block of four copies of every cell loaded its
+one bias cell with 46 tails against its rated 24 and gave 9.1 mV at ss, which is why
+the block now takes as many copies as the bias cell's rating allows.
 
 The bench first ran with 1.8 um straps, whose TopVia1 arrays have three cuts on a
 rail. One VCC crossing then carried 4.3 mA, 1.44 mA per cut against the 1.4 mA
@@ -890,9 +930,12 @@ Routed block
 
 The block holds every row cell of the library, so a new cell is routed in the issue
 that builds it. ``tclsh scripts/block.tcl`` writes its Verilog netlist from the cell
-descriptions: the cells with logic form one differential chain from the ports a and
-a_n to y and y_n, four times over (eight buffers today), and the pins of a cell without
-logic become ports of their own (bias_1_t and bias_1_t_n for the termination). Supply
+descriptions. The cells with logic, as many copies as the bias cell's rated load takes
+(two today, 11.6 tails each), form differential chains pair by pair: a cell joins the
+chain whose output level is its input level, so the ZGL driver's line goes to a
+receiver and the ECL buffers form a chain of their own. The chains run from the ports
+a/a_n to y/y_n and a2/a2_n to y2/y2_n, and the pins of a cell without logic become ports
+of their own (bias_1_t and bias_1_t_n for the termination). Supply
 and bias pins are left to the global connections. The netlist is committed
 (``block/odcml_block.v``) and compared with the rebuilt one by signoff.
 
@@ -922,20 +965,23 @@ VB stripes across the whole core, and the signals are routed on Metal2 to Metal4
 script stops when the router leaves a violation. ``block/stream.py`` then streams the
 DEF through KLayout with the cells' own GDS for every macro, never their LEF.
 
-From ``.ci/run`` on a fresh clone of commit 10e8c08:
+From ``make test`` at commit fcb7d0c:
 
 =============================== =======================================
 item                            figure
 =============================== =======================================
-block                           110.88 x 77.64 um, 3 rows, 9 cells
-core utilisation                0.50 (3440 of 6891 um2)
+block                           228.48 x 77.64 um, 3 rows, 11 cells
+core utilisation                0.50 (7446 of 14893 um2)
 router violations               0
 signoff routed, DRC             no violation in the kit's KLayout deck
-signoff routed, LVS             55 devices match
+signoff routed, LVS             115 devices match
 signal wires using Via1         none
 =============================== =======================================
 
-Z nets wide enough for a tail current come with the ZGL cells. signoff does not check
+The first block, of the buffers and the bias cell alone, was 110.88 x 77.64 um with
+55 devices (commit 10e8c08). The router draws the Z nets at its minimum width with
+single vias between the cells, so they do not carry a tail current as DC; the cells'
+own Z wiring does. This is part of the open row wire_density. signoff does not check
 the block's antennas, timing or density.
 
 CI

@@ -20,19 +20,30 @@ First review
    Vbc 0.514 V static and 0.63 V at the clock                generator evaluates every stack at the slow model and   until its check exists). headroom bench, signoff rows
    crossing, over 0.5 V                                      0 C before any layout exists                            at tt and ss (run at 675c513 on the buffers and the
                                                                                                                      bias cell; two-level cells not built yet)
-2  ECL buffer with its input at L2: the off input   high     No npn13G2 has its base at L2 and its collector at     tests/ecl_buffer.test (run): the generator's worst
-   device has Vce = 1.75 V at 25 C, over 1.6 V;              VCC or L1. The ECL input pair is cascoded and the       Vce of the off input device is 1.236 V, and ngspice
-   the same in the AND2's B_N branch                         AND2's B_N branch gets a dummy upper device             agrees at the fast model. LVS of the ECL buffer
-                                                                                                                     passes. headroom bench rows of the ECL buffer and
-                                                                                                                     the AND2: not run yet (the bench drives L1 only;
-                                                                                                                     AND2 not built)
-3  ZGL driver with its L1 input on the output pair  high     The output pair switches at L2 behind input emitter     line_zgl errors and swing rows, headroom: not run yet
-   into a common-base receiver: the on device                followers; the receiver's input bias is stated as a
-   saturates and the receiver's swing halves                 number
-4  0.96 um Metal1 rails carry 0.96 mA, while a row  high     Rails on Metal1 doubled by Metal5, 3 um wide, via       rails bench on a 17-cell row and on the routed
-   draws 6 mA or more; far tails lose 23 to 45 %             stacks at most 4.8 um apart, TopMetal1 straps every     block at tt and ss (run at 10e8c08): VEE shift 5.30
-   of their current                                          40 um; a rails bench measures the VEE shift and         mV against 7.5 mV, density share 0.891. Slice: not
-                                                             density                                                 built yet
+2  ECL buffer with its input at L2: the off input   high     No npn13G2 has its base at L2 and its collector at     tests/ecl_buffer.test (run): the generator's worst Vce
+   device has Vce = 1.75 V at 25 C, over 1.6 V;              VCC or L1. The ECL input pair is cascoded and the      of the off input device is 1.236 V, and ngspice agrees
+   the same in the AND2's B_N branch                         AND2's B_N branch gets a dummy upper device            at the fast model in an operating point. The headroom
+                                                                                                                    bench drives the ECL buffer through a level shift
+                                                                                                                    (make test at fcb7d0c) and gives 1577 mV on its input
+                                                                                                                    device at 2.94 V and 125 C, under 1.6 V but over the
+                                                                                                                    check's figure: the check takes the off cascode's
+                                                                                                                    emitter a swing over the on one's, while in a
+                                                                                                                    transient it rises further while the device is off.
+                                                                                                                    LVS of the ECL buffer passes. AND2 not built
+3  ZGL driver with its L1 input on the output pair  high     The output pair switches at L2 behind input emitter    The driver's pair switches at L2 behind followers (LVS
+   into a common-base receiver: the on device                followers; the receiver's input bias is stated as a    passes), and the receiver's base is a number of the
+   saturates and the receiver's swing halves                 number                                                 template, 0.15 V under VCC. signoff logic of the
+                                                                                                                    driver with a receiver fixture, and of the receiver,
+                                                                                                                    passes at tt and ss; the headroom bench's largest Vbc
+                                                                                                                    is 474 mV, on the driver's pair with a 60 ohm line
+                                                                                                                    (make test at fcb7d0c). line_zgl errors and swing
+                                                                                                                    rows: not run yet
+4  0.96 um Metal1 rails carry 0.96 mA, while a row  high     Rails on Metal1 doubled by Metal5, 3 um wide, via      rails bench on a row of every cell with logic and on
+   draws 6 mA or more; far tails lose 23 to 45 %             stacks at most 4.8 um apart, TopMetal1 straps every    the routed block at tt and ss (make test at fcb7d0c):
+   of their current                                          40 um; a rails bench measures the VEE shift and        VEE shift at most 5.68 mV against 7.5 mV. Density:
+                                                             density                                                0.984 in the block, 1.39 in the row, where each cell's
+                                                                                                                    current enters the rail at its centre; the row density
+                                                                                                                    is a pending row. Slice: not built yet
 5  Characterisation on 2 cores takes 94 min before  high     One transient per complementary pair, one ngspice       .ci/run on 2 cores at commit 14dbd45 (run):
    any signoff check                                         process per cell and corner, 4 x 4 and 3 x 3 grids,     characterisation of both buffers at tt and ss took
                                                              a stage budget measured on 2 cores                      14 s. Budget table and the estimate for twelve
@@ -41,12 +52,18 @@ First review
    0 V to VCC and wants outputs within 10 % of a    high     as a fixture, and headroom adds reverse Vbe (1.0 V)     bias cell pass for both buffers at tt and ss, and the
    rail, and a 0 V input reverse-biases the off                                                                      headroom bench's reverse Vbe row passes (largest
    emitter by 1.62 V                                                                                                 -440 mV, no reverse bias) (run at 675c513)
-7  Liberty has one pair of slew thresholds per      medium   The ZGL pair's timing view is decided when it is        not run yet (cells not built)
-   library, and the ZGL driver and receiver need             built; what Liberty can't state becomes a pending row
-   different bands on their two sides                        that names the format's limit
-8  ZGL receiver driven by ideal voltages: one Vbe   medium   The receiver is driven through a ZGL driver or a        not run yet (cells not built)
-   shift of 63 mV pushes about 2 mA of common-mode           source with the line's impedance
-   current into its input
+7  Liberty has one pair of slew thresholds per      medium   The ZGL pair's timing view is decided when it is       The ECL buffer has a library file of its own; the ZGL
+   library, and the ZGL driver and receiver need             built; what Liberty can't state becomes a pending row  cells are in the main file, with thresholds as shares
+   different bands on their two sides                        that names the format's limit                          of each pin's swing. The driver has no timing arc and
+                                                                                                                    the receiver's pin capacitance is its wiring's; both
+                                                                                                                    are pending rows that name Liberty's limit (make test
+                                                                                                                    at fcb7d0c)
+8  ZGL receiver driven by ideal voltages: one Vbe   medium   The receiver is driven through a ZGL driver or a       The driver is judged with a receiver as its fixture.
+   shift of 63 mV pushes about 2 mA of common-mode           source with the line's impedance                       The receiver is driven at the line levels measured on
+   current into its input                                                                                           the extracted pair at each corner, so no common-mode
+                                                                                                                    current flows beyond the keep-alive's, and its logic
+                                                                                                                    passes at tt and ss (make test at fcb7d0c). line_zgl:
+                                                                                                                    not run yet
 9  Offset hand figure sqrt(2) VT x 0.1 = 3.7 mV is  medium-  Hand figure 0.1 x (VT + Ic x Rs) per device, 5.7 mV     independent offset deck: not run yet
    1.7 times below a Monte Carlo of one pair (6.2   low      for a pair
    mV), too loose to catch a factor of 2
@@ -71,11 +88,12 @@ Second review
 == ================================================ ======== ====================================================== ======================================================
 #  failing case                                     severity fix                                                    covered by
 == ================================================ ======== ====================================================== ======================================================
-S1 A ZGL line carries the driver's tail current as  high     Inside cells every tail, load and supply wire and via   buffers and ZGL receiver: sized by rule, the receiver's
-   DC: 1 mA on one wire while the clock stops,               array is sized from the tail current (1 mA/um Metal1,   Z nets 1.2 um Metal2 with 15 Via1 cuts (lvs and drc
-   against about 0.4 mA for a minimum Metal2 wire            2 mA/um Metal2 to Metal5, 0.4 mA per via). Z nets get   run). Supply rails: rails bench (run). Z nets and
-   or a single via, and nothing checks it                    a wide-wire, multi-via routing rule, and the rails      cell wiring, own row wire_density: not run yet
-                                                             bench measures every such wire
+S1 A ZGL line carries the driver's tail current as  high     Inside cells every tail, load and supply wire and via  Inside cells every path is sized by rule and its vias
+   DC: 1 mA on one wire while the clock stops,               array is sized from the tail current (1 mA/um Metal1,  counted: the driver's Z nets are 1.0 um Metal2 with 18
+   against about 0.4 mA for a minimum Metal2 wire            2 mA/um Metal2 to Metal5, 0.4 mA per via). Z nets get  Via1 cuts, the receiver's 1.2 um with 15 (drc and lvs
+   or a single via, and nothing checks it                    a wide-wire, multi-via routing rule, and the rails     run). Supply rails: rails bench (run). The routed
+                                                             bench measures every such wire                         block draws Z at minimum width; Z nets and cell
+                                                                                                                    wiring, own row wire_density: not run yet
 S2 The termination has no stated line or value. A   medium   T and T_N terminate the far end of an ECL line only.    own row term_ohm on the bias bench (run at 675c513):
    matched 64 ohm across a ZGL receiver of about             A ZGL line is terminated by its receiver's low input    63.8 ohm at tt, 68.6 ohm at ss. line_ecl with the
    100 ohm input takes 61 % of the signal current,           impedance and gets no termination. line_ecl connects    extracted termination: not run yet (ECL buffer not
@@ -84,8 +102,38 @@ S3 A yield threshold chosen for 99 % expected       medium   The threshold is th
    yield follows the spread: a cell at 205 mV with           fixed before any Monte Carlo. A low yield changes the    offset bench: not run yet
    10 mV sigma misses 200 mV in 31 % of parts and            design, never the threshold
    still reports 99 %
-S4 Vertical Metal4 VB straps cross the rails, whose high     VB is strapped on TopMetal1 and drops to its Metal3     template rule in tcl/odcml/template.tcl. signoff's
-   via stacks put a Metal4 landing at least every            rail only at mid-row, where no cell draws Metal4 or     routed DRC and LVS of the block (55 devices match)
-   4.8 um at any x, so some strap shorts VB to VCC           Metal5. Metal4 carries no strap                         pass (run at 10e8c08)
-   or VEE
+S4 Vertical Metal4 VB straps cross the rails, whose high     VB is strapped on TopMetal1 and drops to its Metal3    template rule in tcl/odcml/template.tcl. signoff's
+   via stacks put a Metal4 landing at least every            rail only at mid-row, where no cell draws Metal4 or    routed DRC and LVS of the block pass: 55 devices with
+   4.8 um at any x, so some strap shorts VB to VCC           Metal5. Metal4 carries no strap                        the buffers (10e8c08), 115 with every cell (make test
+   or VEE                                                                                                           at fcb7d0c)
+== ================================================ ======== ====================================================== ======================================================
+
+Review of the ZGL pair
+----------------------
+
+These are the cases of the review of the ZGL pair, which was made with small ngspice decks
+on the kit's models before the pair was built.
+
+== ================================================ ======== ====================================================== ======================================================
+#  failing case                                     severity fix                                                    covered by
+== ================================================ ======== ====================================================== ======================================================
+Z1 The receiver's base a Vbe over a fixed           high     The receiver's base is referenced to VCC by a divider  tests/zgl_driver.test (run): the check's worst driver
+   reference, and the line's DC drop (2 mA over 60           inside the cell; each ZGL cell states its rated line   Vbc is 0.366 V at 60 ohm against 0.351 V in ngspice,
+   ohm) left out of the headroom formula: the                resistance, and the headroom check adds I_tail x       and a line over 114 ohm is refused. headroom bench
+   driver's on device reaches Vbc 0.516 V at 2.94            R_line to the driver pair's Vbc                        with the pair on a 60 ohm line: largest Vbc 474 mV
+   V, 125 C, fast model                                                                                             (make test at fcb7d0c). The base sits 0.15 V under
+                                                                                                                    VCC, not 0.1 V, because the receiver's rsil loads are
+                                                                                                                    1.37 times their rppd reference hot at res_wcs
+Z2 The line swing is 191 to 231 mV per wire at the  medium   Both ends stated with the I x R term; line_swing_mv    far-end levels measured on the extracted pair
+   near end and 72 to 112 mV at the far end, not             reported at both ends                                  (tests/levels.test, run): 79 mV at tt and 101 mV at
+   the plan's 50 to 60 mV                                                                                           ss, near end 199 and 213 mV with 60 ohm, in the design
+                                                                                                                    document's line table. line_zgl's line_swing_mv: not
+                                                                                                                    run yet
+Z3 signoff logic drives the receiver's inputs with  medium-  Per-corner line levels; if the receiver still cannot   signoff takes no params for the locked corners, so
+   ideal voltages, and a fixture cannot put an      high     be judged, a 'tool:' pending row with line_zgl         each line level is the straight line in vdd through
+   impedance between: at fixed offsets from VCC the          standing in                                            its measured tt and ss values. signoff logic of
+   output swing falls and the tt and ss levels                                                                      odcml_zglrcv_1 passes at tt and ss, its outputs judged
+   overlap                                                                                                          between VCC - 0.31 and VCC - 0.10 V (make test at
+                                                                                                                    fcb7d0c); no 'tool:' row was needed. line_zgl: not run
+                                                                                                                    yet
 == ================================================ ======== ====================================================== ======================================================

@@ -13,7 +13,10 @@ The bench
 ``benches/headroom.sp`` is written by ``scripts/benches.tcl`` from the cell list.
 Every built cell with logic sits in a chain, each driving the next, the first one
 driven from ideal sources at L1 levels and the last one loaded with 10 fF on each
-output. The bias cell feeds VB to all of them. The inputs hold A low for 1 ns and A
+output. A cell joins the chain where its input level is the chain's: the ZGL driver
+reaches its receiver through 60 ohm per wire, the driver's rated line resistance, and
+the ECL buffer takes L2 from two emitter followers of the bench's own (npn13G2 at
+1 mA) on the chain's L1 output. The bias cell feeds VB to all of them. The inputs hold A low for 1 ns and A
 high for 1 ns, then toggle at 10 GHz (10 ps edges) for ten cycles. At the end of the
 run the deck prints, for every HBT, the largest Vce, Vbc and reverse Vbe over the
 whole run. ``benches/headroom_post.tcl`` picks the worst of each figure and names the
@@ -24,25 +27,27 @@ Figures from signoff
 --------------------
 
 The worst figure of each row over its four conditions, from ``make test`` at commit
-675c513 (signoff's headroom rows, extracted netlists):
+fcb7d0c (signoff's headroom rows, extracted netlists):
 
-============================ ======== ============ ================= ====================
+============================ ======== ============ ================= ================================
 figure                       limit    tt           ss                worst set by
-============================ ======== ============ ================= ====================
-Vce of npn13G2               1600 mV  1049 mV      1057 mV           odcml_buf_2 Q1, 0 C, 2.94 V
-Vce of npn13G2V              2200 mV  2000 mV      1997 mV           odcml_bias_1 Q2, 125 C, 2.94 V
-Vbc                          500 mV   396 mV       383 mV            odcml_buf_2 Q2, 125 C, 2.94 V
-reverse Vbe                  1000 mV  -440 mV      -464 mV           odcml_buf_2 Q1, 125 C, 2.94 V
-============================ ======== ============ ================= ====================
+============================ ======== ============ ================= ================================
+Vce of npn13G2               1600 mV  1518 mV      1577 mV           odcml_eclbuf_1 Q1, 125 C, 2.94 V
+Vce of npn13G2V              2200 mV  1999 mV      1996 mV           odcml_bias_1 Q2, 125 C, 2.94 V
+Vbc                          500 mV   474 mV       462 mV            odcml_eclbuf_1 Q4, 125 C, 2.94 V
+reverse Vbe                  1000 mV  -294 mV      -303 mV           odcml_eclbuf_1 Q3, 125 C, 2.94 V
+============================ ======== ============ ================= ================================
 
 The reverse Vbe stays negative: no emitter is ever above its base. The largest
 npn13G2V Vce belongs to the bias cell's follower, whose collector is at VCC and whose
-emitter is VB. The largest Vbc belongs to the buffers' pair at 125 C and 2.94 V,
-where the bias cell sets the tails to about 1.3 mA, so the output swings about
-0.39 V and the on device's collector drops that far below its base.
+emitter is VB. The ECL buffer sets the other three. Its off input device and its
+cascodes sit closest to their limits while the chain toggles: the off cascode's
+emitter rises while its device is off, and the load node dips under its low level on
+each edge. At 0 C the largest Vbc is the ZGL driver's pair on its 60 ohm line (406 mV
+at tt, 2.94 V). The buffers alone gave 1057, 2000, 396 and -440 mV at commit 675c513.
 
-The stretch row at -40 C (``vbc_cold_stretch``, printed and not gating) gave 336 mV
-at tt and 328 mV at ss, both at 2.94 V.
+The stretch row at -40 C (``vbc_cold_stretch``, printed and not gating) gave 394 mV
+at tt and 377 mV at ss, both at 2.94 V, on the driver's pair.
 
 Our own run at the fast model
 -----------------------------
@@ -50,23 +55,25 @@ Our own run at the fast model
 Neither sign-off corner holds the fast HBT model (hbt_bcs), where Vbe is lowest and
 so Vce highest. ``make headroom`` runs the same deck at hbt_bcs, 2.94 V and 125 C
 with typical resistors, on the extracted netlists, and fails when a figure is over its
-limit. From ``make test`` at commit 675c513:
+limit. The worst device of each cell, from ``make test`` at commit fcb7d0c:
 
-============ ========== ============ ========= ========= ============ ==============
-device       model      cell         Vce       Vbc       reverse Vbe  self-heating
-============ ========== ============ ========= ========= ============ ==============
-Q1 replica   npn13G2V   odcml_bias_1 1432 mV   -676 mV   -746 mV      9.6 K
-Q2 follower  npn13G2V   odcml_bias_1 2009 mV   -1319 mV  -676 mV      2.6 K
-Q1           npn13G2    odcml_buf_1  894 mV    387 mV    -500 mV      0.8 K
-Q2           npn13G2    odcml_buf_1  893 mV    387 mV    -504 mV      6.2 K
-Q3 tail      npn13G2V   odcml_buf_1  1951 mV   -1099 mV  -742 mV      13.3 K
-Q1           npn13G2    odcml_buf_2  954 mV    404 mV    -418 mV      1.5 K
-Q2           npn13G2    odcml_buf_2  948 mV    405 mV    -422 mV      6.6 K
-Q3 tail      npn13G2V   odcml_buf_2  1953 mV   -1006 mV  -743 mV      14.4 K
-============ ========== ============ ========= ========= ============ ==============
+============= ========== ============== ========= ========= ============ ==============
+device        model      cell           Vce       Vbc       reverse Vbe  self-heating
+============= ========== ============== ========= ========= ============ ==============
+Q2 follower   npn13G2V   odcml_bias_1   2008 mV   -1318 mV  -680 mV      2.7 K
+Q3 tail       npn13G2V   odcml_buf_1    1950 mV   -1098 mV  -743 mV      13.3 K
+Q2            npn13G2    odcml_buf_2    940 mV    418 mV    -422 mV      6.6 K
+Q3 tail       npn13G2V   odcml_buf_2    1953 mV   -1001 mV  -743 mV      14.4 K
+Q3 pull-down  npn13G2V   odcml_zgldrv_1 1974 mV   -825 mV   -720 mV      6.3 K
+Q5            npn13G2    odcml_zgldrv_1 785 mV    428 mV    -380 mV      1.5 K
+Q1            npn13G2    odcml_zglrcv_1 784 mV    433 mV    -704 mV      7.1 K
+Q3 keep-alive npn13G2V   odcml_zglrcv_1 1865 mV   -992 mV   -704 mV      4.3 K
+Q1            npn13G2    odcml_eclbuf_1 1523 mV   -12 mV    -297 mV      1.6 K
+Q3 cascode    npn13G2    odcml_eclbuf_1 757 mV    478 mV    -268 mV      0.8 K
+============= ========== ============== ========= ========= ============ ==============
 
-The follower's 2009 mV is the highest Vce in the library, 191 mV under the npn13G2V
-limit. The plan's hand figure for a tail at this condition (2.94 - 0.78 - 0.15 V =
+The bias cell's follower (2008 mV) still has the highest Vce in the library, 192 mV
+under the npn13G2V limit. The plan's hand figure for a tail at this condition (2.94 - 0.78 - 0.15 V =
 2.01 V) lands on the follower instead, because its emitter is VB itself.
 
 Self-heating is read from the models' thermal node. The pair devices show the rise
@@ -94,9 +101,10 @@ same table (0.83 to 1.28 times its design value), and V_Re and the swing scale w
 it. At hbt_bcs, 2.94 V and 125 C the check gives the buffers' pair a Vbc of 0.385 V
 and the tail a Vce of 1.951 V, against 0.387 V and 1.951 V from the run above.
 
-The ZGL receiver is not in the bench's chain yet, which needs a ZGL driver in front of
-it. Its check gives the keep-alive sources a Vce of 1.937 V and the pair a Vbc of
-0.338 V, both at hbt_bcs, 2.94 V and 125 C (see ZGL receiver in the design document).
-The check holds the rsil loads at their 25 C value. With the kit's loads at 125 C an
-ngspice bench of the cell gives the pair 0.472 V at typical resistors and up to 0.541 V
-at res_wcs, which is over the limit.
+The check also runs the three resistor corners, because an rsil load does not track
+the rppd that sets the currents (see Resistor corners in the design document). Its
+figures hold DC states only, so they come out under the bench's, which takes the
+largest value while the chain toggles: the ECL buffer's off input device 1.236 V
+against 1.577 V from the bench at ss, its cascode's Vbc 0.385 V against 0.474 V, and
+the ZGL driver's pair 0.366 V against 0.428 V in our own run above. The bench is the
+judge; the check refuses stacks before any layout exists.

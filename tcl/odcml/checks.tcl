@@ -73,6 +73,64 @@ proc odcml::check::parameters {name topology parameters} {
     dict create {*}[concat {*}[lmap key $names {list $key [dict get $parameters $key]}]]
 }
 
+# Checks that several topologies share
+
+proc odcml::check::pair_nx {name nx} {
+    variable nx_range
+    lassign $nx_range nx_min nx_max
+    if {![string is integer -strict $nx] || $nx < $nx_min || $nx > $nx_max} {
+        fail $name "parameter nx = '$nx' must be an integer from $nx_min to $nx_max (npn13G2 model range)"
+    }
+}
+
+# A current in mA for an npn13G2 of the given Nx, sunk by an npn13G2v of the
+# given role
+proc odcml::check::stack_current {name key value nx role} {
+    variable icmax_per_nx
+    variable tail_length
+    variable tail_current_per_um
+    variable tail_nx_max
+    variable slack
+    if {![is_number $value] || $value <= 0} {
+        fail $name "parameter $key = '$value' must be a positive number of mA"
+    }
+    set current [expr {$value * 1e-3}]
+    if {$current > $icmax_per_nx * $nx + $slack * 1e-3} {
+        fail $name [format "parameter %s = %g mA is over the specification's ICMAX of %g mA per Nx (%g mA at nx = %d)" \
+            $key $value [expr {$icmax_per_nx * 1e3}] [expr {$icmax_per_nx * 1e3 * $nx}] $nx]
+    }
+    if {[tail_nx $current] > $tail_nx_max} {
+        fail $name [format "parameter %s = %g mA is over the %g mA an npn13G2v %s carries (Nx %d, %g mA per Nx per um of El at El %g um)" \
+            $key $value [expr {$tail_current_per_um * 1e3 * $tail_length * $tail_nx_max}] $role $tail_nx_max \
+            [expr {$tail_current_per_um * 1e3}] $tail_length]
+    }
+}
+
+proc odcml::check::load_kind {name load} {
+    set kinds [dict keys $odcml::devices::resistor]
+    if {$load ni $kinds} {
+        fail $name "parameter load = '$load' is not a load kind ([join $kinds { or }])"
+    }
+}
+
+# A swing that switches the pair fully and keeps the device whose base sits
+# the swing over its collector out of saturation
+proc odcml::check::swing_range {name swing device} {
+    variable vbc_max
+    variable swing_min
+    variable slack
+    if {![is_number $swing]} {
+        fail $name "parameter swing = '$swing' must be a number of volts"
+    }
+    if {$swing < $swing_min - $slack} {
+        fail $name [format "parameter swing = %g V is below %g V, so the pair does not switch fully" $swing $swing_min]
+    }
+    if {$swing > $vbc_max + $slack} {
+        fail $name [format "parameter swing = %g V puts Vbc of the %s at %g V, over the specification's %g V" \
+            $swing $device $swing $vbc_max]
+    }
+}
+
 # Vbe table lookup, interpolated in log current
 
 proc odcml::check::vbe {device corner temperature current} {

@@ -39,54 +39,12 @@ proc odcml::topology::cml_buffer {name parameters} {
 # Parameters
 
 proc odcml::check::parameters_cml_buffer {name parameters} {
-    variable nx_range
-    variable icmax_per_nx
-    variable tail_length
-    variable tail_current_per_um
-    variable tail_nx_max
-    variable vbc_max
-    variable swing_min
-    variable slack
     dict with parameters {}
-
-    # Pair size
-    lassign $nx_range nx_min nx_max
-    if {![string is integer -strict $nx] || $nx < $nx_min || $nx > $nx_max} {
-        fail $name "parameter nx = '$nx' must be an integer from $nx_min to $nx_max (npn13G2 model range)"
-    }
-
-    # Tail current
-    if {![is_number $tail_ma] || $tail_ma <= 0} {
-        fail $name "parameter tail_ma = '$tail_ma' must be a positive number of mA"
-    }
+    pair_nx $name $nx
+    stack_current $name tail_ma $tail_ma $nx tail
+    load_kind $name $load
+    swing_range $name $swing "on npn13G2"
     set tail_a [expr {$tail_ma * 1e-3}]
-    if {$tail_a > $icmax_per_nx * $nx + $slack * 1e-3} {
-        fail $name [format "parameter tail_ma = %g mA is over the specification's ICMAX of %g mA per Nx (%g mA at nx = %d)" \
-            $tail_ma [expr {$icmax_per_nx * 1e3}] [expr {$icmax_per_nx * 1e3 * $nx}] $nx]
-    }
-    if {[tail_nx $tail_a] > $tail_nx_max} {
-        fail $name [format "parameter tail_ma = %g mA is over the %g mA an npn13G2v tail carries (Nx %d, %g mA per Nx per um of El at El %g um)" \
-            $tail_ma [expr {$tail_current_per_um * 1e3 * $tail_length * $tail_nx_max}] $tail_nx_max \
-            [expr {$tail_current_per_um * 1e3}] $tail_length]
-    }
-
-    # Load kind
-    set kinds [dict keys $odcml::devices::resistor]
-    if {$load ni $kinds} {
-        fail $name "parameter load = '$load' is not a load kind ([join $kinds { or }])"
-    }
-
-    # Swing, so that the pair switches fully and the on device stays out of saturation
-    if {![is_number $swing]} {
-        fail $name "parameter swing = '$swing' must be a number of volts"
-    }
-    if {$swing < $swing_min - $slack} {
-        fail $name [format "parameter swing = %g V is below %g V, so the pair does not switch fully" $swing $swing_min]
-    }
-    if {$swing > $vbc_max + $slack} {
-        fail $name [format "parameter swing = %g V puts Vbc of the on npn13G2 at %g V, over the specification's %g V" \
-            $swing $swing $vbc_max]
-    }
 
     # Resistors must be drawable in the cell height
     set max_length $odcml::template::load_length_max

@@ -54,64 +54,15 @@ proc odcml::topology::ecl_buffer {name parameters} {
 
 # Parameters
 
-# A current of the stack: a positive number of mA within ICMAX of the pair's
-# nx and within what an npn13G2v of El 2.5 um carries
-proc odcml::check::stack_current {name key value nx role} {
-    variable icmax_per_nx
-    variable tail_length
-    variable tail_current_per_um
-    variable tail_nx_max
-    variable slack
-    if {![is_number $value] || $value <= 0} {
-        fail $name "parameter $key = '$value' must be a positive number of mA"
-    }
-    set current [expr {$value * 1e-3}]
-    if {$current > $icmax_per_nx * $nx + $slack * 1e-3} {
-        fail $name [format "parameter %s = %g mA is over the specification's ICMAX of %g mA per Nx (%g mA at nx = %d)" \
-            $key $value [expr {$icmax_per_nx * 1e3}] [expr {$icmax_per_nx * 1e3 * $nx}] $nx]
-    }
-    if {[tail_nx $current] > $tail_nx_max} {
-        fail $name [format "parameter %s = %g mA is over the %g mA an npn13G2v %s carries (Nx %d, %g mA per Nx per um of El at El %g um)" \
-            $key $value [expr {$tail_current_per_um * 1e3 * $tail_length * $tail_nx_max}] $role $tail_nx_max \
-            [expr {$tail_current_per_um * 1e3}] $tail_length]
-    }
-}
-
 proc odcml::check::parameters_ecl_buffer {name parameters} {
-    variable nx_range
-    variable vbc_max
-    variable swing_min
-    variable slack
     dict with parameters {}
-
-    # Pair size
-    lassign $nx_range nx_min nx_max
-    if {![string is integer -strict $nx] || $nx < $nx_min || $nx > $nx_max} {
-        fail $name "parameter nx = '$nx' must be an integer from $nx_min to $nx_max (npn13G2 model range)"
-    }
-
-    # Tail and follower currents
+    pair_nx $name $nx
     stack_current $name tail_ma $tail_ma $nx tail
     stack_current $name follower_ma $follower_ma $nx pull-down
+    load_kind $name $load
 
-    # Load kind
-    set kinds [dict keys $odcml::devices::resistor]
-    if {$load ni $kinds} {
-        fail $name "parameter load = '$load' is not a load kind ([join $kinds { or }])"
-    }
-
-    # Swing, so that the pair switches fully and the on cascode, whose base
-    # sits a swing above its collector, stays out of saturation
-    if {![is_number $swing]} {
-        fail $name "parameter swing = '$swing' must be a number of volts"
-    }
-    if {$swing < $swing_min - $slack} {
-        fail $name [format "parameter swing = %g V is below %g V, so the pair does not switch fully" $swing $swing_min]
-    }
-    if {$swing > $vbc_max + $slack} {
-        fail $name [format "parameter swing = %g V puts Vbc of the on cascode npn13G2 at %g V, over the specification's %g V" \
-            $swing $swing $vbc_max]
-    }
+    # The on cascode's base sits a swing above its collector
+    swing_range $name $swing "on cascode npn13G2"
 
     # Resistors must be drawable in the cell height
     set max_length $odcml::template::load_length_max

@@ -47,7 +47,6 @@ proc odcml::topology::zgl_driver {name parameters} {
 # Parameters
 
 proc odcml::check::parameters_zgl_driver {name parameters} {
-    variable nx_range
     variable icmax_per_nx
     variable tail_length
     variable tail_current_per_um
@@ -55,11 +54,7 @@ proc odcml::check::parameters_zgl_driver {name parameters} {
     variable slack
     dict with parameters {}
 
-    # Pair size
-    lassign $nx_range nx_min nx_max
-    if {![string is integer -strict $nx] || $nx < $nx_min || $nx > $nx_max} {
-        fail $name "parameter nx = '$nx' must be an integer from $nx_min to $nx_max (npn13G2 model range)"
-    }
+    pair_nx $name $nx
 
     # Tail and follower currents. The npn13G2V rating comes first, because a
     # follower of Nx 1 would otherwise never reach it past ICMAX.

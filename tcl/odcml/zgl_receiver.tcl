@@ -85,7 +85,6 @@ proc odcml::topology::zgl_receiver {name parameters} {
 # Parameters
 
 proc odcml::check::parameters_zgl_receiver {name parameters} {
-    variable nx_range
     variable icmax_per_nx
     variable tail_length
     variable tail_current_per_um
@@ -97,11 +96,7 @@ proc odcml::check::parameters_zgl_receiver {name parameters} {
     set share $odcml::template::zgl_keepalive_share
     set drop $odcml::template::zgl_base_drop
 
-    # Pair size
-    lassign $nx_range nx_min nx_max
-    if {![string is integer -strict $nx] || $nx < $nx_min || $nx > $nx_max} {
-        fail $name "parameter nx = '$nx' must be an integer from $nx_min to $nx_max (npn13G2 model range)"
-    }
+    pair_nx $name $nx
 
     # Line current. The keep-alive source is checked first: with nx at most
     # 10, ICMAX refuses every tail that would overload it.
@@ -121,11 +116,7 @@ proc odcml::check::parameters_zgl_receiver {name parameters} {
             $tail_ma [expr {$keepalive_a * 1e3}] [expr {$icmax_per_nx * 1e3}] [expr {$icmax_per_nx * 1e3 * $nx}] $nx]
     }
 
-    # Load kind
-    set kinds [dict keys $odcml::devices::resistor]
-    if {$load ni $kinds} {
-        fail $name "parameter load = '$load' is not a load kind ([join $kinds { or }])"
-    }
+    load_kind $name $load
 
     # Swing. The on device's collector sits the swing and its keep-alive
     # share below VCC, its base the divider's drop.

@@ -21,10 +21,12 @@ device's headroom, and doc/design_review.rst holds the review of the plan.
 | --- | --- | --- |
 | odcml_buf_1 | CML buffer, Nx = 1, 1 mA | layout, LVS and DRC clean; Liberty at tt and ss |
 | odcml_buf_2 | CML buffer, Nx = 2, 2 mA | layout, LVS and DRC clean; Liberty at tt and ss |
+| odcml_eclbuf_1 | ECL buffer, L2 in and out, cascoded Nx = 1 pair, 1 mA followers | layout, LVS and DRC clean; Liberty of its own at tt and ss |
+| odcml_zgldrv_1 | ZGL driver, L1 in, 2 mA steered onto the line | layout, LVS and DRC clean; logic at tt and ss; Liberty without a timing arc |
+| odcml_zglrcv_1 | ZGL receiver, common-base Nx = 2 pair on a 2 mA line, rsil loads | layout, LVS and DRC clean; Liberty at tt and ss |
 | odcml_bias_1 | VB reference for 24 tails of 1 mA, VB decoupling, 64 ohm line termination | layout, LVS and DRC clean; bias bench at tt and ss |
-| odcml_zglrcv_1 | ZGL receiver, common-base Nx = 2 pair on a 2 mA line, rsil loads | layout, LVS and DRC clean; no Liberty yet |
 
-Every other cell of the library is still on the open list, `signoff/pending`.
+All of them sit in the routed block (`block/`). Every other cell of the library is still on the open list, `signoff/pending`.
 
 ## Tools
 
