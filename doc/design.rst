@@ -989,38 +989,37 @@ CI
 
 ``.ci/run`` installs its Debian packages, checks that the machine's EDA tools and the
 PDK are there, runs ``make test`` and prints ``signoff/pending``. Each stage prints its
-wall time. The stages of ``.ci/run`` on a fresh clone of commit 10e8c08, measured on
-2 cores (``taskset -c 0,1``):
+wall time. The stages of ``.ci/run`` on a fresh clone of commit 9d7738c (six cells),
+measured on 2 cores (``taskset -c 0,1``):
 
 ================ ====== ==================
 stage            time   budget on 2 cores
 ================ ====== ==================
 install          4 s
-devices          7 s
-layout           1 s
+devices          9 s
+layout           2 s
 schematic        0 s
-extract          2 s
-build, in all    10 s   5 min
-characterise     30 s   15 min
-verilog, table   1 s
-routed block     7 s    5 min
-unit tests       4 s
-headroom         1 s
-signoff run      55 s   30 min
-whole run        112 s  60 min
+extract          4 s
+build, in all    19 s   5 min
+characterise     250 s  15 min
+verilog, tables  1 s
+routed block     60 s   5 min
+unit tests       10 s
+headroom         8 s
+signoff run      157 s  30 min
+whole run        505 s  60 min
 ================ ====== ==================
 
-One characterisation process (a buffer at one corner, 32 points with a bias cell
-beside each, two arcs) takes about 12 s on one core, so an arc costs about 6 s per
-corner. The twelve cells will need about 38 delay arcs (two for each buffer, the ECL
-buffer, the ZGL driver, the receiver, the flip-flop and the divider, four for the AND2
-and the latch, eight each for the XOR2 and the MUX2 with their side states). At 6 s per
-arc and corner that is about 8 min of one core, or 4 min on 2 cores. The latch and the
-flip-flop add setup and hold tables. If each 3 x 3 table is found by bisection in
-about 10 transients of 9 instances (about 4 s each with the bias cells), the 16 tables
-of both cells at both corners take about 11 min of one core, or under 6 min on 2
-cores. That gives about 10 min in all, inside the plan's 15 min. The estimate assumes
-that the sequential cells' transients are no longer than the buffers'. If they are
-twice as long, it passes 15 min. One bias cell shared by all the instances of a deck
-would then save most of the added time, at the cost of a heavier load on VB than in
-signoff's own runs, which was not tried. The line benches are not in CI yet.
+With the three buffers and the bias cell alone (commit 10e8c08) the run took 112 s,
+characterisation 30 s. Characterisation grew with the grid (50 points per deck
+instead of 32) and with the new cells: twelve decks (five cells with logic and the
+bias cell, two corners) took 250 s on 2 cores, about 40 s of one core per deck. The
+twelve cells of the library will make 22 decks of cells with logic, about 7.5 min on 2
+cores, and the latch and flip-flop add setup and hold tables. If each 3 x 3 table is
+found by bisection in about 10 transients of 9 instances (about 4 s each with the bias
+cells), the 16 tables of both cells at both corners take about 11 min of one core, or
+under 6 min on 2 cores. That gives about 13.5 min in all, under the plan's 15 min with
+little to spare. One bias cell shared by all the instances of a deck would save a good
+part of it, at the cost of a heavier load on VB than in signoff's own runs, which was
+not tried. The routed block took 60 s here and 46 s on 8 cores (``make test`` at fcb7d0c), so
+it gains little from more cores. The line benches are not in CI yet.
