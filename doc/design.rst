@@ -919,8 +919,8 @@ milliamps of false current.
 eight cells of 1 mA between straps 40 um apart rise 0.489 mV over the first cell at
 22.5 um, by the distributed-load formula and in ngspice. On a two-row DEF of our own
 (``tests/cases/block_small.def``), 1 mA drawn at an odcml_buf_1 rises 1.017 mV through
-its Metal1 and Metal5, nine TopVia1 cuts and the strap's two ends in parallel, by hand
-and in ngspice.
+its Metal1 and Metal5, nine TopVia1 cuts and the strap's two ends in parallel, by the
+series-parallel formula and in ngspice.
 
 The own row wire_density (the Z nets and every cell's own tail and load wiring) is not
 measured by this bench and stays open.
