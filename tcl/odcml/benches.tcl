@@ -117,3 +117,250 @@ proc odcml::benches::simulate {folder name deck} {
     return $log
 }
 
+
+# The paper's differential line (Ha and Brewer, "Power and Signal Integrity
+# Improvement in Ultra High-Speed Current Mode Logic", section 2), per mm of
+# each wire, built as a ladder of short sections
+namespace eval odcml::benches {
+    variable line_per_mm {ohms 20.0 ground_f 80e-15 between_f 68e-15 self_h 1.46e-9 mutual_h 1.24e-9}
+    variable line_mm 3.0
+    variable section_mm 0.1
+}
+
+# A subcircuit of the line, near_p near_n far_p far_n: each section is the
+# series R and L of both wires, coupled by their mutual inductance, then
+# each wire's capacitance to ground and the capacitance between them
+proc odcml::benches::ladder {name {length_mm ""} {section_mm ""}} {
+    variable line_per_mm
+    if {$length_mm eq ""} {
+        set length_mm $odcml::benches::line_mm
+    }
+    if {$section_mm eq ""} {
+        set section_mm $odcml::benches::section_mm
+    }
+    foreach value [list $length_mm $section_mm] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "odcml: line: a length of '$value' mm is not a positive number"
+        }
+    }
+    set sections [expr {int(round($length_mm / $section_mm))}]
+    if {abs($sections * $section_mm - $length_mm) > 1e-9} {
+        error "odcml: line: $length_mm mm is not a whole number of $section_mm mm sections"
+    }
+    dict with line_per_mm {}
+    set coupling [expr {$mutual_h / $self_h}]
+    set lines [list ".subckt $name near_p near_n far_p far_n"]
+    for {set index 1} {$index <= $sections} {incr index} {
+        foreach wire {p n} {
+            set from [expr {$index == 1 ? "near_$wire" : "${wire}[expr {$index - 1}]"}]
+            set to [expr {$index == $sections ? "far_$wire" : "$wire$index"}]
+            lappend lines \
+                [format "r%s%d %s m%s%d %.6g" $wire $index $from $wire $index [expr {$ohms * $section_mm}]] \
+                [format "l%s%d m%s%d %s %.6g" $wire $index $wire $index $to [expr {$self_h * $section_mm}]] \
+                [format "c%s%d %s 0 %.6g" $wire $index $to [expr {$ground_f * $section_mm}]]
+        }
+        set to_p [expr {$index == $sections ? "far_p" : "p$index"}]
+        set to_n [expr {$index == $sections ? "far_n" : "n$index"}]
+        lappend lines [format "k%d lp%d ln%d %.6g" $index $index $index $coupling] \
+            [format "cm%d %s %s %.6g" $index $to_p $to_n [expr {$between_f * $section_mm}]]
+    }
+    lappend lines ".ends $name"
+    join $lines \n
+}
+
+# Odd-mode impedance of the line (ohm): sqrt((L - M) / (C + 2 Cm))
+proc odcml::benches::odd_impedance {} {
+    variable line_per_mm
+    dict with line_per_mm {}
+    expr {sqrt(($self_h - $mutual_h) / ($ground_f + 2 * $between_f))}
+}
+
+# Line benches: a bit pattern into a gate, the line's driver, 3 mm of line,
+# its receiver and one more gate as the receiver's load. Every gate has a
+# supply source of its own, so their power is read apart from the bias
+# cell's and the sources'.
+namespace eval odcml::benches {
+    # A preamble that settles the line, then the PRBS7 sequence
+    variable preamble {0 0 0 0 0 0 1 1 1 1 1 1}
+    variable pattern_bits 127
+    variable edge_s 10e-12
+    variable load_f 10e-15
+    variable step_s 1e-12
+    variable line_start 200e-12
+    variable chains {
+        zgl {gates {odcml_buf_1 odcml_zgldrv_1 odcml_zglrcv_1 odcml_buf_1} level L1 termination 0}
+        ecl {gates {odcml_eclbuf_1 odcml_eclbuf_2 odcml_eclbuf_1 odcml_eclbuf_1} level L2 termination 1}
+    }
+    # Waveforms the post-processing reads, in order, and the line's current
+    # at its near end (i(vwire_p), i(vwire_n))
+    variable probes {src_p src_n a_p a_n z_p z_n far_p far_n y_p y_n q_p q_n}
+}
+
+# The bits of a run: preamble and pattern
+proc odcml::benches::line_bits {} {
+    variable preamble
+    variable pattern_bits
+    concat $preamble [odcml::line::prbs7 $pattern_bits]
+}
+
+# PWL points of one wire of the source for a bit list at a bit time, the
+# first edge at start; the levels are SPICE expressions
+proc odcml::benches::pwl {bits bit_s start low high} {
+    variable edge_s
+    set points [list 0 [lindex [list $low $high] [lindex $bits 0]]]
+    set previous [lindex $bits 0]
+    for {set index 1} {$index < [llength $bits]} {incr index} {
+        set bit [lindex $bits $index]
+        if {$bit != $previous} {
+            set at [expr {$start + $index * $bit_s}]
+            lappend points [format %.6g $at] [lindex [list $low $high] $previous] \
+                [format %.6g [expr {$at + $edge_s}]] [lindex [list $low $high] $bit]
+            set previous $bit
+        }
+    }
+    join $points " "
+}
+
+proc odcml::benches::line {kind rate_hz} {
+    variable chains
+    variable load_f
+    variable step_s
+    variable probes
+    if {![dict exists $chains $kind]} {
+        error "odcml: line: no line bench of kind '$kind' ([join [dict keys $chains] {, }])"
+    }
+    if {![string is double -strict $rate_hz] || $rate_hz <= 0} {
+        error "odcml: line: clock rate '$rate_hz' is not a positive number"
+    }
+    dict with chains $kind {}
+
+    # A clock edge every bit, as the paper's pulse train at the clock rate
+    set bit_s [expr {0.5 / $rate_hz}]
+    set start $odcml::benches::line_start
+    set bits [line_bits]
+    set stop [expr {$start + ([llength $bits] + 4) * $bit_s}]
+    set low "{[odcml::characterise::level_expression $level 0.0]}"
+    set high "{[odcml::characterise::level_expression $level 1.0]}"
+    set inverted [lmap bit $bits {expr {1 - $bit}}]
+
+    set lines [list [format "* %s line bench at %g GHz: four gates on 3 mm of line; generated by scripts/benches.tcl, do not edit" \
+            [string toupper $kind] [expr {$rate_hz / 1e9}]] \
+        [ladder odcml_line_3mm] \
+        "vbias_supply bias_vcc 0 {vdd}"]
+    if {$termination} {
+        lappend lines "xbias far_p far_n vb bias_vcc 0 [odcml::library_cell bias_cell]"
+    } else {
+        lappend lines "xbias 0 0 vb bias_vcc 0 [odcml::library_cell bias_cell]"
+    }
+    lappend lines "vsrc_p src_p 0 pwl([pwl $bits $bit_s $start $low $high])" \
+        "vsrc_n src_n 0 pwl([pwl $inverted $bit_s $start $low $high])"
+    foreach gate $gates index {1 2 3 4} in {src a far y} out {a z y q} {
+        set description [odcml::describe $gate]
+        set connections [lmap port [dict get $description ports] {
+            set pin [dict get $description pins $port]
+            if {[dict exists $pin use]} {
+                dict get [dict create bias vb power vcc$index ground 0] [dict get $pin use]
+            } elseif {[dict get $pin direction] eq "input"} {
+                expr {[string match *_N $port] ? "${in}_n" : "${in}_p"}
+            } else {
+                expr {[string match *_N $port] ? "${out}_n" : "${out}_p"}
+            }
+        }]
+        lappend lines "vgate$index vcc$index 0 {vdd}" "xgate$index [join $connections] $gate"
+    }
+    lappend lines "vwire_p z_p line_p 0" "vwire_n z_n line_n 0" \
+        "xline line_p line_n far_p far_n odcml_line_3mm" \
+        "cload_p q_p 0 [format %g $load_f]" "cload_n q_n 0 [format %g $load_f]"
+
+    # Average gate currents over the pattern, after the preamble
+    set from [expr {$start + [llength $odcml::benches::preamble] * $bit_s}]
+    set to [expr {$start + [llength $bits] * $bit_s}]
+    lappend lines ".control" "set num_threads=1" \
+        [format "tran %g %g 0 %g" $step_s $stop $step_s]
+    foreach index {1 2 3 4} {
+        lappend lines [format "meas tran current_gate%d avg i(vgate%d) from=%g to=%g" $index $index $from $to]
+    }
+    lappend lines "set wr_singlescale" "set wr_vecnames" "set numdgt=8" \
+        "wrdata line.dat [join [lmap node $probes {string cat v( $node )}]] i(vwire_p) i(vwire_n)" \
+        ".endc" ".end"
+    join $lines \n
+}
+
+# The figures of one run of a line bench from its waveforms and log. Delay
+# and errors run from the line driver's input (a) to the receiver's output
+# (y); errors_load counts them at the load's output (q) too.
+proc odcml::benches::line_figures {kind rate_hz waves log vdd} {
+    variable chains
+    if {![dict exists $chains $kind]} {
+        error "odcml: line: no line bench of kind '$kind' ([join [dict keys $chains] {, }])"
+    }
+    set bit_s [expr {0.5 / $rate_hz}]
+    set start $odcml::benches::line_start
+    set bits [line_bits]
+
+    set currents {}
+    foreach index {1 2 3 4} {
+        if {![regexp -line "^current_gate$index\\s*=\\s*(\\S+)" $log -> current]} {
+            error "odcml: line: the log has no current of gate $index"
+        }
+        lappend currents $current
+    }
+    set probes {source {v(a_p) v(a_n)} input {v(far_p) v(far_n)} output {v(y_p) v(y_n)}}
+    set figures [odcml::line::figures $waves $probes $bits $bit_s $start $currents $vdd]
+    set times [dict get $waves time]
+    foreach node {a z far q} {
+        set p($node) [odcml::line::column $waves [list x [list v(${node}_p) v(${node}_n)]] x p]
+        set n($node) [odcml::line::column $waves [list x [list v(${node}_p) v(${node}_n)]] x n]
+        set diff($node) [lmap high $p($node) low $n($node) {expr {$high - $low}}]
+        set edges($node) [odcml::line::crossings $times $diff($node) 0.0]
+    }
+
+    # Both edges' delays, and the errors at the load
+    set delays [odcml::line::delays $edges(a) [odcml::line::crossings $times \
+        [lmap high [dict get $waves v(y_p)] low [dict get $waves v(y_n)] {expr {$high - $low}}] 0.0]]
+    set latency [odcml::line::latency $edges(a) $edges(q)]
+    set errors_load [odcml::line::errors $times $diff(q) $bits $bit_s $start $latency]
+
+    # Ringing at the far end, each wire and the difference
+    set wire [dict get $figures ringing_pct]
+    set differential [lindex [odcml::line::ringing $times $diff(far) $edges(far) $bit_s] 0]
+
+    # Line swing per wire at both ends, the smaller side
+    foreach node {z far} {
+        set swing($node) [expr {min([odcml::line::swing $times $p($node) $edges($node) $bit_s],
+            [odcml::line::swing $times $n($node) [odcml::line::inverted $edges($node)] $bit_s])}]
+    }
+
+    # DC current in the line's wires and the share of the Z wiring it fills
+    set current 0.0
+    foreach side {p n} {
+        set values [dict get $waves i(vwire_$side)]
+        lassign [odcml::line::states $times $values $edges(z) $bit_s] high low
+        set current [expr {max($current, abs($high), abs($low))}]
+    }
+    set share [z_wiring_share $kind $current]
+
+    dict merge $figures [dict create errors_load $errors_load \
+        delay_rise_ps [expr {[dict get $delays rise] * 1e12}] delay_fall_ps [expr {[dict get $delays fall] * 1e12}] \
+        ringing_wire_pct $wire ringing_diff_pct $differential ringing_pct [expr {max($wire, $differential)}] \
+        line_swing_near_mv [expr {$swing(z) * 1e3}] line_swing_far_mv [expr {$swing(far) * 1e3}] \
+        line_current_ma [expr {$current * 1e3}] line_density_share $share]
+}
+
+# The line's DC current against the Z wiring of the ZGL pair, as the layout
+# sizes it: the driver's Metal2 for its tail, the receiver's (on half tracks)
+# for its line current and keep-alive. An ECL line has no Z wiring: 0.
+proc odcml::benches::z_wiring_share {kind current} {
+    if {$kind ne "zgl"} {
+        return 0.0
+    }
+    set limit [dict get $odcml::layout::density metal2]
+    set driver [dict get [odcml::describe [odcml::library_cell zgl_driver]] stack]
+    set receiver [dict get [odcml::describe [odcml::library_cell zgl_receiver]] stack]
+    set driver_width [odcml::layout::wire_width metal2 [dict get $driver tail_a]]
+    set keepalive [expr {$current * [dict get $receiver keepalive_a] / [dict get $receiver tail_a]}]
+    set half [expr {$odcml::template::site_width / 2.0}]
+    set receiver_width [expr {ceil([odcml::layout::wire_width metal2 \
+        [expr {[dict get $receiver tail_a] + [dict get $receiver keepalive_a]}]] / $half - 1e-9) * $half}]
+    expr {max($current / ($driver_width * $limit), ($current + $keepalive) / ($receiver_width * $limit))}
+}
