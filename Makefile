@@ -10,9 +10,9 @@ SOURCES := $(wildcard cells/*.tcl tcl/odcml/*.tcl)
 COMMITTED := xschem netlists lef lib verilog benches
 JOBS ?= $(shell nproc)
 
-.PHONY: all devices layout schematic extract characterise verilog table benches block headroom update test unit signoff clean
+.PHONY: all devices layout schematic extract characterise verilog table benches block eye headroom update test unit signoff clean
 
-all: devices layout schematic extract characterise verilog table benches block
+all: devices layout schematic extract characterise verilog table benches block eye
 
 build/devices/odcml_devices.gds: $(SOURCES) scripts/devices.tcl scripts/devices.py
 	$(STAGE) devices $(TCLSH) scripts/devices.tcl
@@ -55,6 +55,10 @@ benches:
 # The routed block of every row cell, from the layouts just built
 block: build/layout.stamp
 	$(STAGE) block bash -c 'set -o pipefail; $(TCLSH) scripts/block.tcl && openroad -no_init -exit block/block.tcl 2>&1 | tee build/block/openroad.log | grep -E "placed at|router violations|^block |ERROR|Error" && klayout -b -r block/stream.py'
+
+# The receiver's eye of both line benches, from our own run at tt
+eye: build/extract.stamp benches
+	$(STAGE) eye $(TCLSH) scripts/eye.tcl
 
 # The Vbe and resistor tables are committed under tcl/odcml; these copies let
 # signoff compare them.

@@ -431,6 +431,11 @@ odcml_eclbuf_1 runs nx 1, a 1 mA tail, 1 mA followers and a 0.3 V swing with rpp
 loads. Its VB pin carries the bases of three npn13G2V, so it loads the bias cell
 like three 1 mA tails.
 
+odcml_eclbuf_2 is the same circuit sized to drive the 3 mm line into its 64 ohm
+termination: nx 2, a 2 mA tail, 1.6 mA followers (pull-downs of Nx 2) and 150 ohm loads.
+It is 52.80 x 22.68 um. Its followers are held to 1.6 mA because their emitter pads take
+four Via1 cuts; 2.5 mA stopped the layout build, which refuses a via with too few cuts.
+
 Headroom
 ~~~~~~~~
 
@@ -931,7 +936,7 @@ Routed block
 The block holds every row cell of the library, so a new cell is routed in the issue
 that builds it. ``tclsh scripts/block.tcl`` writes its Verilog netlist from the cell
 descriptions. The cells with logic, as many copies as the bias cell's rated load takes
-(two today, 11.6 tails each), form differential chains pair by pair: a cell joins the
+(one today, 16.8 tails), form differential chains pair by pair: a cell joins the
 chain whose output level is its input level, so the ZGL driver's line goes to a
 receiver and the ECL buffers form a chain of their own. The chains run from the ports
 a/a_n to y/y_n and a2/a2_n to y2/y2_n, and the pins of a cell without logic become ports
@@ -965,21 +970,23 @@ VB stripes across the whole core, and the signals are routed on Metal2 to Metal4
 script stops when the router leaves a violation. ``block/stream.py`` then streams the
 DEF through KLayout with the cells' own GDS for every macro, never their LEF.
 
-From ``make test`` at commit fcb7d0c:
+From ``make test`` at commit db9a791, with one copy of each cell (the line-driving ECL
+buffer's 5.2 mA of current sources leaves room for no second):
 
 =============================== =======================================
 item                            figure
 =============================== =======================================
-block                           228.48 x 77.64 um, 3 rows, 11 cells
-core utilisation                0.50 (7446 of 14893 um2)
+block                           161.28 x 77.64 um, 3 rows, 7 cells
+core utilisation                0.50 (5160 of 10320 um2)
 router violations               0
 signoff routed, DRC             no violation in the kit's KLayout deck
-signoff routed, LVS             115 devices match
+signoff routed, LVS             75 devices match
 signal wires using Via1         none
 =============================== =======================================
 
 The first block, of the buffers and the bias cell alone, was 110.88 x 77.64 um with
-55 devices (commit 10e8c08). The router draws the Z nets at its minimum width with
+55 devices (commit 10e8c08), and two copies of the six cells before the ECL line driver
+made 228.48 x 77.64 um with 115 devices (commit fcb7d0c). The router draws the Z nets at its minimum width with
 single vias between the cells, so they do not carry a tail current as DC; the cells'
 own Z wiring does. This is part of the open row wire_density. signoff does not check
 the block's antennas, timing or density.
@@ -1022,4 +1029,5 @@ under 6 min on 2 cores. That gives about 13.5 min in all, under the plan's 15 mi
 little to spare. One bias cell shared by all the instances of a deck would save a good
 part of it, at the cost of a heavier load on VB than in signoff's own runs, which was
 not tried. The routed block took 60 s here and 46 s on 8 cores (``make test`` at fcb7d0c), so
-it gains little from more cores. The line benches are not in CI yet.
+it gains little from more cores. signoff runs the four line benches (two pairs at two
+rates) at both corners inside its own stage.

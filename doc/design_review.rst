@@ -34,10 +34,11 @@ First review
    into a common-base receiver: the on device                followers; the receiver's input bias is stated as a    passes), and the receiver's base is a number of the
    saturates and the receiver's swing halves                 number                                                 template, 0.15 V under VCC. signoff logic of the
                                                                                                                     driver with a receiver fixture, and of the receiver,
-                                                                                                                    passes at tt and ss; the headroom bench's largest Vbc
-                                                                                                                    is 474 mV, on the driver's pair with a 60 ohm line
-                                                                                                                    (make test at fcb7d0c). line_zgl errors and swing
-                                                                                                                    rows: not run yet
+                                                                                                                    passes at tt and ss, and the headroom bench's largest
+                                                                                                                    Vbc is 474 mV, on the driver's pair with a 60 ohm line
+                                                                                                                    (make test at fcb7d0c). line_zgl on the extracted
+                                                                                                                    cells (make test at db9a791): no errors at 5 and 10
+                                                                                                                    GHz, receiver swing 291 mV at tt and 396 mV at ss
 4  0.96 um Metal1 rails carry 0.96 mA, while a row  high     Rails on Metal1 doubled by Metal5, 3 um wide, via      rails bench on a row of every cell with logic and on
    draws 6 mA or more; far tails lose 23 to 45 %             stacks at most 4.8 um apart, TopMetal1 straps every    the routed block at tt and ss (make test at fcb7d0c):
    of their current                                          40 um; a rails bench measures the VEE shift and        VEE shift at most 5.68 mV against 7.5 mV. Density:
@@ -62,8 +63,9 @@ First review
    shift of 63 mV pushes about 2 mA of common-mode           source with the line's impedance                       The receiver is driven at the line levels measured on
    current into its input                                                                                           the extracted pair at each corner, so no common-mode
                                                                                                                     current flows beyond the keep-alive's, and its logic
-                                                                                                                    passes at tt and ss (make test at fcb7d0c). line_zgl:
-                                                                                                                    not run yet
+                                                                                                                    passes at tt and ss (make test at fcb7d0c). line_zgl
+                                                                                                                    drives it through the driver and the ladder with no
+                                                                                                                    errors (make test at db9a791)
 9  Offset hand figure sqrt(2) VT x 0.1 = 3.7 mV is  medium-  Hand figure 0.1 x (VT + Ic x Rs) per device, 5.7 mV     independent offset deck: not run yet
    1.7 times below a Monte Carlo of one pair (6.2   low      for a pair
    mV), too loose to catch a factor of 2
@@ -91,13 +93,17 @@ Second review
 S1 A ZGL line carries the driver's tail current as  high     Inside cells every tail, load and supply wire and via  Inside cells every path is sized by rule and its vias
    DC: 1 mA on one wire while the clock stops,               array is sized from the tail current (1 mA/um Metal1,  counted: the driver's Z nets are 1.0 um Metal2 with 18
    against about 0.4 mA for a minimum Metal2 wire            2 mA/um Metal2 to Metal5, 0.4 mA per via). Z nets get  Via1 cuts, the receiver's 1.2 um with 15 (drc and lvs
-   or a single via, and nothing checks it                    a wide-wire, multi-via routing rule, and the rails     run). Supply rails: rails bench (run). The routed
-                                                             bench measures every such wire                         block draws Z at minimum width; Z nets and cell
-                                                                                                                    wiring, own row wire_density: not run yet
-S2 The termination has no stated line or value. A   medium   T and T_N terminate the far end of an ECL line only.    own row term_ohm on the bias bench (run at 675c513):
-   matched 64 ohm across a ZGL receiver of about             A ZGL line is terminated by its receiver's low input    63.8 ohm at tt, 68.6 ohm at ss. line_ecl with the
-   100 ohm input takes 61 % of the signal current,           impedance and gets no termination. line_ecl connects    extracted termination: not run yet (ECL buffer not
-   and the receiver swing falls to about 117 mV              the extracted termination, and a row bounds its value   built)
+   or a single via, and nothing checks it                    a wide-wire, multi-via routing rule, and the rails     run). The line's DC current on the line bench is 1.97
+                                                             bench measures every such wire                         mA at tt, 0.984 of the driver's Z Metal2 (own row
+                                                                                                                    zgl_line_density, make test at db9a791). The routed
+                                                                                                                    block draws Z at minimum width, and every cell's own
+                                                                                                                    wiring is not measured: own row wire_density stays
+                                                                                                                    open
+S2 The termination has no stated line or value. A   medium   T and T_N terminate the far end of an ECL line only.   own row term_ohm on the bias bench (run at 675c513):
+   matched 64 ohm across a ZGL receiver of about             A ZGL line is terminated by its receiver's low input   63.8 ohm at tt, 68.6 ohm at ss. line_ecl ends its line
+   100 ohm input takes 61 % of the signal current,           impedance and gets no termination. line_ecl connects   on the bias cell's extracted termination (make test at
+   and the receiver swing falls to about 117 mV              the extracted termination, and a row bounds its value  db9a791): no errors, the receiving gate swings 205 mV
+                                                                                                                    at tt and 163 mV at ss, so ecl_rx_swing is open
 S3 A yield threshold chosen for 99 % expected       medium   The threshold is the library's minimum swing, 200 mV,   own row swing_threshold (at least 200 mV) and the
    yield follows the spread: a cell at 205 mV with           fixed before any Monte Carlo. A low yield changes the    offset bench: not run yet
    10 mV sigma misses 200 mV in 31 % of parts and            design, never the threshold
@@ -127,13 +133,14 @@ Z1 The receiver's base a Vbe over a fixed           high     The receiver's base
 Z2 The line swing is 191 to 231 mV per wire at the  medium   Both ends stated with the I x R term; line_swing_mv    far-end levels measured on the extracted pair
    near end and 72 to 112 mV at the far end, not             reported at both ends                                  (tests/levels.test, run): 79 mV at tt and 101 mV at
    the plan's 50 to 60 mV                                                                                           ss, near end 199 and 213 mV with 60 ohm, in the design
-                                                                                                                    document's line table. line_zgl's line_swing_mv: not
-                                                                                                                    run yet
+                                                                                                                    document's line table. line_zgl (make test at
+                                                                                                                    db9a791): 84 and 103 mV per wire at the far end, 202
+                                                                                                                    and 213 mV at the near end
 Z3 signoff logic drives the receiver's inputs with  medium-  Per-corner line levels; if the receiver still cannot   signoff takes no params for the locked corners, so
    ideal voltages, and a fixture cannot put an      high     be judged, a 'tool:' pending row with line_zgl         each line level is the straight line in vdd through
    impedance between: at fixed offsets from VCC the          standing in                                            its measured tt and ss values. signoff logic of
    output swing falls and the tt and ss levels                                                                      odcml_zglrcv_1 passes at tt and ss, its outputs judged
    overlap                                                                                                          between VCC - 0.31 and VCC - 0.10 V (make test at
-                                                                                                                    fcb7d0c); no 'tool:' row was needed. line_zgl: not run
-                                                                                                                    yet
+                                                                                                                    fcb7d0c); no 'tool:' row was needed. line_zgl has no
+                                                                                                                    errors at either corner (make test at db9a791)
 == ================================================ ======== ====================================================== ======================================================

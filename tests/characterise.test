@@ -236,6 +236,14 @@ test library-cell-none {a topology with no cell in the library fails} -body {
     refusal {odcml::library_cell nokit_buffer}
 } -result {odcml: the library needs exactly one nokit_buffer cell, it has 0}
 
+test library-cells-order {every cell of a topology comes back in library order} -body {
+    odcml::library_cells cml_buffer
+} -result {odcml_buf_1 odcml_buf_2}
+
+test library-cells-none {a topology with no cell in the library fails} -body {
+    refusal {odcml::library_cells nokit_buffer}
+} -result {odcml: the library has no nokit_buffer cell}
+
 test library-cell-two {a topology with two cells fails} -body {
     refusal {odcml::library_cell cml_buffer}
 } -result {odcml: the library needs exactly one cml_buffer cell, it has 2}

@@ -442,4 +442,25 @@ test states-either-order {the settled values of each state come back in state or
     lmap value [odcml::line::states $times $values $edges 100e-12] {format %.4f [expr {$value * 1e3}]}
 } -result {2.0000 0.0000}
 
+# Eye diagram
+
+test eye-windows {a waveform of four bits gives two windows of two bits} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 40} {incr index} {
+        lappend times [expr {$index * 10e-12}]
+        lappend values [expr {($index / 10) % 2 ? 0.3 : -0.3}]
+    }
+    set svg [odcml::benches::eye_svg $times $values 100e-12 0.0 test]
+    llength [regexp -all -inline {<polyline } $svg]
+} -result 2
+
+test eye-flat {a flat waveform fails} -body {
+    refusal {odcml::benches::eye_svg {0 1e-12 2e-12} {0.1 0.1 0.1} 100e-12 0.0 test}
+} -result {odcml: line: the waveform for the eye is flat}
+
+test eye-late-start {a start after the waveform's end fails} -body {
+    refusal {odcml::benches::eye_svg {0 1e-12 2e-12} {0.1 0.2 0.1} 100e-12 1e-9 test}
+} -match glob -result {odcml: line: no part of the waveform lies after *}
+
 cleanupTests

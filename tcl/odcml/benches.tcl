@@ -364,3 +364,53 @@ proc odcml::benches::z_wiring_share {kind current} {
         [expr {[dict get $receiver tail_a] + [dict get $receiver keepalive_a]}]] / $half - 1e-9) * $half}]
     expr {max($current / ($driver_width * $limit), ($current + $keepalive) / ($receiver_width * $limit))}
 }
+
+# An eye diagram of a waveform as SVG: the waveform cut into windows of two
+# bits, from start, each drawn over the same two-bit axis
+proc odcml::benches::eye_svg {times values bit_s start title} {
+    odcml::line::check_waveform $times $values
+    odcml::line::check_bit_time $bit_s
+    set window [expr {2 * $bit_s}]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high <= $low} {
+        error "odcml: line: the waveform for the eye is flat"
+    }
+    set width 600.0
+    set height 300.0
+    set traces {}
+    set points {}
+    set current -1
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        set index [expr {int(floor(($time - $start) / $window))}]
+        if {$index != $current} {
+            if {[llength $points] > 1} {
+                lappend traces $points
+            }
+            set points {}
+            set current $index
+        }
+        set x [expr {($time - $start - $index * $window) / $window * $width}]
+        set y [expr {$height - ($value - $low) / ($high - $low) * $height}]
+        lappend points [format "%.1f,%.1f" $x $y]
+    }
+    if {[llength $points] > 1} {
+        lappend traces $points
+    }
+    if {![llength $traces]} {
+        error "odcml: line: no part of the waveform lies after [odcml::line::ps $start]"
+    }
+    set lines [list [format {<svg xmlns="http://www.w3.org/2000/svg" width="%d" height="%d" viewBox="0 -20 %d %d">} \
+            [expr {int($width)}] [expr {int($height) + 20}] [expr {int($width)}] [expr {int($height) + 20}]] \
+        [format {<text x="4" y="-6" font-size="12">%s: %.0f ps per division, %.0f to %.0f mV</text>} \
+            $title [expr {$bit_s * 1e12}] [expr {$low * 1e3}] [expr {$high * 1e3}]] \
+        [format {<line x1="%.1f" y1="0" x2="%.1f" y2="%.1f" stroke="gray"/>} [expr {$width / 2}] [expr {$width / 2}] $height]]
+    foreach trace $traces {
+        lappend lines "<polyline fill=\"none\" stroke=\"blue\" stroke-width=\"0.5\" points=\"[join $trace { }]\"/>"
+    }
+    lappend lines "</svg>"
+    join $lines \n
+}

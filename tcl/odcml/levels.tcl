@@ -74,8 +74,11 @@ proc odcml::levels::parse {log vdd} {
 
 # Measure both levels at a corner in folder; netlists by pattern
 proc odcml::levels::measure {corner_name netlist_pattern folder} {
+    # L2 is the output of the first ECL buffer in library order, the size
+    # that drives gates (the larger one drives lines)
     set descriptions {}
-    foreach topology {ecl_buffer zgl_driver zgl_receiver bias_cell} {
+    dict set descriptions ecl_buffer [odcml::describe [lindex [odcml::library_cells ecl_buffer] 0]]
+    foreach topology {zgl_driver zgl_receiver bias_cell} {
         dict set descriptions $topology [odcml::describe [odcml::library_cell $topology]]
     }
     set netlists [lmap description [dict values $descriptions] {

@@ -58,6 +58,20 @@ proc odcml::describe {name} {
     return $description
 }
 
+# The cells of the library with the given topology, in library order
+proc odcml::library_cells {topology} {
+    set found {}
+    foreach name [cell_names] {
+        if {[dict get [load_cell $name] topology] eq $topology} {
+            lappend found $name
+        }
+    }
+    if {![llength $found]} {
+        error "odcml: the library has no $topology cell"
+    }
+    return $found
+}
+
 # The one cell of the library with the given topology
 proc odcml::library_cell {topology} {
     set found {}

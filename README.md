@@ -13,7 +13,8 @@ on the substrate. Logic pins are at CML levels, high at VCC and low at VCC - 0.3
 Switching devices are npn13G2 and current sources are npn13G2V, biased from a shared
 rail VB. doc/design.rst explains the supply, the levels, the slice template, the
 characterisation, the bias cell, the benches and the routed block, doc/headroom.rst reports every
-device's headroom, and doc/design_review.rst holds the review of the plan.
+device's headroom, doc/line_study.rst compares the ZGL pair with ECL on the paper's
+3 mm line, and doc/design_review.rst holds the review of the plan.
 
 ## Cells
 
@@ -22,6 +23,7 @@ device's headroom, and doc/design_review.rst holds the review of the plan.
 | odcml_buf_1 | CML buffer, Nx = 1, 1 mA | layout, LVS and DRC clean; Liberty at tt and ss |
 | odcml_buf_2 | CML buffer, Nx = 2, 2 mA | layout, LVS and DRC clean; Liberty at tt and ss |
 | odcml_eclbuf_1 | ECL buffer, L2 in and out, cascoded Nx = 1 pair, 1 mA followers | layout, LVS and DRC clean; Liberty of its own at tt and ss |
+| odcml_eclbuf_2 | ECL line driver, cascoded Nx = 2 pair, 2 mA tail, 1.6 mA followers | layout, LVS and DRC clean; Liberty of its own at tt and ss |
 | odcml_zgldrv_1 | ZGL driver, L1 in, 2 mA steered onto the line | layout, LVS and DRC clean; logic at tt and ss; Liberty without a timing arc |
 | odcml_zglrcv_1 | ZGL receiver, common-base Nx = 2 pair on a 2 mA line, rsil loads | layout, LVS and DRC clean; Liberty at tt and ss |
 | odcml_bias_1 | VB reference for 24 tails of 1 mA, VB decoupling, 64 ohm line termination | layout, LVS and DRC clean; bias bench at tt and ss |
@@ -53,6 +55,7 @@ the shared lock and never edited). Its last line is the verdict, and only
 ```
 make          # builds every view of every cell into build/
 make block    # places and routes the block of every row cell into build/block/
+make eye      # our own run of the line benches at tt, the receiver's eyes into build/eye/
 make headroom # our own headroom run at the fast HBT model, 2.94 V and 125 C
 make test     # runs the project's tests, the headroom run and signoff run
 ```
