@@ -996,38 +996,42 @@ CI
 
 ``.ci/run`` installs its Debian packages, checks that the machine's EDA tools and the
 PDK are there, runs ``make test`` and prints ``signoff/pending``. Each stage prints its
-wall time. The stages of ``.ci/run`` on a fresh clone of commit 9d7738c (six cells),
-measured on 2 cores (``taskset -c 0,1``):
+wall time. The stages of ``.ci/run`` on a fresh clone of commit eae260f (seven cells
+and the line benches), measured on 2 cores (``taskset -c 0,1``):
 
 ================ ====== ==================
 stage            time   budget on 2 cores
 ================ ====== ==================
 install          4 s
-devices          9 s
-layout           2 s
+devices          8 s
+layout           1 s
 schematic        0 s
-extract          4 s
-build, in all    19 s   5 min
-characterise     250 s  15 min
+extract          5 s
+build, in all    18 s   5 min
+characterise     309 s  15 min
 verilog, tables  1 s
-routed block     60 s   5 min
-unit tests       10 s
-headroom         8 s
-signoff run      157 s  30 min
-whole run        505 s  60 min
+routed block     52 s   5 min
+eyes             61 s
+unit tests       34 s
+headroom         9 s
+signoff run      272 s  30 min
+whole run        757 s  60 min
 ================ ====== ==================
 
-With the three buffers and the bias cell alone (commit 10e8c08) the run took 112 s,
-characterisation 30 s. Characterisation grew with the grid (50 points per deck
-instead of 32) and with the new cells: twelve decks (five cells with logic and the
-bias cell, two corners) took 250 s on 2 cores, about 40 s of one core per deck. The
-twelve cells of the library will make 22 decks of cells with logic, about 7.5 min on 2
-cores, and the latch and flip-flop add setup and hold tables. If each 3 x 3 table is
-found by bisection in about 10 transients of 9 instances (about 4 s each with the bias
-cells), the 16 tables of both cells at both corners take about 11 min of one core, or
-under 6 min on 2 cores. That gives about 13.5 min in all, under the plan's 15 min with
-little to spare. One bias cell shared by all the instances of a deck would save a good
-part of it, at the cost of a heavier load on VB than in signoff's own runs, which was
-not tried. The routed block took 60 s here and 46 s on 8 cores (``make test`` at fcb7d0c), so
-it gains little from more cores. signoff runs the four line benches (two pairs at two
-rates) at both corners inside its own stage.
+signoff's spec check, with the four line benches (two pairs at two rates) at both
+corners, took 270 s of its run. The eyes stage is our own run of line_zgl and line_ecl
+at tt. With the three buffers and the bias cell alone (commit 10e8c08) the whole run
+took 112 s, characterisation 30 s, and with six cells (commit 9d7738c) 505 s.
+
+Characterisation grew with the grid (50 points per deck instead of 32) and with the
+cells: fourteen decks (six cells with logic and the bias cell, two corners) took 309 s
+on 2 cores, about 44 s of one core per deck. The twelve cells of the requirements with
+the ECL line driver make 24 decks of cells with logic, about 9 min on 2 cores, and the
+latch and flip-flop add setup and hold tables. If each 3 x 3 table is found by
+bisection in about 10 transients of 9 instances (about 4 s each with the bias cells),
+the 16 tables of both cells at both corners take about 11 min of one core, or under 6
+min on 2 cores. That gives about 15 min in all, at the plan's limit. One bias cell
+shared by all the instances of a deck would save a good part of it, at the cost of a
+heavier load on VB than in signoff's own runs, which was not tried. The routed block
+took 52 s here and 46 s on 8 cores (``make test`` at fcb7d0c), so it gains little from
+more cores.

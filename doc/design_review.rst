@@ -45,10 +45,12 @@ First review
                                                              density                                                0.984 in the block, 1.39 in the row, where each cell's
                                                                                                                     current enters the rail at its centre; the row density
                                                                                                                     is a pending row. Slice: not built yet
-5  Characterisation on 2 cores takes 94 min before  high     One transient per complementary pair, one ngspice       .ci/run on 2 cores at commit 14dbd45 (run):
-   any signoff check                                         process per cell and corner, 4 x 4 and 3 x 3 grids,     characterisation of both buffers at tt and ss took
-                                                             a stage budget measured on 2 cores                      14 s. Budget table and the estimate for twelve
-                                                                                                                     cells in the design document
+5  Characterisation on 2 cores takes 94 min before  high     One transient per complementary pair, one ngspice      .ci/run on 2 cores (run): characterisation of both
+   any signoff check                                         process per cell and corner, 4 x 4 and 3 x 3 grids,    buffers at tt and ss took 14 s at commit 14dbd45, and
+                                                             a stage budget measured on 2 cores                     of six cells with logic on a grid of 50 points 309 s
+                                                                                                                    at commit eae260f, whose whole run took 757 s. Budget
+                                                                                                                    table and the estimate for the twelve cells in the
+                                                                                                                    design document: about 15 min, at the limit
 6  L1 cells with no levels: signoff drives inputs   medium-  Every pin gets its levels, VB comes from the bias cell  signoff logic and arcs at L1 levels with VB from the
    0 V to VCC and wants outputs within 10 % of a    high     as a fixture, and headroom adds reverse Vbe (1.0 V)     bias cell pass for both buffers at tt and ss, and the
    rail, and a 0 V input reverse-biases the off                                                                      headroom bench's reverse Vbe row passes (largest
