@@ -37,7 +37,7 @@ if {[catch {
         puts [format "row: density %.3f on the %s (%.3f mA)" $density_share $density_at $density_current_ma]
     }
     dict with block {
-        puts [format "block: %d cells of build/block/odcml_block.def" $cells]
+        puts [format "block: %d cells of build/block/odcml_block.def, %d bias cells among them" $cells $bias_cells]
         puts [format "block: VEE shift %.3f mV at %s" $vee_shift_mv $vee_shift_at]
         puts [format "block: density %.3f on the %s (%.3f mA)" $density_share $density_at $density_current_ma]
     }

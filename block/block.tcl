@@ -1,8 +1,12 @@
 # Place and route the block of every row cell: openroad -exit block/block.tcl
-# (from the project's root, after the layouts and build/block/odcml_block.v)
+# (from the project's root, after the layouts and build/block/odcml_block.v).
+# ODCML_BLOCK names another folder for the netlist and the results.
 
 set design odcml_block
 set folder build/block
+if {[info exists ::env(ODCML_BLOCK)]} {
+    set folder $::env(ODCML_BLOCK)
+}
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 
 # Floorplan settings
@@ -76,8 +80,8 @@ make_tracks
 make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 
-# A cell that draws TopMetal1 (the bias cell's MIM) is placed between two
-# strap groups, so no VCC or VB strap crosses it
+# Cells that draw TopMetal1 (the bias cells' MIM) are placed between two
+# strap groups, so no VCC or VB strap crosses them
 proc draws_top_metal {master} {
     foreach mterm [$master getMTerms] {
         foreach mpin [$mterm getMPins] {
@@ -96,26 +100,52 @@ proc draws_top_metal {master} {
     return 0
 }
 
-set group_width [expr {3 * $strap_width + 2 * $strap_spacing}]
-set gap [expr {$strap_pitch - $group_width - 2 * $strap_clearance}]
-set slot 0
+set tall {}
+set widest 0.0
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
-    if {![draws_top_metal $master]} {
-        continue
+    if {[draws_top_metal $master]} {
+        lappend tall $inst
+        set widest [expr {max($widest, [$master getWidth] / double($units))}]
     }
-    set width [expr {[$master getWidth] / double($units)}]
-    if {$width > $gap} {
-        error "odcml: block: [$master getName] is [format %.2f $width] um wide, more than the [format %.2f $gap] um between strap groups"
+}
+
+# Every strap gap that the widest of them fits, column by column and in
+# each column row by row
+set group_width [expr {3 * $strap_width + 2 * $strap_spacing}]
+set gap_width [expr {$strap_pitch - $group_width - 2 * $strap_clearance}]
+set core_right [expr {$margin + $core_width}]
+set gaps {}
+for {set column 0} {1} {incr column} {
+    set start [expr {$margin + $strap_offset - $strap_width / 2.0 + $group_width + $strap_clearance + $column * $strap_pitch}]
+    set x [expr {ceil(($start - $margin) / $site_width - 1e-9) * $site_width + $margin}]
+    if {$x + $widest > min($start + $gap_width, $core_right) + 1e-6} {
+        break
     }
-    set start [expr {$margin + $strap_offset - $strap_width / 2.0 + $group_width + $strap_clearance + $slot * $strap_pitch}]
-    set x [expr {ceil(($start - $margin) / $site_width) * $site_width + $margin}]
-    if {$x + $width > $margin + $core_width} {
-        error "odcml: block: no strap gap left for [$inst getName]"
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend gaps [list $x $row]
     }
-    place_inst -name [$inst getName] -origin [list $x $margin] -orientation R0 -status FIRM
-    puts "[$inst getName] placed at [format %.2f $x] um, between strap groups"
-    incr slot
+}
+
+# The cells are spread evenly over the gaps from the first one, so that a
+# single one keeps the first gap of the bottom row
+if {[llength $tall] > [llength $gaps]} {
+    error "odcml: block: [llength $tall] cells draw TopMetal1, and the core has [llength $gaps] strap gaps that fit [format %.2f $widest] um"
+}
+set count [llength $tall]
+for {set number 0} {$number < $count} {incr number} {
+    set inst [lindex $tall $number]
+    lassign [lindex $gaps [expr {$number * [llength $gaps] / $count}]] x row
+    set y [expr {$margin + $row * $row_height}]
+    set orientation [expr {$row % 2 ? "MX" : "R0"}]
+    place_inst -name [$inst getName] -location [list $x $y] -orientation $orientation -status FIRM
+
+    # check_placement does not refuse a cell flipped against its row, which
+    # would put its VCC rail on the row's VEE line
+    if {[[$inst getBBox] yMin] != [um $y] || [[$inst getBBox] xMin] != [um $x] || [$inst getOrient] ne $orientation} {
+        error "odcml: block: [$inst getName] did not land in row $row at [format %.2f $x] um, $orientation"
+    }
+    puts "[$inst getName] placed at [format %.2f $x] um in row $row, between strap groups"
 }
 
 # Ports on the left and right edges, on Metal3

@@ -1,5 +1,6 @@
 # Stream the routed block to GDS with our cells' own layouts
-# klayout -b -r block/stream.py (from the project's root, after block/block.tcl)
+# klayout -b -r block/stream.py (from the project's root, after block/block.tcl);
+# ODCML_BLOCK names the folder that block/block.tcl wrote into
 
 import glob
 import os
@@ -8,7 +9,7 @@ import sys
 import klayout.db as db
 
 design = "odcml_block"
-folder = "build/block"
+folder = os.environ.get("ODCML_BLOCK", "build/block")
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 
 

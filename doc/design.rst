@@ -626,6 +626,154 @@ pull-downs run at half the replica's current density and draw about 16 % more th
 their nominal 0.5 mA. The falling delay's slope of odcml_buf_1 lies outside the rising
 edge's margin, so a swapped edge would be caught.
 
+Latch and flip-flop
+~~~~~~~~~~~~~~~~~~~
+
+A clocked cell takes a chain of decks at each corner, run one after the other on one
+thread in ``build/characterise/CORNER/CELL``: ``timing`` first, then one deck for each
+step of the setup and hold search (``search1`` to ``search10``). The chains start
+before the cells of one deck, ss first, because they take longest.
+
+The timing deck holds a grid of 5 slews (5, 7.5, 10, 20 and 40 ps) by 4 loads (1, 4, 10
+and 25 fF) and the points between them. At every point the clock and the data toggle in
+turn, 200 ps apart, with the point's slew. The latch's D rises and falls while CLK is
+high, and CLK then closes, opens onto the other level of D, closes and opens again. The
+flip-flop's CLK rises once onto each level of D, and D switches once in each state of
+CLK. The one transient gives the delay and slew tables of CLK to Q and Q_N
+(``rising_edge``), the latch's D to Q and Q_N while it is transparent
+(``combinational``), the energy of the two clock edges that change Q, the static power
+in each state of CLK and D, and the charge of every input edge. The outputs start from
+the stored value through ``.ic``, because the flip-flop's slave holds at the start and
+with a ``.nodeset`` its operating point at ss settled in the other state. The grid
+started at 4 by 4. The 7.5 ps slew was added for the latch's D to Q fall transition on
+the extracted netlist at tt, which dips at light load between 5 and 10 ps (5.94 ps
+midway against 6.05 to 8.38 ps at the corners) and missed the table by 1.02 ps. A 2.5 fF
+load in its place missed by 1.16 ps.
+
+D's charge depends on the state. While the clock steers the tail through the track
+pair, D also moves the charge of the tail current, and while the core holds it moves
+only the junctions'. On the extracted latch at tt that is 8.6 fF against 5.7 to 5.8 fF.
+Liberty takes the geometric mean of the least and the greatest edge, 7.0 fF, which is
+within a factor of 1.23 of either. The plain mean of the edges, 5.9 fF on the schematic
+latch at tt, was 1.35 times the least charge over swing that signoff measured, at the
+edge of its bound. CLK drives a follower's base and takes the same charge in every
+state.
+
+Setup and hold are those of D, rising and falling, against the closing edge: CLK
+falling for the latch (``setup_falling``, ``hold_falling``) and rising for the
+flip-flop (``setup_rising``, ``hold_rising``). Each is a table of 3 D slews by 3 CLK
+slews (5, 10 and 40 ps). The offset is the time between the middle crossings of D and
+CLK, counted before the edge for setup and after it for hold, and the outputs carry
+1 fF, the grid's least load. We do not take it from a delay push-out, because a CML
+latch's D to Q delay shrinks as D nears the edge. A trial stores the right value when
+
+- each output lies in the logic window of ``signoff/odcml.toml``, high at or above
+  VCC - 0.03 V and low at or below VCC - 0.27 V, from 80 ps after the latest edge of
+  the deck to the end of the run 50 ps later, at the new D for setup and the old D for
+  hold, and
+- under hold, Q - Q_N keeps its sign for the whole run, so a flip that recovers counts
+  as lost.
+
+The figure is the least offset that stores, found by bisection over a fixed number of
+steps. The first step runs both ends of a bracket from -40 to 40 ps, which must fail
+and store. Eight steps follow and leave 0.31 ps between the last offsets that failed and
+stored. The last step runs the figure plus 1 ps, which must store as well, or the
+search stops as unsound. Each step is one deck with an instance for every search's
+trial. Setup at an offset drives the same waveform as hold at minus that offset, and
+while the two searches agree they ask for the same waveforms, so a step has 18 to 36
+instances where the trials number 36 to 72. The search decks take a 2 ps time step.
+With 1 ps they took half as long again, and of 864 decisions on the extracted netlists
+at tt two went the other way, both for one waveform of the flip-flop at its boundary,
+which would move that table entry by less than 1 ps.
+
+Under hold we first kept each output on its own side of the middle of its swing as
+well. That failed for the flip-flop. Its slave lifts both outputs as it opens, by 49 %
+of the swing at tt on a 5 ps clock edge whatever D does, and the figure followed that
+glitch (8.75 ps at one point of the table against 2.19 ps beside it). For the latch the
+rule put the hold 1.0 ps (tt) and 1.6 ps (ss) past the offset where Q - Q_N turns, most
+of the 2 ps by which signoff's arcs check moves either way from a table. With the rule
+above, the latch's held output still dips by 64 % of the swing at the figure (schematic
+netlist, 10 ps), and by 40 % (tt) and 47 % (ss) 2 ps past it, near the 50 % that
+signoff's disturbance check uses. The chains therefore run ss first, and
+``tests/clocked.test`` checks the hold at ss against a scan of its own.
+
+Every instance has a bias cell of its own, as in signoff's runs. One bias cell for the
+whole deck ran the latch's chain at tt in 124 s against 177 s, but its VB then carries
+50 tails against a rating of 24 and takes the kick of every clock edge at once. The
+latch's CLK to Q moved by up to 0.91 ps (6 %), its hold by up to 0.62 ps and its static
+power by 0.7 %, so we kept one per instance.
+
+In Liberty the latch has ``latch (IQ, IQN)`` with enable CLK and data_in D, and the
+flip-flop ``ff (IQ, IQN)`` with clocked_on CLK and next_state D. CLK has ``clock :
+true``, and CLK_N and D_N are plain inputs with their capacitance. The setup and hold
+tables sit under pin D, related to CLK, on ``constraint_template``
+(constrained_pin_transition by related_pin_transition). The clocked grids have
+templates of their own, which a library carries only when it holds a clocked cell, so
+the other cells' Liberty is unchanged byte for byte. The Verilog models store IQ
+(``always @(CLK or D) if (CLK) IQ = D`` and ``always @(posedge CLK) IQ <= D``) and take
+their specify delays and their ``$setup`` and ``$hold`` limits from the tt Liberty, the
+delays at 10 ps and 4 fF and the limits at 10 ps on D and CLK, one for each edge of D.
+Negative limits are written as they are.
+
+Setup and hold at 10 ps on D and CLK (D rising, then D falling):
+
+============= ====== ======================= ======================= ==================
+cell          corner setup                   hold                    netlist
+============= ====== ======================= ======================= ==================
+odcml_latch_1 tt     -0.31 ps, -0.31 ps      0.62 ps, 0.62 ps        schematic
+odcml_latch_1 ss     -0.94 ps, -0.94 ps      1.25 ps, 1.25 ps        schematic
+odcml_dff_1   tt     0.00 ps, 0.00 ps        0.31 ps, 0.31 ps        schematic
+odcml_dff_1   ss     -0.62 ps, -0.62 ps      0.94 ps, 0.94 ps        schematic
+odcml_latch_1 tt     -1.56 ps, -1.25 ps      1.88 ps, 1.56 ps        extracted
+odcml_latch_1 ss     -2.81 ps, -2.19 ps      3.13 ps, 2.50 ps        extracted
+odcml_dff_1   tt     -2.19 ps, -1.56 ps      2.50 ps, 1.88 ps        extracted
+odcml_dff_1   ss     -3.44 ps, -2.81 ps      3.75 ps, 3.13 ps        extracted
+============= ====== ======================= ======================= ==================
+
+A negative setup lets D arrive after the clock's middle crossing. Setup and hold add up
+to one bisection step, since the stored value turns at one offset. On the extracted
+netlists, at 10 ps and 4 fF, the latch's CLK to
+Q takes 9.07 ps rising and 10.21 ps falling at tt, D to Q 6.52 and 5.22 ps, and the
+flip-flop's CLK to Q 11.20 and 13.30 ps. signoff's logic, liberty and arcs checks
+passed both cells at tt and ss on the schematic and on the extracted netlists, with a
+``kind = "models"`` configuration of their own.
+
+Deck times on one core, one deck at a time, on the extracted netlists (a buffer's deck
+takes 25 s at tt):
+
+============= ====== ======= =========== ============== ============= =======
+cell          corner timing  first step  middle steps   last step     chain
+============= ====== ======= =========== ============== ============= =======
+odcml_latch_1 tt     63 s    7 s         2.5 to 3.3 s   13 s          106 s
+odcml_latch_1 ss     89 s    29 s        7.2 to 8.8 s   34 s          216 s
+odcml_dff_1   tt     117 s   42 s        10 to 15 s     55 s          315 s
+odcml_dff_1   ss     118 s   33 s        7.2 to 11 s    34 s          255 s
+============= ====== ======= =========== ============== ============= =======
+
+Two thirds of a flip-flop step is its operating point: ngspice needs about 1000
+iterations of gmin stepping for it at either clock level, whatever the options tried
+(noopiter, srcsteps, itl1, gmin, rshunt), while the latch's takes about 20. The whole
+library took 12.6 minutes with ``-jobs 2``, of which the seven cells of one deck take
+about 5 (their decks add up to 616 s).
+
+One figure of each kind that signoff does not simulate again, or only roughly, is
+compared with a hand calculation or a second simulation in ``tests/clocked.test``:
+
+============== ================================================= ============ ============
+cell           figure                                            reference    ngspice
+============== ================================================= ============ ============
+both           CLK to Q and Q_N rise per fF of load, ln 2 x R_L  208 fs/fF    within 10 %
+both           clock edge energy per fF of load, -VCC^2          -7.84 fJ/fF  within 2 %
+odcml_latch_1  static power, VCC x tail and follower currents    6.0 mW       within 5 %
+odcml_dff_1    static power, VCC x tail and follower currents    8.8 mW       within 5 %
+odcml_latch_1  hold at ss and setup at tt, 10 ps                 own scan     within 0.62 ps
+odcml_latch_1  CLK, and D while holding, small-signal at 1 GHz   3.1, 5.7 fF  within 10 %
+============== ================================================= ============ ============
+
+The slopes are taken between 10 and 25 fF. The tail current is constant, so the supply
+draws nothing for the load, and the energy less VCC^2 times the load falls by VCC^2 per
+fF.
+
 Bias cell
 ---------
 
@@ -691,6 +839,36 @@ bench at tt and compares three figures with the generator's model of the cell: t
 termination with its drawn resistance by the kit symbol's formula (63.9 ohm, bench
 63.8 ohm), VB with the generator's solve of the loop (0.985 V, bench 0.982 V) and a
 tail's current with the solved reference current (1.000 mA, bench 1.009 mA).
+
+A block whose load passes one rating takes several bias cells on its VB net, so the
+bench also holds two bias cells on one VB net with twice the rated load, each on a
+supply of its own, beside a bare bias cell with no load. The extracted netlists (before
+the latch and the flip-flop were committed, ``signoff sim``) give:
+
+===================== ============ ============ ==================================
+figure                tt           ss           meaning
+===================== ============ ============ ==================================
+vb_parallel_v         0.982 V      0.903 V      VB of the pair
+vb_parallel_shift_mv  0 mV         0 mV         one cell at its rated load less
+                                                the pair at twice it
+load_share_a_pct      50 %         50 %         the share of each cell in the
+load_share_b_pct      50 %         50 %         pair's load, from its supply
+===================== ============ ============ ==================================
+
+A cell's share is its supply current over the bare cell's, against the sum of both.
+The two cells are alike, so the pair holds VB where one cell holds its own load, and
+the shift is solver noise of about 1e-10 mV, which the bench prints to 1 uV.
+``tests/bias.test`` checks that the pair's VB is within a tenth of one cell's own load
+shift, and compares one cell's added supply current with its 24 tails' base currents
+from a second simulation of odcml_buf_1, less what its reference loses as the
+follower's Vbe rises with the load: 34.7 uA by the formula against 34.8 uA in the
+bench.
+
+The shares hold only between alike cells on one ground. In our own run with the second
+cell's VEE and VCC 1 mV above the first's, 0.06 mA moved from one follower to the
+other, nearly twice the 0.035 mA that each carries of the load, so the higher cell took
+92 % of it. VB then sat 0.52 mV higher, half the step, and at 7.5 mV it moved 5.0 mV,
+as the lower cell's follower ran down towards its pull-down current alone.
 
 ZGL receiver
 ------------
@@ -854,7 +1032,171 @@ small and why the receiver's input is no matched termination. signoff judges the
 receiver with its inputs at the far-end levels and the driver with a receiver as its
 fixture, and both pass logic at tt and ss.
 
+Latch and flip-flop
+-------------------
 
+odcml_latch_1 (topology ``latch``) is a D-latch that is transparent while CLK is high,
+and odcml_dff_1 (topology ``flip_flop``) a master-slave flip-flop that stores D on the
+rising edge of CLK. Both are built from one latch core of two levels over an npn13G2V
+tail, in ``tcl/odcml/latch.tcl``. Every logic pin is at L1, CLK included, so they take
+their clock straight from a CML buffer or a ZGL receiver.
+
+The core's lower (clock) pair takes its clock at L2, from a pair of emitter followers
+with npn13G2V pull-downs on VB. Q5 takes CK and feeds the track pair on D and D_N, and
+Q6 takes CK_N and feeds the hold pair, which is cross-coupled from the outputs. The
+clock pair's collectors are the upper pairs' common emitters, one Vbe under L1, so no
+npn13G2 has its base at L2 and its collector at an L1 node (review case 2).
+
+====== ========== ===================================== ==============================
+device model      nets                                  size
+====== ========== ===================================== ==============================
+Q1, Q2 npn13G2    C Q_N, Q; B D, D_N; E track           Nx = nx (track pair)
+Q3, Q4 npn13G2    C Q_N, Q; B Q, Q_N; E hold            Nx = nx (hold pair)
+Q5, Q6 npn13G2    C track, hold; B CK, CK_N; E tail     Nx = nx (clock pair)
+Q7     npn13G2V   C tail, B VB, E to R3                 Nx for tail_ma, El 2.5 um
+R1, R2 load       VCC to Q_N, Q                         swing / tail_ma, 300 ohm
+R3     rppd       tail emitter to VEE                   V_Re / tail_ma, 150 ohm
+====== ========== ===================================== ==============================
+
+The followers are those of the ZGL driver: Q1 and Q2 (npn13G2, Nx 1) from CLK and
+CLK_N to CK and CK_N, and Q3 and Q4 (npn13G2V) pulling them down through 300 ohm
+emitter resistors at follower_ma. The descriptions take nx 1, tail_ma 1.0, load
+rppd, swing 0.3 and follower_ma 0.5. The flip-flop's master is transparent while CLK
+is low, so its clock pair takes CK_N on the track side; both latches share the one
+pair of followers.
+
+=============== ============================== ==================== ===============
+cell            cores                          transparent while    load on VB
+=============== ============================== ==================== ===============
+odcml_latch_1   xcore                          CLK high             2 tails
+odcml_dff_1     xmaster (D to M), xslave (M    master CLK low,      3 tails
+                to Q)                          slave CLK high
+=============== ============================== ==================== ===============
+
+The load on VB counts each 1 mA tail and each pair of 0.5 mA followers as one tail,
+as the rails bench and the block do.
+
+The core as a subcircuit
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic writer places the core as a subcircuit, so each cell writes a second
+schematic and symbol (``xschem/odcml_latch_1_core.sch``, ``odcml_dff_1_core.sch``) and
+its netlist holds one subcircuit line per latch:
+
+.. code-block:: spice
+
+   xmaster D D_N CK_N CK M M_N VB VCC VEE odcml_dff_1_core
+   xslave M M_N CK CK_N Q Q_N VB VCC VEE odcml_dff_1_core
+
+Each cell has a core of its own name, so the netlists of two cells never define the
+same subcircuit differently. The description keeps a flat device list as well, with
+the core's devices and inner nets named ``xmaster_Q7`` and ``xmaster_tail``, which is
+how ``signoff extract`` names them in its flat netlist. The headroom check, the layout
+and the benches read that list.
+
+Headroom
+~~~~~~~~
+
+The generator's check walks the two-level stack in every state. Followers and
+pull-downs are taken high and low, clock devices on, off and at the crossing, and the
+upper devices on and off in the active half of the core and in the idle one, whose
+common emitter sits a swing higher because its clock device carries exp(swing / VT)
+less current. At the clock crossing both clock devices carry half the tail with their
+bases at mid-swing, which pulls the tail's collector down by about half the swing.
+Every current, V_Re and the swing follow the bias cell's reference. The worst figures
+of odcml_latch_1 over the range (the flip-flop's are the same):
+
+============ ========= ============ ========= ==========================================
+device       quantity  worst        limit     where
+============ ========= ============ ========= ==========================================
+Q1, Q2       Vce       1.200 V      1.6 V     followers, hbt_wcs, 2.94 V, 0 C
+Q3, Q4       Vce       1.989 V      2.2 V     pull-downs, hbt_bcs, 2.94 V, 125 C
+core Q1-Q4   Vce       0.917 V      1.6 V     hbt_wcs, 2.94 V, 0 C
+core Q1-Q4   Vbc       0.385 V      0.5 V     hbt_bcs, 2.94 V, 125 C
+core Q5, Q6  Vce       1.200 V      1.6 V     hbt_wcs, 2.94 V, 0 C
+core Q5, Q6  Vbc       0.048 V      0.5 V     hbt_wcs, 2.94 V, 125 C
+core Q7      Vce       1.192 V      2.2 V     tail, hbt_bcs, 2.94 V, 125 C
+core Q7      Vbc       0.190 V      0.5 V     tail at the crossing, hbt_wcs, 2.66 V, 0 C
+============ ========= ============ ========= ==========================================
+
+The reverse Vbe stays negative (-0.027 V at worst, an idle upper device at hbt_bcs,
+2.94 V and 125 C). ``tests/latch.test`` builds the same stack in ngspice with VB from
+the check, CLK and CLK_N at mid-swing and D high, at hbt_wcs, 2.66 V and 0 C: the
+tail's Vbc is 0.195 V there against the check's 0.190 V. The upper pairs' Vbc is the
+swing, so the check refuses a swing over 0.391 V, where the reference runs 1.28 times
+its design current.
+
+Layout
+~~~~~~
+
+A core is 33.79 um wide. The track pair (Q2, Q1) and the hold pair (Q3, Q4) abut in
+the upper row over the VB rail, and the clock devices stand in the lower row right
+under the two common emitters, so that each collector rises straight up to its
+emitter bar on 1.0 um of Metal1 between the upper base bars. The tail and its emitter
+resistor stand to the right of Q6. The tail's collector reaches the clock emitters on
+a Metal2 band over Q6 and down between the two clock devices.
+
+- Q_N is the collectors of Q1 and Q3, joined on a 1.0 um Metal1 bar with the load
+  over the middle of the core.
+- Q is the collector of Q2 under its load, and Q4's collector reaches it on a 0.8 um
+  Metal2 run over the upper row. Q3's base drops from that run on Metal1 beside its
+  collector, and Q4's base takes Q_N on a Metal2 wire over the hold emitter.
+- D and D_N enter at the outer ends of Q1's and Q2's base bars, from pins on the two
+  tracks under the track emitter. Q and Q_N are pins on the two tracks at the middle
+  of the core, pointing down between Q1 and Q3.
+
+The clock followers stand left of the cores, each over its pull-down, as in the ZGL
+driver. Each pull-down's collector branches on Metal1 down to one of two Metal2 clock
+lines (CK at 2.6 um, CK_N at 2.0 um) that run along the bottom of the cell under
+every core, and the clock devices' bases take their line on Metal1 stubs from below.
+In the flip-flop the master's Q_N and Q turn down in the free upper row over its tail,
+on Metal2 and Metal1, and run into the slave's base bars from the left. Pin names and
+clock taps are taken from the description's nets, so the layout follows any change of
+the core's connections.
+
+=============== ============== =========== =====================
+cell            size           area        devices
+=============== ============== =========== =====================
+odcml_latch_1   53.76 x 22.68  1219.3 um2  11 HBT, 5 resistors
+odcml_dff_1     88.32 x 22.68  2003.1 um2  18 HBT, 8 resistors
+=============== ============== =========== =====================
+
+Both pass signoff's drc, lvs, pex, lef and original checks. In the abutment check every
+spacing and enclosure rule passes, and the one failure is the kit's recommended count
+of 800 npn13G2V emitters per chip, which signoff's array of every pair of cells in
+every flip passes with 810 (a ``tool:`` row of the open list; the routed block holds 27).
+Every path of DC current is sized for its current at the process specification's
+densities, and the build counts the cuts of each via on those paths, as for the other
+cells.
+
+Pins of both cells:
+
+====== ========= ====== ====================================================
+pin    direction level  function
+====== ========= ====== ====================================================
+D, D_N input     L1     data
+CLK,   input     L1     clock: the latch is transparent while CLK is high,
+CLK_N                   the flip-flop stores on its rising edge
+Q, Q_N output    L1     Q = D as stored
+VB     inout     bias   from the bias cell (two or three tails)
+VCC    inout     supply
+VEE    inout     ground
+====== ========= ====== ====================================================
+
+Faults
+~~~~~~
+
+Two faults of ``signoff/odcml.toml`` plant a swap of D and D_N in the master latch:
+
+- ``latch_d_swap``, the specification's fault, patches the master's subcircuit line
+  in the committed ``netlists/odcml_dff_1.spice``. The core is mirror-symmetric, so
+  the swap reads at the ports as Q and Q_N swapped, which ``lvs`` sees against the
+  layout. The extraction is unchanged, so ``logic`` would still pass.
+- ``latch_d_swap_source`` makes the same swap in ``tcl/odcml/latch.tcl``, so that the
+  schematic, the layout and the extraction follow it and ``lvs`` passes. The extracted
+  flip-flop then stores the inverse of D, and ``logic`` must catch it. Its build remakes
+  only what logic reads (schematic, netlist, layout, extraction and Verilog), because
+  characterising the broken cell would fail the build, which signoff counts as no catch.
 
 Rails
 -----
@@ -862,7 +1204,8 @@ Rails
 The rails bench (``benches/rails.tcl``, a command that signoff runs at each corner)
 lays a row of the built cells out as it would stand in a block: the bias cell, then
 the cells with logic in library order until their current sources (tails, followers
-and keep-alives, counted in 1 mA tails) reach its rated load (12 cells, 343 um). Each
+and keep-alives, counted in 1 mA tails, with a tail for each latch core) reach its
+rated load (12 cells, 343 um). Each
 cell holds its input pair at its own level, and the ZGL driver's line outputs go to its
 own VCC node, where the receiver's loads would carry that current. Each rail is Metal1 doubled by Metal5, 3 um wide, with the cells' via stacks
 between them (two cuts per via level) and TopMetal1 straps every 40 um on the Metal5.
@@ -883,7 +1226,10 @@ Via3, Via4 and TopVia1. We feed the VCC and VEE straps at both ends, where a chi
 grid would reach them, so the block's figures include the straps' own resistance
 (TopMetal1 0.018 ohm per square and 2.2 ohm per TopVia1 cut at tt, 0.021 and 4.0 ohm
 at ss). Every placed cell draws its real current from its nodes in one operating
-point, and the bench reports the worse of the row and the block for each figure.
+point, and the bench reports the worse of the row and the block for each figure. With
+several bias cells the block's VEE shift is taken from the mean of their VEE, because
+alike bias cells in parallel set VB near the mean of what each would set alone (see
+Bias cell).
 
 From ``make test`` at commit fcb7d0c:
 
@@ -935,12 +1281,14 @@ Routed block
 
 The block holds every row cell of the library, so a new cell is routed in the issue
 that builds it. ``tclsh scripts/block.tcl`` writes its Verilog netlist from the cell
-descriptions. The cells with logic, as many copies as the bias cell's rated load takes
-(one today, 16.8 tails), form differential chains pair by pair: a cell joins the
-chain whose output level is its input level, so the ZGL driver's line goes to a
-receiver and the ECL buffers form a chain of their own. The chains run from the ports
-a/a_n to y/y_n and a2/a2_n to y2/y2_n, and the pins of a cell without logic become ports
-of their own (bias_1_t and bias_1_t_n for the termination). Supply
+descriptions. It holds one copy of every cell with logic and as many bias cells as
+their load needs, the load over the rated 24 tails rounded up (21.8 tails and one bias
+cell with the latch and the flip-flop). The cells with logic form differential chains
+pair by pair: a cell joins the chain whose output level is its input level, so the ZGL
+driver's line goes to a receiver and the ECL buffers form a chain of their own. The
+chains run from the ports a/a_n to y/y_n and a2/a2_n to y2/y2_n, every clock pair
+goes to the ports clk/clk_n, and the pins of a cell without logic become ports of
+their own (bias_1_0_t and bias_1_0_t_n for the first termination). Supply
 and bias pins are left to the global connections. The netlist is committed
 (``block/odcml_block.v``) and compared with the rebuilt one by signoff.
 
@@ -948,9 +1296,15 @@ and bias pins are left to the global connections. The netlist is committed
 50 % utilisation, 4.8 um in from the die on every side. initialize_floorplan puts rows
 on multiples of their height from the die's edge, which would cost a whole row of
 margin, so the script makes the rows again with odb. The Metal2 and Metal4 tracks are
-moved to x = 0.24 + k x 0.48 um, the pins' tracks. A cell that draws TopMetal1 (today
-only the bias cell, whose MIM plate is VEE) is placed first, fixed, in a gap between
-two strap groups, and the script stops if it does not fit a gap. The ports go on the
+moved to x = 0.24 + k x 0.48 um, the pins' tracks. The cells that draw TopMetal1 (today
+only the bias cells, whose MIM plate is VEE) are placed first, fixed, each in a gap
+between two strap groups. The gaps that the widest of them fits are taken column by
+column and row by row, and the cells spread evenly over them from the first gap of the
+bottom row, so a single bias cell keeps that place. Each is checked to lie in its row
+and in the row's orientation, because check_placement lets a cell flipped against its
+row through. The script stops when they do not all fit. ``ODCML_BLOCK`` names another
+folder for the netlist and the results (``tclsh scripts/block.tcl -output`` writes
+the netlist there), for both ``block/block.tcl`` and ``block/stream.py``. The ports go on the
 left and right edges on Metal3, and global and detailed placement follow. The power
 grid is built by pdngen:
 
@@ -990,6 +1344,13 @@ made 228.48 x 77.64 um with 115 devices (commit fcb7d0c). The router draws the Z
 single vias between the cells, so they do not carry a tail current as DC; the cells'
 own Z wiring does. This is part of the open row wire_density. signoff does not check
 the block's antennas, timing or density.
+
+With the latch and the flip-flop, our own run of ``block/block.tcl`` (before the two
+cells were committed, outside ``build/``) made a block of 256.32 x 77.64 um with 9 cells
+and one bias cell, and the router left no violation. A block of two copies took two
+bias cells, at 21.12 and 261.12 um in the bottom row, and routed as cleanly at 502.56 x
+77.64 um. The rails bench on the first block gave a VEE shift of 4.59 mV at tt and
+7.44 mV at ss at eclbuf_2_0, 0.06 mV under the limit, and 7.93 mV at ss on the second.
 
 CI
 --

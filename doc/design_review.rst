@@ -146,3 +146,39 @@ Z3 signoff logic drives the receiver's inputs with  medium-  Per-corner line lev
                                                                                                                     fcb7d0c); no 'tool:' row was needed. line_zgl has no
                                                                                                                     errors at either corner (make test at db9a791)
 == ================================================ ======== ====================================================== ======================================================
+
+Review of the clocked cells
+---------------------------
+
+These are the cases of the review of the latch, flip-flop and divider, which was made
+with schematic-level cells of the plan's form around the extracted bias cell, buffer
+and ZGL pair before the clocked cells were built. H1 to H3 are the hazards that the
+review stated without a severity.
+
+== ================================================ ======== ====================================================== ======================================================
+#  failing case                                     severity fix                                                    covered by
+== ================================================ ======== ====================================================== ======================================================
+C1 One copy of every row cell loads the block's     high     The block places as many bias cells on its VB net as    tests/block.test (run): the count at a load just over
+   single bias cell past its rated 24 tails, so              its load needs, and the bias bench shows bias cells in  one rating, at it, and with unequal loads in both
+   the block's copy count comes out 0 and make               parallel holding VB and sharing the load                orders. With the latch and flip-flop the library's
+   stops                                                                                                             load is 21.8 tails, so today's block takes one bias
+                                                                                                                     cell; blocks of two copies took two. Bias bench
+                                                                                                                     (own rows vb_parallel_shift, load_share_a and _b):
+                                                                                                                     RUN_BIAS
+C2 A clocked deck runs 2.7 to 2.9 times a buffer's, medium   Characterisation budget of 20 min and signoff run of   the stage times printed by .ci/run on 2 cores, in the
+   so six clocked decks bring characterisation to            25 min, measured on 2 cores; the clocked cells keep a   design document's CI table: RUN_CI
+   about 18 min on 2 cores                                   small grid with points only where a table bends; one
+                                                             bias cell per deck was tried and not kept
+C3 The plan's 80 GHz divider figure had an ideal    low      The divider's maximum rate is stated from the extracted div2 bench at tt and ss: not run yet, the divider is
+   L2 clock; with the clock followers a schematic            divider bench at ss                                     not built (pending rows div2_errors and div2_swing)
+   divider failed at 50 GHz at ss
+H1 The specification's fault (D and D_N swapped in  hazard   Two faults: the specification's in the netlist names   signoff faults: RUN_FAULTS
+   one latch's subcircuit line) leaves the                   lvs; a second makes the same swap in the generator so
+   extraction unchanged, so logic passes; it shows           that every view follows it, names logic, and its build
+   at the ports as Q and Q_N swapped                         remakes only what logic reads
+H2 A CML latch's D to Q delay shrinks as D nears    hazard   Setup and hold are the last offset at which the right   signoff arcs on the latch and flip-flop at tt and ss:
+   the edge, and the hold glitch sits within 2 to            value is stored and held, found by bisection; the       RUN_ARCS. tests/clocked.test compares the ss hold and
+   9 % of the 50 % that signoff disturbs with                search runs ss first                                    the tt setup with a scan of its own
+H3 signoff's start state does not reach the div2    hazard   The div2 deck sets its own initial state with .ic       div2 bench: not run yet, the divider is not built
+   deck
+== ================================================ ======== ====================================================== ======================================================

@@ -23,6 +23,22 @@ whole run. ``benches/headroom_post.tcl`` picks the worst of each figure and name
 device behind it. Thermal time constants are far longer than the run, so each device
 keeps the temperature of its starting state.
 
+The latch and the flip-flop hang off the chain instead of sitting in it. In series, a
+cell after the flip-flop would see its D change only just after the clock's rising
+edge, so never in both clock phases. Each clocked cell takes D from the chain's data
+where it joins, CLK and CLK_N from an L1 clock of the bench's own, and carries 10 fF on
+each output, and the chain goes on from the same node. The clock runs through the
+whole run with 10 ps edges and a period of 150 ps, one and a half data periods. While
+the chain toggles, D therefore changes in every clock phase, so each cell sees it move
+while transparent and while holding, and the value stored at each edge alternates.
+During the two 1 ns holds the clock keeps running, so both cells store each value
+several times. The clock starts high, so the latch is transparent at the operating
+point, and a ``.nodeset`` starts both cells' outputs at the data's first value. A
+cross-coupled pair also has a balanced solution, and without the hint ngspice found no
+operating point at tt, 2.66 V and 125 C. The pins come from each description: the data
+and clock pins that its ``storage`` names (the clock pair marked ``clock``) and the
+outputs of function IQ and IQN.
+
 Figures from signoff
 --------------------
 
@@ -49,6 +65,25 @@ at tt, 2.94 V). The buffers alone gave 1057, 2000, 396 and -440 mV at commit 675
 The stretch row at -40 C (``vbc_cold_stretch``, printed and not gating) gave 394 mV
 at tt and 377 mV at ss, both at 2.94 V, on the driver's pair.
 
+With the latch and the flip-flop on the chain, ``signoff sim`` on the extracted
+netlists (before the two cells were committed) gives:
+
+============================ ======== ============ ================= ================================
+figure                       limit    tt           ss                worst set by
+============================ ======== ============ ================= ================================
+Vce of npn13G2               1600 mV  1539 mV      1574 mV           odcml_eclbuf_1 Q1, 125 C, 2.94 V
+Vce of npn13G2V              2200 mV  2000 mV      1997 mV           odcml_bias_1 Q2, 125 C, 2.94 V
+Vbc                          500 mV   469 mV       453 mV            odcml_eclbuf_1 Q3 (tt), Q4 (ss)
+reverse Vbe                  1000 mV  -131 mV      -151 mV           odcml_dff_1 xmaster_Q1, 125 C
+============================ ======== ============ ================= ================================
+
+The reverse Vbe is now set by the flip-flop's master track device. While its clock
+device is off, the track pair's common emitter follows the higher of D and D_N one
+small Vbe down, so when D falls the emitter of Q1 stays within about 130 mV of its
+base. The ECL buffer's figures moved by up to 21 mV, because odcml_buf_2 now drives
+both clocked cells and the ZGL driver, and its edges are slower. The stretch row gave
+402 mV at tt and 388 mV at ss, now on odcml_eclbuf_2's Q4.
+
 Our own run at the fast model
 -----------------------------
 
@@ -72,6 +107,28 @@ Q1            npn13G2    odcml_eclbuf_1 1523 mV   -12 mV    -297 mV      1.6 K
 Q3 cascode    npn13G2    odcml_eclbuf_1 757 mV    478 mV    -268 mV      0.8 K
 ============= ========== ============== ========= ========= ============ ==============
 
+The clocked cells from the same run on the extracted netlists, each row the worst
+over the role's devices and over the fast run and signoff's four conditions at tt and
+ss. The schematic netlists gave Vce, the pairs' Vbc and the reverse Vbe within 25 mV
+of these, and the tails' Vbc up to 58 mV higher (198 mV on the latch's).
+
+============================ ========== ========= ======================= ========= ======================= ========= ==============
+device                       model      Vce       where                   Vbc       where                   reverse   self-heating
+============================ ========== ========= ======================= ========= ======================= ========= ==============
+followers Q1, Q2             npn13G2    1183 mV   ss, 2.94 V, 0 C         0 mV      base at VCC             -558 mV   8.8 K
+pull-downs Q3, Q4            npn13G2V   1968 mV   hbt_bcs, 2.94 V, 125 C  -508 mV   ss, 2.66 V, 0 C         -720 mV   7.5 K
+track pairs (core Q1, Q2)    npn13G2    1040 mV   ss, 2.94 V, 0 C         407 mV    hbt_bcs, 2.94 V, 125 C  -105 mV   7.1 K
+hold pairs (core Q3, Q4)     npn13G2    940 mV    ss, 2.94 V, 0 C         409 mV    hbt_bcs, 2.94 V, 125 C  -122 mV   7.1 K
+clock pairs (core Q5, Q6)    npn13G2    1280 mV   ss, 2.94 V, 0 C         188 mV    ss, 2.94 V, 125 C       -496 mV   11.0 K
+tails (core Q7)              npn13G2V   1195 mV   hbt_bcs, 2.94 V, 125 C  169 mV    ss, 2.66 V, 0 C         -747 mV   7.9 K
+============================ ========== ========= ======================= ========= ======================= ========= ==============
+
+The largest reverse Vbe of the two cells, -105 mV, is the flip-flop's master track
+device at hbt_bcs, and the latch's hold device follows at -122 mV. The tail's Vbc peaks
+at the clock crossing, where both clock devices carry half the tail and its collector
+dips; at 169 mV it is far from the 0.63 V that the review's first case found for a
+2.375 V supply.
+
 The bias cell's follower (2008 mV) still has the highest Vce in the library, 192 mV
 under the npn13G2V limit. The plan's hand figure for a tail at this condition (2.94 - 0.78 - 0.15 V =
 2.01 V) lands on the follower instead, because its emitter is VB itself.
@@ -89,7 +146,9 @@ Hand check
 compares the Vce of odcml_buf_1's tail with VCC minus the on pair device's Vbe minus
 the tail current times 150 ohm, the current taken from the bias cell's loop as the
 generator solves it and the Vbe from the generator's table: 1.876 V from the formula against
-1.875 V from ngspice.
+1.875 V from ngspice. The latch's tail gets the same check with one more Vbe, that of a
+clock follower at its share of the reference current, between VCC and the clock pair:
+1.007 V from the formula against 1.007 V from ngspice on the extracted netlist.
 
 The generator's own check
 -------------------------

@@ -19,7 +19,7 @@ set worst [odcml::headroom::worst $records]
 puts [odcml::headroom::report $worst]
 foreach record $records {
     set device [dict get $record device]
-    puts [format "%-10s %-9s %-13s vce %6.1f mV  vbc %6.1f mV  reverse vbe %6.1f mV  rise %5.1f K" $device \
+    puts [format "%-16s %-9s %-14s vce %6.1f mV  vbc %6.1f mV  reverse vbe %6.1f mV  rise %5.1f K" $device \
         [dict get $record model] [dict get $record cell] [expr {[dict get $record vce] * 1e3}] \
         [expr {[dict get $record vbc] * 1e3}] [expr {[dict get $record vbe_reverse] * 1e3}] [dict get $rises $device]]
 }

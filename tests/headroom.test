@@ -127,6 +127,20 @@ test hand-tail-vce {the tail's Vce of odcml_buf_1 is VCC - Vbe - I x Re within 3
     list [format %.2f $hand] [expr {abs($simulated - $hand) / $hand < 0.03}]
 } -result {1.88 1}
 
+# The latch's tail at the same condition: its collector is the clock
+# pair's common emitter, one Vbe of the on clock device under CK, which
+# sits one follower Vbe under VCC
+test hand-latch-tail-vce {the latch's tail Vce is VCC - two Vbe - I x Re within 3 per cent} -body {
+    set bias [odcml::describe odcml_bias_1]
+    set current [dict get [odcml::bias::solve [dict get $bias stack] hbt_typ 2.94 0] current]
+    set stack [dict get [odcml::describe odcml_latch_1] stack]
+    set follower [expr {$current * [dict get $stack follower_a] / [dict get $stack tail_a]}]
+    set hand [expr {2.94 - [odcml::check::vbe npn13G2 hbt_typ 0 $follower] \
+        - [odcml::check::vbe npn13G2 hbt_typ 0 $current] - $current * 150.0}]
+    set record [lsearch -inline -glob -index 1 $records *.xcore_Q7]
+    list [format %.3f $hand] [dict get $record cell] [expr {abs([dict get $record vce] - $hand) / $hand < 0.03}]
+} -result {1.007 odcml_latch_1 1}
+
 # The chain across levels, with stand-in descriptions of a ZGL pair and an
 # ECL buffer (pins only; no devices)
 
@@ -180,5 +194,119 @@ test chain-receiver-alone {a receiver with no driver fails} -body {
 test chain-l2-to-line {a line input after an L2 output fails} -body {
     refusal {odcml::headroom::instances [list $bias $ecl $receiver]}
 } -result {odcml: headroom: rcv takes line, and nothing in the chain makes it from L2}
+
+# Clocked cells: their pins from the description, and the branch they hang
+# on. The stand-ins carry the pins and storage of the library's latch and
+# flip-flop.
+
+proc clocked_stand_in {name storage {level L1}} {
+    dict create name $name topology latch parameters {} devices {} storage $storage \
+        ports {D D_N CLK CLK_N Q Q_N VB VCC VEE} \
+        pins [dict create \
+            D [dict create direction input level $level pair D_N] \
+            D_N [dict create direction input level $level pair D] \
+            CLK {direction input level L1 pair CLK_N clock 1} \
+            CLK_N {direction input level L1 pair CLK clock 1} \
+            Q {direction output level L1 pair Q_N function IQ} \
+            Q_N {direction output level L1 pair Q function IQN} \
+            VB {direction input use bias} VCC {direction inout use power} VEE {direction inout use ground}]
+}
+
+proc changed {description args} {
+    dict set description {*}$args
+    return $description
+}
+
+set latch [clocked_stand_in lat {kind latch enable CLK data_in D}]
+set flop [clocked_stand_in dff {kind ff clocked_on CLK next_state D}]
+
+test clocked-pins-latch {the library's latch gives its data, clock and output pairs} -body {
+    odcml::headroom::clocked_pins [odcml::describe odcml_latch_1]
+} -result {data D data_n D_N clock CLK clock_n CLK_N output Q output_n Q_N}
+
+test clocked-pins-flop {the library's flip-flop gives the same pairs from its ff storage} -body {
+    odcml::headroom::clocked_pins [odcml::describe odcml_dff_1]
+} -result {data D data_n D_N clock CLK clock_n CLK_N output Q output_n Q_N}
+
+test clocked-pins-kind {storage of an unknown kind fails} -body {
+    refusal {odcml::headroom::clocked_pins [changed $latch storage kind toggle]}
+} -result {odcml: headroom: lat: storage of kind 'toggle' is neither latch nor ff}
+
+test clocked-pins-no-data {storage that names no data pin fails} -body {
+    refusal {odcml::headroom::clocked_pins [changed $flop storage {kind ff clocked_on CLK}]}
+} -result {odcml: headroom: dff: its storage has no next_state}
+
+test clocked-pins-not-a-pin {storage that names a pin the cell lacks fails} -body {
+    refusal {odcml::headroom::clocked_pins [changed $latch storage data_in E]}
+} -result {odcml: headroom: lat: the storage's data_in 'E' is not an input pin}
+
+test clocked-pins-unmarked {a clock pair without the clock mark fails} -body {
+    refusal {odcml::headroom::clocked_pins [changed $latch pins CLK_N {direction input level L1 pair CLK}]}
+} -result {odcml: headroom: lat: the clock pair CLK and CLK_N is not marked clock}
+
+test clocked-pins-no-complement {a cell with no IQN output fails} -body {
+    refusal {odcml::headroom::clocked_pins [changed $latch pins Q_N {direction output level L1 pair Q}]}
+} -result {odcml: headroom: lat: 0 outputs of function IQN, not one}
+
+test extracted-names {a core's device is named by its core and its own SPICE name, as the extraction writes it} -body {
+    set flop [odcml::describe odcml_dff_1]
+    set names [lmap device [dict get $flop devices] {
+        if {[dict get $device name] ni {Q3 xmaster_Q7 xslave_Q1}} continue
+        odcml::headroom::extracted_name $device
+    }]
+    list $names [refusal {odcml::headroom::extracted_name {name Q7 instance xmaster}}]
+} -result {{xq3 xmaster_xq7 xslave_xq1} {odcml: headroom: device Q7 does not carry the name of its core xmaster}}
+
+test extracted-names-present {every device of the flip-flop is in its extracted netlist under that name} -body {
+    set text [string tolower [odcml::characterise::read_file build/extracted/odcml_dff_1.spice]]
+    lmap device [dict get [odcml::describe odcml_dff_1] devices] {
+        if {[dict get $device model] ni {npn13G2 npn13G2v}} continue
+        set name [odcml::headroom::extracted_name $device]
+        if {[regexp -line "^$name " $text]} continue
+        set name
+    }
+} -result {}
+
+test chain-clocked {a clocked cell hangs on the chain's data with the bench's clock, loaded, and the chain goes on from the same node} -body {
+    set instances [odcml::headroom::instances [list $bias $buffer $latch $driver $receiver]]
+    list [lrange [lsearch -inline -index 0 $instances xc2] 2 2] [lindex [lsearch -inline -index 0 $instances cload2] 2] \
+        [lrange [lindex [lsearch -inline -index 0 $instances xc3] 2] 0 1]
+} -result {{{y1 y_n1 clk clk_n q2 q_n2 vb vcc 0}} {{cload_q2 q2 0 10f} {cload_q_n2 q_n2 0 10f}} {y1 y_n1}}
+
+test chain-clocked-level {a clocked cell whose D is at another level than the chain's fails} -body {
+    refusal {odcml::headroom::instances [list $bias [clocked_stand_in l2 {kind latch enable CLK data_in D} L2]]}
+} -result {odcml: headroom: l2 takes D at L2, and the chain is at L1}
+
+test deck-clock {the bench's clock is there only with a clocked cell, and the chain's end load stays on the chain} -body {
+    set with [odcml::headroom::deck [list $bias $latch $buffer]]
+    set without [odcml::headroom::deck [list $bias $buffer]]
+    list [regexp -all -line {^vclk} $with] [regexp -all -line {^vclk} $without] \
+        [regexp -all -line {^cload_} $with] [regexp -line {^cload_y2 y2 0 10f$} $with]
+} -result {2 0 4 1}
+
+# Every clock phase of the toggling stretch holds at least one edge of the
+# data, so the cells take D both while transparent and while holding, and
+# each hold of the data spans several clock cycles, so both values are
+# stored. The clock's edges start half a clock period less one edge in.
+test clock-phases {the data changes in every clock phase while the chain toggles} -body {
+    set half [expr {$odcml::headroom::clock_period / 2.0}]
+    set first [expr {$half - $odcml::headroom::edge}]
+    set hold $odcml::headroom::hold
+    set data_half [expr {$odcml::headroom::period / 2.0}]
+    set end [expr {2 * $hold + $odcml::headroom::cycles * $odcml::headroom::period}]
+    set empty 0
+    set phases 0
+    for {set start $first} {$start + $half <= $end + 1e-15} {set start [expr {$start + $half}]} {
+        if {$start < 2 * $hold} {
+            continue
+        }
+        incr phases
+        set offset [expr {($start - 2 * $hold) / $data_half}]
+        if {ceil($offset - 1e-9) * $data_half + 2 * $hold >= $start + $half - 1e-15} {
+            incr empty
+        }
+    }
+    list [expr {$phases >= 10}] $empty [expr {int($hold / $odcml::headroom::clock_period) >= 2}]
+} -result {1 0 1}
 
 cleanupTests

@@ -117,6 +117,11 @@ test signal-header {a signal pin keeps its direction, use and antenna lines} -bo
     lrange [block [repaired] Y] 0 2
 } -result {{DIRECTION OUTPUT ;} {USE SIGNAL ;} {ANTENNADIFFAREA 0.555000 ;}}
 
+test signal-gate-area {a signal pin drops the gate area that Magic gives an npn13G2 base} -body {
+    set text [string map [list "USE SIGNAL ;\n    ANTENNADIFFAREA 0.555000 ;" "USE SIGNAL ;\n    ANTENNAGATEAREA 5.571800 ;\n    ANTENNADIFFAREA 0.555000 ;"] $magic]
+    list [regexp -all {ANTENNAGATEAREA} $text] [lrange [block [repaired $text] Y] 0 2]
+} -result {2 {{DIRECTION OUTPUT ;} {USE SIGNAL ;} {ANTENNADIFFAREA 0.555000 ;}}}
+
 test bias-pin {the bias pin is an INOUT power pin without antenna lines and keeps only Metal3} -body {
     set lines [block [repaired] VB]
     list [lrange $lines 0 1] [llength [lsearch -all -glob $lines ANTENNA*]] [layers $lines]

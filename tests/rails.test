@@ -34,6 +34,17 @@ test load-driver {a ZGL driver loads VB with its tail and both followers} -body 
     format %.2f [odcml::rails::load_ma [odcml::describe odcml_zgldrv_1]]
 } -result 3.00
 
+test load-clocked {a flip-flop loads VB with its two cores' tails and both clock followers, a latch with one tail} -body {
+    list [format %.2f [odcml::rails::load_ma [odcml::describe odcml_dff_1]]] \
+        [format %.2f [odcml::rails::load_ma [odcml::describe odcml_latch_1]]]
+} -result {3.00 2.00}
+
+test load-no-cores {a stack with no whole number of tails fails} -body {
+    set latch [odcml::describe odcml_latch_1]
+    list [refusal {odcml::rails::load_ma [dict replace $latch stack [dict replace [dict get $latch stack] tails 0]]}] \
+        [refusal {odcml::rails::load_ma [dict replace $latch stack [dict replace [dict get $latch stack] tails two]]}]
+} -result {{odcml: rails: odcml_latch_1 has '0' tails in its stack, not a whole number of at least 1} {odcml: rails: odcml_latch_1 has 'two' tails in its stack, not a whole number of at least 1}}
+
 test row-no-bias {a row with no bias cell fails} -body {
     refusal {odcml::rails::row [lrange $descriptions 1 end] $widths}
 } -result {odcml: rails: the row needs the bias cell and at least one cell with logic}
@@ -88,12 +99,20 @@ test density-empty {no resistors fails} -body {
 } -result {odcml: rails: no resistors to judge}
 
 test shift-order {the larger VEE shift from the bias cell wins in either order} -body {
-    list [odcml::rails::vee_shift {a b c} $voltages] [odcml::rails::vee_shift {a c b} $voltages]
-} -result {{0.03 2} {0.03 1}}
+    list [odcml::rails::vee_shift {a} {b c} $voltages] [odcml::rails::vee_shift {a} {c b} $voltages]
+} -result {{0.03 1} {0.03 0}}
 
 test shift-alone {a row of the bias cell alone fails} -body {
-    refusal {odcml::rails::vee_shift {a} $voltages}
+    refusal {odcml::rails::vee_shift {a} {} $voltages}
 } -result {odcml: rails: the row has no cell beside the bias cell}
+
+test shift-several {with two bias cells the shift is taken from the mean of their VEE, in either order} -body {
+    list [odcml::rails::vee_shift {a c} {b d} $voltages] [odcml::rails::vee_shift {c a} {d b} $voltages]
+} -result {{0.015 1} {0.015 0}}
+
+test shift-no-bias {no bias cell to take the shift from fails} -body {
+    refusal {odcml::rails::vee_shift {} {b c} $voltages}
+} -result {odcml: rails: no bias cell to take the VEE shift from}
 
 # Hand figure: eight cells of 5 um, each drawing 1 mA into the VEE rail,
 # between straps at 0 and 40 um. The via stacks are made near ideal here,
@@ -196,6 +215,40 @@ test block-no-width {a cell with no LEF width fails} -body {
     refusal {odcml::rails::block_network [odcml::block::read_def $small] [dict create odcml_buf_1 14.4] tt}
 } -result {odcml: rails: no width for odcml_bias_1 (bias_1)}
 
+# A block of two bias cells and a buffer: the buffer's shift is taken from
+# the mean of the bias cells' VEE, whichever of them sits higher
+
+set pair [file join [tcltest::temporaryDirectory] odcml_pair.def]
+file copy -force [def_variant {{COMPONENTS 2 ;} "COMPONENTS 3 ;\n    - bias_2 odcml_bias_1 + FIXED ( 19200 4800 ) N ;"}] $pair
+set pair_descriptions [dict create odcml_buf_1 [odcml::describe odcml_buf_1] odcml_bias_1 [odcml::describe odcml_bias_1]]
+
+proc pair_shift {first second buffer} {
+    global pair pair_descriptions small_widths
+    set def [odcml::block::read_def $pair]
+    set network [odcml::rails::block_network $def $small_widths tt]
+    set voltages [dict create [dict get $network nodes bias_1 VEE] $first [dict get $network nodes bias_2 VEE] $second \
+        [dict get $network nodes buf_1_0 VEE] $buffer]
+    lassign [odcml::rails::block_shift $def $pair_descriptions $network $voltages] shift label count
+    list [format %.4f $shift] $label $count
+}
+
+test block-shift-pair {the shift from two bias cells is the same in either order} -body {
+    list [pair_shift 0.001 0.003 0.005] [pair_shift 0.003 0.001 0.005]
+} -result {{0.0030 buf_1_0 2} {0.0030 buf_1_0 2}}
+
+test block-shift-no-bias {a block with no bias cell fails} -body {
+    set def [odcml::block::read_def $pair]
+    set network [odcml::rails::block_network $def $small_widths tt]
+    set descriptions [dict create odcml_buf_1 [odcml::describe odcml_buf_1] odcml_bias_1 [odcml::describe odcml_buf_1]]
+    refusal {odcml::rails::block_shift $def $descriptions $network {}}
+} -result {odcml: rails: the block holds no bias cell}
+
+test block-shift-unknown {a block cell with no description fails} -body {
+    set def [odcml::block::read_def $pair]
+    set network [odcml::rails::block_network $def $small_widths tt]
+    refusal {odcml::rails::block_shift $def [dict create odcml_buf_1 [odcml::describe odcml_buf_1]] $network {}}
+} -result {odcml: rails: the block places odcml_bias_1, which has no description}
+
 # The worse of the row and the block, in either order
 
 test worst-of-order {the larger figure wins in either order} -body {
@@ -243,5 +296,5 @@ test hand-block {the VEE rise at the cell is the series-parallel figure within 2
     list [format %.3f [expr {$hand * 1000}]] [expr {abs($simulated - $hand) / $hand < 0.02}]
 } -result {1.017 1}
 
-file delete -force [file join [tcltest::temporaryDirectory] odcml_variant.def]
+file delete -force [file join [tcltest::temporaryDirectory] odcml_variant.def] $pair
 cleanupTests

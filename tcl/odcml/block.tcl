@@ -45,10 +45,32 @@ proc odcml::block::instance_name {cell copy} {
     return "${base}_$copy"
 }
 
+# A cell's input pairs with its clock pairs last, so that the first is the
+# one that takes the chain
+proc odcml::block::input_pairs {description} {
+    set data {}
+    set clocks {}
+    foreach pair [pairs $description input] {
+        if {[clock_pair $description $pair]} {
+            lappend clocks $pair
+        } else {
+            lappend data $pair
+        }
+    }
+    concat $data $clocks
+}
+
 # The input level of a cell's first pair
 proc odcml::block::input_level {description} {
-    set pair [lindex [pairs $description input] 0]
+    set pair [lindex [input_pairs $description] 0]
     dict get $description pins [lindex $pair 0] level
+}
+
+# Whether both pins of a pair are marked clock
+proc odcml::block::clock_pair {description pair} {
+    set pins [dict get $description pins]
+    set marked [lmap pin $pair {expr {[dict exists $pins $pin clock] && [dict get $pins $pin clock]}}]
+    expr {$marked eq {1 1}}
 }
 
 # The block's netlist from a list of cell descriptions. The cells with logic,
@@ -56,15 +78,14 @@ proc odcml::block::input_level {description} {
 # output level is its input level, so a ZGL driver's line goes to a receiver
 # and an ECL buffer's input comes from another ECL buffer. The first chain
 # runs from the ports a/a_n to y/y_n, the next from a2/a2_n to y2/y2_n, and
-# so on, each starting at an L1 input where one is left. A second input or
-# output pair of a cell gets ports of its own, and every pin of a cell with
-# no logic goes to a port. Supply and bias pins are left to the block's
-# global connections.
-proc odcml::block::netlist {descriptions {copies ""}} {
+# so on, each starting at an L1 input where one is left. Every clock pair
+# goes to the ports clk/clk_n, another second input or output pair of a
+# cell gets ports of its own, and every pin of a cell with no logic goes to
+# a port. The bias cell is placed as often as the load of the cells with
+# logic needs. Supply and bias pins are left to the block's global
+# connections.
+proc odcml::block::netlist {descriptions {copies 1}} {
     variable name
-    if {$copies eq ""} {
-        set copies [copies $descriptions]
-    }
     if {![llength $descriptions]} {
         error "odcml: block: no cells"
     }
@@ -85,9 +106,19 @@ proc odcml::block::netlist {descriptions {copies ""}} {
             lappend waiting [list $description [instance_name [dict get $description name] $copy]]
         }
     }
+    set bias_count 0
     foreach description $descriptions {
-        if {![odcml::characterise::logic $description]} {
-            lappend loose $description
+        if {[dict get $description topology] eq "bias_cell"} {
+            set bias_count [bias_cells $descriptions $copies]
+        }
+    }
+    foreach description $descriptions {
+        if {[odcml::characterise::logic $description]} {
+            continue
+        }
+        set count [expr {[dict get $description topology] eq "bias_cell" ? $bias_count : 1}]
+        for {set copy 0} {$copy < $count} {incr copy} {
+            lappend loose [list $description [instance_name [dict get $description name] $copy]]
         }
     }
 
@@ -116,9 +147,15 @@ proc odcml::block::netlist {descriptions {copies ""}} {
         lassign [lindex $waiting $position] description instance
         set waiting [lreplace $waiting $position $position]
         set connections {}
-        foreach pair [pairs $description input] position [odcml::characterise::range [llength [pairs $description input]]] {
+        set inputs_of [input_pairs $description]
+        foreach pair $inputs_of position [odcml::characterise::range [llength $inputs_of]] {
             if {$position == 0} {
                 set nets $current
+            } elseif {[clock_pair $description $pair]} {
+                set nets {clk clk_n}
+                if {"clk" ni $inputs} {
+                    lappend inputs {*}$nets
+                }
             } else {
                 set nets [lmap pin $pair {string tolower "${instance}_$pin"}]
                 lappend inputs {*}$nets
@@ -148,9 +185,9 @@ proc odcml::block::netlist {descriptions {copies ""}} {
         close_chain $chain $current wires outputs instances
     }
 
-    foreach description $loose {
+    foreach entry $loose {
+        lassign $entry description instance
         set cell [dict get $description name]
-        set instance [instance_name $cell ""]
         set connections {}
         foreach pin [loose_pins $description] {
             set net [string tolower "${instance}_$pin"]
@@ -186,30 +223,34 @@ proc odcml::block::close_chain {chain current wires_name outputs_name instances_
     lset instances end 2 [lmap connection [lindex $instances end 2] {string map $map $connection}]
 }
 
-# As many copies of the cells with logic as one bias cell's rated load takes
-# (odcml::rails::load_ma counts each cell's current sources in 1 mA tails)
-proc odcml::block::copies {descriptions} {
-    set rated ""
+# The bias cells that the block's VB net needs: the current sources of its
+# cells with logic, copies times over (odcml::rails::load_ma counts them in
+# 1 mA tails), over one bias cell's rated load, rounded up
+proc odcml::block::bias_cells {descriptions {copies 1}} {
+    set rated {}
     set load 0.0
     foreach description $descriptions {
         if {[dict get $description topology] eq "bias_cell"} {
-            set rated [dict get $description rated_tails]
+            if {![dict exists $description rated_tails]} {
+                error "odcml: block: [dict get $description name] states no rated load"
+            }
+            lappend rated [dict get $description rated_tails]
         } elseif {[odcml::characterise::logic $description]} {
-            set load [expr {$load + [odcml::rails::load_ma $description]}]
+            set load [expr {$load + $copies * [odcml::rails::load_ma $description]}]
         }
     }
-    if {$rated eq "" || $load == 0} {
-        return 1
+    if {[llength $rated] != 1} {
+        error "odcml: block: the block takes one kind of bias cell, the list has [llength $rated]"
     }
-    set count [expr {int(floor($rated / $load + 1e-9))}]
-    if {$count < 1} {
-        error [format "odcml: block: one copy of the cells loads the bias cell with %.1f tails, over its rated %d" $load $rated]
+    set rated [lindex $rated 0]
+    if {![string is integer -strict $rated] || $rated < 1} {
+        error "odcml: block: a rated load of '$rated' is not a whole number of tails"
     }
-    return $count
+    expr {max(1, int(ceil($load / $rated - 1e-9)))}
 }
 
 # Write the netlist of the named cells; every name must have a description
-proc odcml::block::write {names path {copies ""}} {
+proc odcml::block::write {names path {copies 1}} {
     set descriptions [lmap cell $names {odcml::describe $cell}]
     set text [netlist $descriptions $copies]
     file mkdir [file dirname $path]
@@ -310,4 +351,34 @@ proc odcml::block::read_def {path} {
     dict set result wires $wires
     dict set result placed $placed
     return $result
+}
+
+# Emitters of one HBT model in a block netlist: the instances' cells from
+# their descriptions, Nx emitters for each device. The kit's deck holds
+# npn13G2V to 800 emitters a chip (rule npn13G2V.cR, recommended).
+proc odcml::block::emitters {text model} {
+    set total 0
+    set found 0
+    foreach {- cell} [regexp -all -inline -line {^\s*(odcml_\w+)\s+\S+\s*\(} $text] {
+        if {[catch {odcml::describe $cell} description]} {
+            error "odcml: block: instance of $cell, which has no description"
+        }
+        foreach device [dict get $description devices] {
+            if {[dict get $device model] eq $model} {
+                incr total [dict get $device parameters Nx]
+            }
+        }
+        incr found
+    }
+    if {!$found} {
+        error "odcml: block: the netlist has no instance of an odcml cell"
+    }
+    return $total
+}
+
+proc odcml::block::emitter_check {count limit} {
+    if {$count > $limit} {
+        error "odcml: block: $count npn13G2V emitters, over the $limit a chip may hold"
+    }
+    return $count
 }

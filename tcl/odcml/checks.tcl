@@ -332,3 +332,27 @@ proc odcml::check::headroom {name description} {
     }
     return $figures
 }
+
+# A follower current in mA: the follower is an npn13G2 of Nx 1 and its
+# pull-down an npn13G2v. The pull-down's rating is tested first, because
+# ICMAX of Nx 1 would otherwise hide it.
+proc odcml::check::follower_current {name key value} {
+    variable icmax_per_nx
+    variable tail_length
+    variable tail_current_per_um
+    variable tail_nx_max
+    variable slack
+    if {![is_number $value] || $value <= 0} {
+        fail $name "parameter $key = '$value' must be a positive number of mA"
+    }
+    set current [expr {$value * 1e-3}]
+    if {[tail_nx $current] > $tail_nx_max} {
+        fail $name [format "parameter %s = %g mA is over the %g mA an npn13G2v pull-down carries (Nx %d, %g mA per Nx per um of El at El %g um)" \
+            $key $value [expr {$tail_current_per_um * 1e3 * $tail_length * $tail_nx_max}] $tail_nx_max \
+            [expr {$tail_current_per_um * 1e3}] $tail_length]
+    }
+    if {$current > $icmax_per_nx + $slack * 1e-3} {
+        fail $name [format "parameter %s = %g mA is over the specification's ICMAX of %g mA per Nx (the follower is Nx 1)" \
+            $key $value [expr {$icmax_per_nx * 1e3}]]
+    }
+}

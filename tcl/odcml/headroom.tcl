@@ -8,6 +8,11 @@ namespace eval odcml::headroom {
     variable cycles 10
     variable load_ff 10
 
+    # The clocked cells' own clock at L1. Its period is one and a half data
+    # periods, so while the chain toggles D changes in both clock phases and
+    # the value stored at each clock edge alternates.
+    variable clock_period 150e-12
+
     # Figures and the quantity and device model each is taken over
     variable figures {
         vce_max_npn13g2_mv {quantity vce model npn13G2}
@@ -22,6 +27,9 @@ namespace eval odcml::headroom {
 # chain where its input level is the chain's; a ZGL driver reaches its
 # receiver through the line's series resistance at its rated value, and an
 # L2 input is made from L1 by two emitter followers of the bench's own.
+# A clocked cell hangs off the chain: its D comes from the chain's data
+# where it joins, its clock from the bench's clock, its outputs carry the
+# chain's end load, and the chain goes on from the same node.
 # Returns {instance description connections} for every cell, where a bench
 # part has no description and its SPICE lines as connections.
 proc odcml::headroom::instances {descriptions} {
@@ -94,8 +102,19 @@ proc odcml::headroom::instances {descriptions} {
         }
 
         set pins [dict get $description pins]
-        set arcs [odcml::characterise::arcs $description]
         set instance "xc$index"
+
+        # A clocked cell is a branch and leaves the chain where it was
+        if {[clocked $description]} {
+            if {$level ne $wanted} {
+                error "odcml: headroom: $name takes D at $wanted, and the chain is at $level"
+            }
+            lassign [branch $description $input $index] connections loads
+            lappend instances [list $instance $description $connections] [list "cload$index" "" $loads]
+            continue
+        }
+
+        set arcs [odcml::characterise::arcs $description]
         set connections {}
         foreach port [dict get $description ports] {
             set pin [dict get $pins $port]
@@ -131,11 +150,109 @@ proc odcml::headroom::instances {descriptions} {
 }
 
 proc odcml::headroom::input_level {description} {
-    set input [dict get [lindex [odcml::characterise::arcs $description] 0] input]
+    if {[clocked $description]} {
+        set input [dict get [clocked_pins $description] data]
+    } else {
+        set input [dict get [lindex [odcml::characterise::arcs $description] 0] input]
+    }
     dict get $description pins $input level
 }
 
-# Every HBT of the chain with the bench's node of each terminal
+proc odcml::headroom::clocked {description} {
+    dict exists $description storage
+}
+
+# The pins of a clocked cell by their part: the data pin that its storage
+# names and its pair, the clock pin it names and its pair (both marked
+# clock), and the outputs of IQ and IQN. Returns {data data_n clock clock_n
+# output output_n} as a dict of port names.
+proc odcml::headroom::clocked_pins {description} {
+    set name [dict get $description name]
+    set pins [dict get $description pins]
+    set storage [dict get $description storage]
+    if {![dict exists $storage kind]} {
+        error "odcml: headroom: $name: its storage has no kind"
+    }
+    switch -- [dict get $storage kind] {
+        latch {set keys {data_in enable}}
+        ff {set keys {next_state clocked_on}}
+        default {error "odcml: headroom: $name: storage of kind '[dict get $storage kind]' is neither latch nor ff"}
+    }
+    set result {}
+    foreach key $keys part {data clock} {
+        if {![dict exists $storage $key]} {
+            error "odcml: headroom: $name: its storage has no $key"
+        }
+        set port [dict get $storage $key]
+        if {![dict exists $pins $port] || [dict get $pins $port direction] ne "input"} {
+            error "odcml: headroom: $name: the storage's $key '$port' is not an input pin"
+        }
+        if {![dict exists $pins $port pair]} {
+            error "odcml: headroom: $name: $port has no partner"
+        }
+        set partner [dict get $pins $port pair]
+        if {![dict exists $pins $partner]} {
+            error "odcml: headroom: $name: $port is paired with '$partner', which is no pin"
+        }
+        set marked [lmap pin [list $port $partner] {
+            expr {[dict exists $pins $pin clock] && [dict get $pins $pin clock]}
+        }]
+        if {$part eq "clock" && $marked ne {1 1}} {
+            error "odcml: headroom: $name: the clock pair $port and $partner is not marked clock"
+        }
+        if {$part eq "data" && $marked ne {0 0}} {
+            error "odcml: headroom: $name: the data pair $port and $partner is marked clock"
+        }
+        dict set result $part $port
+        dict set result ${part}_n $partner
+    }
+    foreach function {IQ IQN} part {output output_n} {
+        set found [lmap port [dict get $description ports] {
+            if {![dict exists $pins $port function] || [dict get $pins $port function] ne $function} continue
+            set port
+        }]
+        if {[llength $found] != 1} {
+            error "odcml: headroom: $name: [llength $found] outputs of function $function, not one"
+        }
+        dict set result $part [lindex $found 0]
+    }
+    return $result
+}
+
+# A clocked cell's connections on the chain's data and the bench's clock,
+# and the load lines of its outputs: {connections loads}
+proc odcml::headroom::branch {description input index} {
+    variable load_ff
+    set nodes {}
+    dict for {part port} [clocked_pins $description] {
+        switch -- $part {
+            data {dict set nodes $port [lindex $input 0]}
+            data_n {dict set nodes $port [lindex $input 1]}
+            clock {dict set nodes $port clk}
+            clock_n {dict set nodes $port clk_n}
+        }
+    }
+    set connections {}
+    set loads {}
+    foreach port [dict get $description ports] {
+        set pin [dict get $description pins $port]
+        if {[dict exists $pin use]} {
+            lappend connections [dict get {bias vb power vcc ground 0} [dict get $pin use]]
+        } elseif {[dict exists $nodes $port]} {
+            lappend connections [dict get $nodes $port]
+        } else {
+            set node "[string tolower $port]$index"
+            lappend connections $node
+            if {[dict get $pin direction] eq "output"} {
+                lappend loads "cload_$node $node 0 ${load_ff}f"
+            }
+        }
+    }
+    list $connections $loads
+}
+
+# Every HBT of the chain: {name model cell c b e path}, with the bench's node
+# of each terminal and the device's path in the extracted netlist
 proc odcml::headroom::devices {instances} {
     set devices {}
     foreach entry $instances {
@@ -159,10 +276,26 @@ proc odcml::headroom::devices {instances} {
                     lappend nodes "$instance.[string tolower $net]"
                 }
             }
-            lappend devices [list "$instance.[dict get $device name]" $model [dict get $description name] {*}$nodes]
+            lappend devices [list "$instance.[dict get $device name]" $model [dict get $description name] {*}$nodes \
+                "$instance.[extracted_name $device]"]
         }
     }
     return $devices
+}
+
+# A device's instance name in the extracted netlist. A core's device Q7 of
+# xmaster, named xmaster_Q7 in the description, is xmaster_XQ7 there, as the
+# extraction joins the core's instance and the device's own SPICE name.
+proc odcml::headroom::extracted_name {device} {
+    set name [dict get $device name]
+    if {[dict exists $device instance]} {
+        set core [dict get $device instance]
+        if {![string match "${core}_*" $name]} {
+            error "odcml: headroom: device $name does not carry the name of its core $core"
+        }
+        return [string tolower "${core}_x[string range $name [string length $core]+1 end]"]
+    }
+    string tolower "x$name"
 }
 
 proc odcml::headroom::stimulus {low high} {
@@ -182,6 +315,16 @@ proc odcml::headroom::stimulus {low high} {
     join [lmap {time value} $points {format "%g %s" $time $value}] " "
 }
 
+# The clock of the clocked cells, CLK high at the start so that a latch is
+# transparent at the operating point: ngspice pulse arguments from the
+# first level to the second
+proc odcml::headroom::clock {first second} {
+    variable clock_period
+    variable edge
+    format "pulse(%s %s %g %g %g %g %g)" $first $second [expr {$clock_period / 2.0 - $edge}] $edge $edge \
+        [expr {$clock_period / 2.0 - $edge}] $clock_period
+}
+
 proc odcml::headroom::stop_time {} {
     variable hold
     variable period
@@ -197,6 +340,7 @@ proc odcml::headroom::deck {descriptions} {
         "va a0 0 pwl([stimulus {{vdd-0.3}} {{vdd}}])" \
         "van a0_n 0 pwl([stimulus {{vdd}} {{vdd-0.3}}])"]
     set outputs {}
+    set stored {}
     foreach entry $instances {
         lassign $entry instance description connections
         if {$description eq ""} {
@@ -204,7 +348,13 @@ proc odcml::headroom::deck {descriptions} {
             continue
         }
         lappend lines "$instance [join $connections] [dict get $description name]"
-        if {$instance ne "xbias"} {
+        if {[clocked $description]} {
+            set parts [clocked_pins $description]
+            foreach part {output output_n} level {{vdd-0.3} {vdd}} {
+                set position [lsearch -exact [dict get $description ports] [dict get $parts $part]]
+                lappend stored "v([lindex $connections $position])=\{$level\}"
+            }
+        } elseif {$instance ne "xbias"} {
             set outputs [lmap port [dict get $description ports] node $connections {
                 if {[dict get $description pins $port direction] ne "output"} continue
                 set node
@@ -215,6 +365,15 @@ proc odcml::headroom::deck {descriptions} {
     # The last cell drives a fixed load
     foreach node $outputs {
         lappend lines "cload_$node $node 0 ${load_ff}f"
+    }
+
+    # The clock, and the clocked cells' outputs at the data's first value
+    # (low) for the operating point. A cross-coupled pair also has a
+    # balanced solution, and without the hint ngspice's operating point did
+    # not converge at tt, 2.66 V and 125 C.
+    if {[llength $stored]} {
+        lappend lines "vclk clk 0 [clock {{vdd}} {{vdd-0.3}}]" "vclk_n clk_n 0 [clock {{vdd-0.3}} {{vdd}}]" \
+            ".nodeset [join $stored]"
     }
 
     lappend lines ".control" "set num_threads=1" [format "tran 1p %g 0 2p" [stop_time]]
@@ -303,8 +462,8 @@ proc odcml::headroom::heating_lines {descriptions} {
     set lines {}
     set index 0
     foreach device [devices [instances $descriptions]] {
-        lassign $device name model cell
-        set thermal [regsub {\.([^.]+)$} [string tolower $name] {.x\1}].t
+        lassign $device name model cell c b e path
+        set thermal $path.t
         incr index
         lappend lines "let rise$index = vecmax(v($thermal))" \
             "echo \"heating $name $model $cell rise \$&rise$index\""

@@ -515,7 +515,10 @@ proc odcml::layout::repair_lef_text {text pins source} {
                     if {[lindex $words end] ne ";" || [llength $words] < 3} {
                         error "odcml: $where: garbled $first statement in PIN $pin"
                     }
-                    if {$use ne "bias" || $first eq "SHAPE"} {
+
+                    # Magic counts an npn13G2's base poly as gate area, and
+                    # the library has no MOS gate, so no pin keeps one.
+                    if {($use ne "bias" || $first eq "SHAPE") && $first ne "ANTENNAGATEAREA"} {
                         lappend header $line
                     }
                 } elseif {$words eq "PORT"} {

@@ -32,7 +32,8 @@ proc odcml::liberty::lef_area {path} {
     expr {$width * $height}
 }
 
-# results: cell -> tables from odcml::characterise::tables, at one corner
+# results: cell -> figures from odcml::characterise::tables, clocked_tables
+# or passive_tables, at one corner
 proc odcml::liberty::write {path library corner_name results lef_pattern {kind ""}} {
     set corner [odcml::characterise::corner $corner_name]
     set vdd [dict get $corner vdd]
@@ -84,12 +85,22 @@ proc odcml::liberty::write {path library corner_name results lef_pattern {kind "
         "    index_1 ([index $slews 1e-3]);" \
         "    index_2 ([index $loads 1]);" \
         "  \}"]
+    foreach cell [dict values $results] {
+        if {[dict exists $cell clocked]} {
+            lappend lines {*}[clocked_templates]
+            break
+        }
+    }
 
     foreach name [lsort [dict keys $results]] {
         set cell [dict get $results $name]
         set area [lef_area [string map [list {{cell}} $name] $lef_pattern]]
         if {[dict exists $cell logic] && ![dict get $cell logic]} {
             lappend lines {*}[passive_cell $name $area $cell]
+            continue
+        }
+        if {[dict exists $cell clocked]} {
+            lappend lines {*}[clocked_cell $name $area $cell]
             continue
         }
         set leakage [dict get $cell leakage]
@@ -180,9 +191,162 @@ proc odcml::liberty::passive_cell {name area cell} {
     return $lines
 }
 
-# One entry of a delay table in a Liberty file that this writer made, in ns.
-# Anything that is not found or not a number is an error.
-proc odcml::liberty::read_delay {path cell pin related table slew_index load_index} {
+# Templates of the clocked cells' grids and of their setup and hold tables
+proc odcml::liberty::clocked_templates {} {
+    set slews $odcml::characterise::clocked_slews_ps
+    set loads $odcml::characterise::clocked_loads_ff
+    set constraints $odcml::characterise::constraint_slews_ps
+    list \
+        "  lu_table_template (clocked_delay_template) \{" \
+        "    variable_1 : input_net_transition;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 ([index $slews 1e-3]);" \
+        "    index_2 ([index $loads 1]);" \
+        "  \}" \
+        "  power_lut_template (clocked_energy_template) \{" \
+        "    variable_1 : input_transition_time;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 ([index $slews 1e-3]);" \
+        "    index_2 ([index $loads 1]);" \
+        "  \}" \
+        "  lu_table_template (constraint_template) \{" \
+        "    variable_1 : constrained_pin_transition;" \
+        "    variable_2 : related_pin_transition;" \
+        "    index_1 ([index $constraints 1e-3]);" \
+        "    index_2 ([index $constraints 1e-3]);" \
+        "  \}"
+}
+
+# A latch or flip-flop: static power per state of clock and data, setup
+# and hold under the data pin, the storage group, and the outputs with their
+# arcs and the energy of the clock edges
+proc odcml::liberty::clocked_cell {name area cell} {
+    set storage [dict get $cell storage]
+    set clock [dict get $storage clock]
+    set data [dict get $storage data]
+    set closing [dict get $storage closing]
+    set leakage [dict get $cell leakage]
+    set total 0.0
+    dict for {when value} $leakage {
+        set total [expr {$total + $value}]
+    }
+    set lines [list "  cell ($name) \{" \
+        "    area : [number $area];" \
+        "    cell_leakage_power : [number [expr {$total / [dict size $leakage]}]];"]
+    dict for {when value} $leakage {
+        lappend lines "    leakage_power () \{" \
+            "      when : \"$when\";" \
+            "      value : [number $value];" \
+            "    \}"
+    }
+
+    set capacitance [dict get $cell capacitance]
+    foreach pin [list $data [dict get $storage data_complement] $clock [dict get $storage clock_complement]] {
+        lappend lines "    pin ($pin) \{" \
+            "      direction : input;"
+        if {$pin eq $clock} {
+            lappend lines "      clock : true;"
+        }
+        lappend lines "      capacitance : [number [dict get $capacitance $pin]];"
+        if {$pin eq $data} {
+            foreach kind {setup hold} {
+                lappend lines "      timing () \{" \
+                    "        related_pin : \"$clock\";" \
+                    "        timing_type : ${kind}_[dict get {rise rising fall falling} $closing];"
+                foreach edge {rise fall} {
+                    lappend lines "        ${edge}_constraint (constraint_template) \{" \
+                        "          [values [dict get $cell constraints $kind $edge] {            }]" \
+                        "        \}"
+                }
+                lappend lines "      \}"
+            }
+        }
+        lappend lines "    \}"
+    }
+
+    set variables {}
+    foreach {output polarity} [dict get $storage outputs] {
+        lappend variables [expr {$polarity ? "IQ" : "IQN"}]
+    }
+    if {[lsort $variables] ne {IQ IQN}} {
+        error "odcml: $name: a clocked cell needs one output of IQ and one of IQN"
+    }
+    if {[dict get $storage kind] eq "latch"} {
+        lappend lines "    latch (IQ, IQN) \{" \
+            "      enable : \"$clock\";" \
+            "      data_in : \"$data\";" \
+            "    \}"
+    } else {
+        lappend lines "    ff (IQ, IQN) \{" \
+            "      clocked_on : \"$clock\";" \
+            "      next_state : \"$data\";" \
+            "    \}"
+    }
+
+    foreach {output polarity} [dict get $storage outputs] {
+        lappend lines "    pin ($output) \{" \
+            "      direction : output;" \
+            "      function : \"[expr {$polarity ? "IQ" : "IQN"}]\";"
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc output] ne $output} {
+                continue
+            }
+            lappend lines "      timing () \{" \
+                "        related_pin : \"[dict get $arc related]\";"
+            if {[dict get $arc sense] ne ""} {
+                lappend lines "        timing_sense : [dict get $arc sense];"
+            }
+            lappend lines "        timing_type : [dict get $arc type];"
+            foreach table {cell_rise rise_transition cell_fall fall_transition} {
+                lappend lines "        $table (clocked_delay_template) \{" \
+                    "          [values [dict get $arc $table] {            }]" \
+                    "        \}"
+            }
+            lappend lines "      \}"
+        }
+        set power [dict get $cell power $output]
+        lappend lines "      internal_power () \{" \
+            "        related_pin : \"[dict get $power related]\";"
+        foreach table {rise_power fall_power} {
+            lappend lines "        $table (clocked_energy_template) \{" \
+                "          [values [dict get $power $table] {            }]" \
+                "        \}"
+        }
+        lappend lines "      \}" "    \}"
+    }
+    lappend lines "  \}"
+    return $lines
+}
+
+# The groups `head (...) {...}` directly in text, each as its whole text
+proc odcml::liberty::groups {text head} {
+    set found {}
+    set start 0
+    while {[regexp -indices -start $start "(?:^|\\s)$head \\(\[^)\]*\\) \\\{" $text match]} {
+        lassign $match first open
+        set depth 0
+        for {set at $open} {$at < [string length $text]} {incr at} {
+            set character [string index $text $at]
+            if {$character eq "\{"} {
+                incr depth
+            } elseif {$character eq "\}" && ![incr depth -1]} {
+                break
+            }
+        }
+        if {$depth} {
+            error "odcml: a $head group has no closing brace"
+        }
+        lappend found [string range $text $first $at]
+        set start [expr {$at + 1}]
+    }
+    return $found
+}
+
+# One entry of a table in a Liberty file that this writer made, in ns: a
+# delay table at a slew row and load column, or with timing_type a
+# constraint table at a data slew row and clock slew column. Anything that
+# is not found or not a number is an error.
+proc odcml::liberty::read_delay {path cell pin related table slew_index load_index {timing_type ""}} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -195,11 +359,19 @@ proc odcml::liberty::read_delay {path cell pin related table slew_index load_ind
     if {$pin_body eq ""} {
         error "odcml: $path: cell $cell has no pin $pin"
     }
-    if {![regexp "related_pin : \"$related\";" $pin_body]} {
-        error "odcml: $path: $cell/$pin has no arc from $related"
+    set timing [lmap group [groups $pin_body timing] {
+        if {![regexp "related_pin : \"$related\";" $group]} continue
+        if {$timing_type ne "" && ![regexp "timing_type : $timing_type;" $group]} continue
+        set group
+    }]
+    if {![llength $timing]} {
+        error "odcml: $path: $cell/$pin has no [string trim "$timing_type arc"] from $related"
+    }
+    if {[llength $timing] > 1} {
+        error "odcml: $path: $cell/$pin has [llength $timing] arcs from $related; name the timing type"
     }
     set pattern [string cat $table { \(\w+\) \{\s*values \(([^)]*)\);}]
-    if {![regexp $pattern $pin_body -> rows]} {
+    if {![regexp $pattern [lindex $timing 0] -> rows]} {
         error "odcml: $path: $cell/$pin has no $table table"
     }
     set rows [regexp -all -inline {"[^"]*"} $rows]

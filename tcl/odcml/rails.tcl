@@ -64,10 +64,18 @@ proc odcml::rails::row {descriptions widths} {
 }
 
 # A cell's load on the bias cell in 1 mA tails: every npn13G2V current
-# source of its stack, followers and keep-alives in pairs
+# source of its stack, a tail for each of its cores, followers and
+# keep-alives in pairs
 proc odcml::rails::load_ma {description} {
     set stack [dict get $description stack]
-    set total [dict get $stack tail_a]
+    set cores 1
+    if {[dict exists $stack tails]} {
+        set cores [dict get $stack tails]
+        if {![string is integer -strict $cores] || $cores < 1} {
+            error "odcml: rails: [dict get $description name] has '$cores' tails in its stack, not a whole number of at least 1"
+        }
+    }
+    set total [expr {$cores * [dict get $stack tail_a]}]
     foreach key {follower_a keepalive_a} {
         if {[dict exists $stack $key]} {
             set total [expr {$total + 2 * [dict get $stack $key]}]
@@ -278,10 +286,12 @@ proc odcml::rails::run {header netlists names corner lef_pattern folder} {
         lappend resistors {*}[dict get [bias_network $cells $corner $row] resistors]
     }
     lassign [density $resistors $voltages] share what current
-    lassign [vee_shift [dict get [network vee $cells $corner] cell_nodes] $voltages] shift index
+    set vee_nodes [dict get [network vee $cells $corner] cell_nodes]
+    lassign [vee_shift [lrange $vee_nodes 0 0] [lrange $vee_nodes 1 end] $voltages] shift index
+    set cell [lindex $cells [expr {$index + 1}]]
     dict create vee_shift_mv [expr {$shift * 1000}] density_share $share \
         density_at $what density_current_ma [expr {$current * 1000}] \
-        vee_shift_at "[lindex $cells $index 0] at [format %.2f [lindex $cells $index 1]] um" \
+        vee_shift_at "[lindex $cell 0] at [format %.2f [lindex $cell 1]] um" \
         length_um [expr {[lindex $cells end 1] + [lindex $cells end 2]}] cells [llength $cells]
 }
 
@@ -321,15 +331,25 @@ proc odcml::rails::density {resistors voltages} {
     return $worst
 }
 
-# Largest VEE difference between the bias cell (first) and any other cell
-# of the row: {volts index}
-proc odcml::rails::vee_shift {cell_nodes voltages} {
-    set reference [dict get $voltages [lindex $cell_nodes 0]]
+# Largest VEE difference between the bias cells and any other cell: {volts
+# index}, the index into cell_nodes. Alike bias cells in parallel set VB
+# near the mean of what each would set alone (a 1 mV step between two of
+# them moves VB 0.5 mV at tt), so the shift is taken from the mean of their
+# VEE.
+proc odcml::rails::vee_shift {references cell_nodes voltages} {
+    if {![llength $references]} {
+        error "odcml: rails: no bias cell to take the VEE shift from"
+    }
+    set reference 0.0
+    foreach node $references {
+        set reference [expr {$reference + [dict get $voltages $node]}]
+    }
+    set reference [expr {$reference / [llength $references]}]
     set worst {}
-    foreach node [lrange $cell_nodes 1 end] index [odcml::characterise::range [expr {[llength $cell_nodes] - 1}]] {
+    foreach node $cell_nodes index [odcml::characterise::range [llength $cell_nodes]] {
         set shift [expr {abs([dict get $voltages $node] - $reference)}]
         if {$worst eq "" || $shift > [lindex $worst 0]} {
-            set worst [list $shift [expr {$index + 1}]]
+            set worst [list $shift $index]
         }
     }
     if {$worst eq ""} {
@@ -602,27 +622,35 @@ proc odcml::rails::run_block {header netlists def_path corner lef_pattern folder
     set log [odcml::benches::simulate $folder rails_block [block_deck $header $netlists $descriptions $def $network]]
     set voltages [parse $log [network_nodes $network]]
 
-    # The bias cell first, then every cell with a tail
+    lassign [density [dict get $network resistors] $voltages] share what current
+    lassign [block_shift $def $descriptions $network $voltages] shift label bias
+    dict create vee_shift_mv [expr {$shift * 1000}] density_share $share \
+        density_at $what density_current_ma [expr {$current * 1000}] \
+        vee_shift_at $label cells [dict size [dict get $def components]] bias_cells $bias
+}
+
+# The largest VEE shift of a routed block's cells from its bias cells:
+# {volts instance bias_cells}
+proc odcml::rails::block_shift {def descriptions network voltages} {
     set bias {}
     set others {}
     dict for {label placement} [dict get $def components] {
-        set topology [dict get $descriptions [lindex $placement 0] topology]
-        if {$topology eq "bias_cell"} {
+        set master [lindex $placement 0]
+        if {![dict exists $descriptions $master]} {
+            error "odcml: rails: the block places $master, which has no description"
+        }
+        if {[dict get $descriptions $master topology] eq "bias_cell"} {
             lappend bias $label
         } else {
             lappend others $label
         }
     }
-    if {[llength $bias] != 1} {
-        error "odcml: rails: the block holds [llength $bias] bias cells, not one"
+    if {![llength $bias]} {
+        error "odcml: rails: the block holds no bias cell"
     }
-    set labels [concat $bias $others]
-    set vee_nodes [lmap label $labels {dict get $network nodes $label VEE}]
-    lassign [density [dict get $network resistors] $voltages] share what current
-    lassign [vee_shift $vee_nodes $voltages] shift index
-    dict create vee_shift_mv [expr {$shift * 1000}] density_share $share \
-        density_at $what density_current_ma [expr {$current * 1000}] \
-        vee_shift_at [lindex $labels $index] cells [llength $labels]
+    set references [lmap label $bias {dict get $network nodes $label VEE}]
+    lassign [vee_shift $references [lmap label $others {dict get $network nodes $label VEE}] $voltages] shift index
+    list $shift [lindex $others $index] [llength $bias]
 }
 
 # The larger of a figure over several runs: {value name}

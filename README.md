@@ -5,8 +5,8 @@ and data buffers, latches and dividers that run far above what CMOS rows reach. 
 cell is described once in Tcl (`cells/NAME.tcl`: npn13G2 Nx, tail current, rppd or
 rsil load and swing), and from that description we write the xschem schematic and its
 netlist, the Magic layout with its LEF, the Liberty timing views at tt and ss from our
-own ngspice runs on the extracted netlists, and the Verilog model. Long wires will use Ha
-and Brewer's transimpedance-transconductance logic (ZGL).
+own ngspice runs on the extracted netlists, and the Verilog model. Long wires use Ha and
+Brewer's transimpedance-transconductance logic (ZGL).
 
 The library runs from one supply, VCC = 2.8 V +/- 5 % (2.66 to 2.94 V), with VEE = 0 V
 on the substrate. Logic pins are at CML levels, high at VCC and low at VCC - 0.3 V.
@@ -26,6 +26,8 @@ device's headroom, doc/line_study.rst compares the ZGL pair with ECL on the pape
 | odcml_eclbuf_2 | ECL line driver, cascoded Nx = 2 pair, 2 mA tail, 1.6 mA followers | layout, LVS and DRC clean; Liberty of its own at tt and ss |
 | odcml_zgldrv_1 | ZGL driver, L1 in, 2 mA steered onto the line | layout, LVS and DRC clean; logic at tt and ss; Liberty without a timing arc |
 | odcml_zglrcv_1 | ZGL receiver, common-base Nx = 2 pair on a 2 mA line, rsil loads | layout, LVS and DRC clean; Liberty at tt and ss |
+| odcml_latch_1 | CML D-latch, transparent while CLK is high, 1 mA core, 0.5 mA clock followers | layout, LVS and DRC clean; Liberty with setup and hold at tt and ss |
+| odcml_dff_1 | master-slave flip-flop on the rising CLK edge, two latch cores on one pair of clock followers | layout, LVS and DRC clean; Liberty with setup and hold at tt and ss |
 | odcml_bias_1 | VB reference for 24 tails of 1 mA, VB decoupling, 64 ohm line termination | layout, LVS and DRC clean; bias bench at tt and ss |
 
 All of them sit in the routed block (`block/`). Every other cell of the library is still on the open list, `signoff/pending`.
