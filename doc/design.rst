@@ -842,8 +842,8 @@ tail's current with the solved reference current (1.000 mA, bench 1.009 mA).
 
 A block whose load passes one rating takes several bias cells on its VB net, so the
 bench also holds two bias cells on one VB net with twice the rated load, each on a
-supply of its own, beside a bare bias cell with no load. The extracted netlists (before
-the latch and the flip-flop were committed, ``signoff sim``) give:
+supply of its own, beside a bare bias cell with no load. The extracted netlists give
+(``signoff run`` at commit b98f30e):
 
 ===================== ============ ============ ==================================
 figure                tt           ss           meaning
@@ -1240,6 +1240,16 @@ vee_shift_mv      3.21 mV      5.28 mV      2.88 mV      5.68 mV      7.5 mV
 density_share     1.390        1.363        0.984        0.895        1.0
 ================= ============ ============ ============ ============ =====================
 
+With the latch and the flip-flop (``signoff run`` at commit b98f30e) the row holds 11
+cells over 402.24 um and the block 9 cells:
+
+================= ============ ============ ============ ============ =====================
+figure            row, tt      row, ss      block, tt    block, ss    limit (specification)
+================= ============ ============ ============ ============ =====================
+vee_shift_mv      4.02 mV      5.42 mV      4.59 mV      7.44 mV      7.5 mV
+density_share     1.762        1.604        1.357        1.222        1.0
+================= ============ ============ ============ ============ =====================
+
 The row's density is over its limit, and the row rail_density is on the open list. The
 row puts each cell's whole supply current into the rail at the cell's centre, and its
 two rows hold the same cells at the same x, so each odcml_zgldrv_1 puts 6 mA into one
@@ -1256,7 +1266,7 @@ With the buffers alone (at commit 10e8c08) the row gave 1.80 and 2.70 mV and a
 density of 0.891 at a VEE via stack (0.71 mA through two cuts rated 0.4 mA each), and
 the block 2.56 and 5.30 mV. An earlier block of four copies of every cell loaded its
 one bias cell with 46 tails against its rated 24 and gave 9.1 mV at ss, which is why
-the block now takes as many copies as the bias cell's rating allows.
+the block now takes as many bias cells as its load needs.
 
 The bench first ran with 1.8 um straps, whose TopVia1 arrays have three cuts on a
 rail. One VCC crossing then carried 4.3 mA, 1.44 mA per cut against the 1.4 mA
@@ -1345,54 +1355,61 @@ single vias between the cells, so they do not carry a tail current as DC; the ce
 own Z wiring does. This is part of the open row wire_density. signoff does not check
 the block's antennas, timing or density.
 
-With the latch and the flip-flop, our own run of ``block/block.tcl`` (before the two
-cells were committed, outside ``build/``) made a block of 256.32 x 77.64 um with 9 cells
-and one bias cell, and the router left no violation. A block of two copies took two
-bias cells, at 21.12 and 261.12 um in the bottom row, and routed as cleanly at 502.56 x
-77.64 um. The rails bench on the first block gave a VEE shift of 4.59 mV at tt and
-7.44 mV at ss at eclbuf_2_0, 0.06 mV under the limit, and 7.93 mV at ss on the second.
+With the latch and the flip-flop (``make test`` and ``signoff run`` at commit b98f30e)
+the block is 256.32 x 77.64 um with 9 cells and one bias cell, the router leaves no
+violation, and signoff's routed check passes DRC and matches 117 devices in LVS. Their
+load brings the library to 21.8 tails, under one bias cell's 24. A block of two copies,
+run outside ``build/``, took two bias cells, at 21.12 and 261.12 um in the bottom row,
+and routed as cleanly at 502.56 x 77.64 um. The rails bench on the block of one copy
+gives a VEE shift of 4.59 mV at tt and 7.44 mV at ss at eclbuf_2_0, only 0.06 mV under
+the limit, and gave 7.93 mV at ss on the block of two copies, over it. The margin
+depends on where the placer puts the line-driving ECL buffer against the bias cell, so
+a block that grows needs more feed points on its straps or a bias cell nearer that
+buffer.
 
 CI
 --
 
 ``.ci/run`` installs its Debian packages, checks that the machine's EDA tools and the
 PDK are there, runs ``make test`` and prints ``signoff/pending``. Each stage prints its
-wall time. The stages of ``.ci/run`` on a fresh clone of commit eae260f (seven cells
-and the line benches), measured on 2 cores (``taskset -c 0,1``):
+wall time. The stages of ``.ci/run`` on a fresh clone of commit b98f30e (nine cells,
+the line benches and the clocked cells' setup and hold), measured on 2 cores
+(``taskset -c 0,1``), beside those of commit eae260f (seven cells):
 
-================ ====== ==================
-stage            time   budget on 2 cores
-================ ====== ==================
-install          4 s
-devices          8 s
-layout           1 s
-schematic        0 s
-extract          5 s
-build, in all    18 s   5 min
-characterise     309 s  15 min
-verilog, tables  1 s
-routed block     52 s   5 min
-eyes             61 s
-unit tests       34 s
-headroom         9 s
-signoff run      272 s  30 min
-whole run        757 s  60 min
-================ ====== ==================
+================ ========= ========= ==================
+stage            b98f30e   eae260f   budget on 2 cores
+================ ========= ========= ==================
+install          6 s       4 s
+devices          9 s       8 s
+layout           2 s       1 s
+schematic        1 s       0 s
+extract          5 s       5 s
+build, in all    23 s      18 s      5 min
+characterise     853 s     309 s     20 min
+verilog, tables  2 s       1 s
+routed block     89 s      52 s      5 min
+eyes             64 s      61 s
+unit tests       56 s      34 s
+headroom         21 s      9 s
+signoff run      511 s     272 s     25 min
+whole run        1619 s    757 s     60 min
+================ ========= ========= ==================
 
-signoff's spec check, with the four line benches (two pairs at two rates) at both
-corners, took 270 s of its run. The eyes stage is our own run of line_zgl and line_ecl
-at tt. With the three buffers and the bias cell alone (commit 10e8c08) the whole run
-took 112 s, characterisation 30 s, and with six cells (commit 9d7738c) 505 s.
+Of signoff's 511 s, the spec check took 432 s, arcs 342 s, logic 243 s, abutment 173 s,
+drc 151 s and the two faults 77 s; the checks run side by side on the two cores. The
+eyes stage is our own run of line_zgl and line_ecl at tt. With the three buffers and
+the bias cell alone (commit 10e8c08) the whole run took 112 s, characterisation 30 s,
+and with six cells (commit 9d7738c) 505 s.
 
-Characterisation grew with the grid (50 points per deck instead of 32) and with the
-cells: fourteen decks (six cells with logic and the bias cell, two corners) took 309 s
-on 2 cores, about 44 s of one core per deck. The twelve cells of the requirements with
-the ECL line driver make 24 decks of cells with logic, about 9 min on 2 cores, and the
-latch and flip-flop add setup and hold tables. If each 3 x 3 table is found by
-bisection in about 10 transients of 9 instances (about 4 s each with the bias cells),
-the 16 tables of both cells at both corners take about 11 min of one core, or under 6
-min on 2 cores. That gives about 15 min in all, at the plan's limit. One bias cell
-shared by all the instances of a deck would save a good part of it, at the cost of a
-heavier load on VB than in signoff's own runs, which was not tried. The routed block
-took 52 s here and 46 s on 8 cores (``make test`` at fcb7d0c), so it gains little from
-more cores.
+Characterisation is now set by the clocked cells. Each takes a chain of eleven decks at
+each corner (the timing grid and ten steps of the setup and hold search), run one after
+the other, and the flip-flop's chains take 255 to 315 s of one core each, two thirds of
+it in its operating point. The chains start first, ss before tt, and the single decks of
+the other cells fill the second core around them. The review's estimate of 18 min for
+six clocked decks on 2 cores came out at 14.2 min with two clocked cells. One bias cell
+shared by every instance of a deck ran about 30 % faster, but it moved the latch's CLK
+to Q by up to 0.91 ps, so every instance keeps its own (see Latch and flip-flop under
+Characterisation and Liberty). The divider, AND2, XOR2 and MUX2 will add one more chain
+and three single decks per corner, which we estimate at about 6 min more on 2 cores at
+today's rate, inside the 20 min. The routed block took 89 s here and 72 s on 8 cores
+(``make`` at b98f30e), so it gains little from more cores.

@@ -3,12 +3,11 @@ Design review
 
 The first table carries the findings of the "Design review of the odcml plan", which
 was made before any design work and changed the plan before the first cell was drawn.
-The second holds the cases of "Cases from a second review of the plan", which were
-found by reading the plan and the specification. Their figures were recomputed here
-from the plan's numbers, and none of them was simulated, because every part they
-concern except the slice template is not built yet. Each row says how this project
-covers the case. "Not run yet" means that the part or bench that covers it does not
-exist, and its row is in ``signoff/pending``.
+The second holds the cases of a second review, found by reading the plan and the
+specification, with figures recomputed from the plan's numbers. The later tables hold
+the reviews of the ZGL pair and of the clocked cells, each made before that part was
+built. Each row says how this project covers the case. "Not run yet" means that the
+part or bench that covers it does not exist, and its row is in ``signoff/pending``.
 
 First review
 ------------
@@ -16,10 +15,14 @@ First review
 == ================================================ ======== ====================================================== ======================================================
 #  failing case                                     severity fix                                                    covered by
 == ================================================ ======== ====================================================== ======================================================
-1  Two-level tail at 2.375 V, 0 C, slow model:      high     VCC raised to 2.8 V +/- 5 % with npn13G2V tails. The    tests/checks.test (run; a two-level stack is refused
-   Vbc 0.514 V static and 0.63 V at the clock                generator evaluates every stack at the slow model and   until its check exists). headroom bench, signoff rows
-   crossing, over 0.5 V                                      0 C before any layout exists                            at tt and ss (run at 675c513 on the buffers and the
-                                                                                                                     bias cell; two-level cells not built yet)
+1  Two-level tail at 2.375 V, 0 C, slow model: Vbc  high     VCC raised to 2.8 V +/- 5 % with npn13G2V tails. The   tests/latch.test (run): the two-level check's worst
+   0.514 V static and 0.63 V at the clock crossing,          generator evaluates every stack at the slow model and  tail Vbc, at the clock crossing at the slow model,
+   over 0.5 V                                                0 C before any layout exists                           2.66 V and 0 C, is 0.190 V against 0.195 V from an
+                                                                                                                    ngspice operating point, and a swing 1 mV past the
+                                                                                                                    upper pairs' Vbc edge is refused. headroom bench with
+                                                                                                                    the latch and flip-flop clocked (signoff run at
+                                                                                                                    b98f30e): their tails' Vbc at most 169 mV, the
+                                                                                                                    library's largest Vbc 469 mV
 2  ECL buffer with its input at L2: the off input   high     No npn13G2 has its base at L2 and its collector at     tests/ecl_buffer.test (run): the generator's worst Vce
    device has Vce = 1.75 V at 25 C, over 1.6 V;              VCC or L1. The ECL input pair is cascoded and the      of the off input device is 1.236 V, and ngspice agrees
    the same in the AND2's B_N branch                         AND2's B_N branch gets a dummy upper device            at the fast model in an operating point. The headroom
@@ -158,27 +161,30 @@ review stated without a severity.
 == ================================================ ======== ====================================================== ======================================================
 #  failing case                                     severity fix                                                    covered by
 == ================================================ ======== ====================================================== ======================================================
-C1 One copy of every row cell loads the block's     high     The block places as many bias cells on its VB net as    tests/block.test (run): the count at a load just over
-   single bias cell past its rated 24 tails, so              its load needs, and the bias bench shows bias cells in  one rating, at it, and with unequal loads in both
-   the block's copy count comes out 0 and make               parallel holding VB and sharing the load                orders. With the latch and flip-flop the library's
-   stops                                                                                                             load is 21.8 tails, so today's block takes one bias
-                                                                                                                     cell; blocks of two copies took two. Bias bench
-                                                                                                                     (own rows vb_parallel_shift, load_share_a and _b):
-                                                                                                                     RUN_BIAS
-C2 A clocked deck runs 2.7 to 2.9 times a buffer's, medium   Characterisation budget of 20 min and signoff run of   the stage times printed by .ci/run on 2 cores, in the
-   so six clocked decks bring characterisation to            25 min, measured on 2 cores; the clocked cells keep a   design document's CI table: RUN_CI
-   about 18 min on 2 cores                                   small grid with points only where a table bends; one
-                                                             bias cell per deck was tried and not kept
-C3 The plan's 80 GHz divider figure had an ideal    low      The divider's maximum rate is stated from the extracted div2 bench at tt and ss: not run yet, the divider is
-   L2 clock; with the clock followers a schematic            divider bench at ss                                     not built (pending rows div2_errors and div2_swing)
+C1 One copy of every row cell loads the block's     high     The block places as many bias cells on its VB net as   tests/block.test (run): the count at a load just over
+   single bias cell past its rated 24 tails, so the          its load needs, and the bias bench shows bias cells in one rating, at it, and with unequal loads in both
+   block's copy count comes out 0 and make stops             parallel holding VB and sharing the load               orders. The latch and flip-flop bring the library's
+                                                                                                                    load to 21.8 tails, so the block takes one bias cell;
+                                                                                                                    blocks of two copies took two and routed cleanly. Bias
+                                                                                                                    bench, own rows vb_parallel_shift and load_share_a and
+                                                                                                                    _b (signoff run at b98f30e): two bias cells at 48
+                                                                                                                    tails give VB within 1 uV of one at 24, each supplying
+                                                                                                                    50 % of the base current, at tt and ss
+C2 A clocked deck runs 2.7 to 2.9 times a buffer's, medium   Characterisation budget of 20 min and signoff run of   .ci/run on a fresh clone of b98f30e on 2 cores (run):
+   so six clocked decks bring characterisation to            25 min, measured on 2 cores; the clocked cells keep a  characterisation 853 s with the latch and flip-flop,
+   about 18 min on 2 cores                                   small grid with points added only where a table bends; signoff run 511 s, whole run 1619 s; budget table in
+                                                             one bias cell per deck was tried and not kept          the design document
+C3 The plan's 80 GHz divider figure had an ideal L2 low      The divider's maximum rate is stated from the          div2 bench at tt and ss: not run yet, the divider is
+   clock; with the clock followers a schematic               extracted divider bench at ss                          not built (pending rows div2_errors and div2_swing)
    divider failed at 50 GHz at ss
-H1 The specification's fault (D and D_N swapped in  hazard   Two faults: the specification's in the netlist names   signoff faults: RUN_FAULTS
-   one latch's subcircuit line) leaves the                   lvs; a second makes the same swap in the generator so
+H1 The specification's fault, D and D_N swapped in  hazard   Two faults: the specification's in the netlist names   signoff faults (signoff run at b98f30e): both caught,
+   one latch's subcircuit line, leaves the                   lvs; a second makes the same swap in the generator so  latch_d_swap by lvs and latch_d_swap_source by logic
    extraction unchanged, so logic passes; it shows           that every view follows it, names logic, and its build
    at the ports as Q and Q_N swapped                         remakes only what logic reads
-H2 A CML latch's D to Q delay shrinks as D nears    hazard   Setup and hold are the last offset at which the right   signoff arcs on the latch and flip-flop at tt and ss:
-   the edge, and the hold glitch sits within 2 to            value is stored and held, found by bisection; the       RUN_ARCS. tests/clocked.test compares the ss hold and
-   9 % of the 50 % that signoff disturbs with                search runs ss first                                    the tt setup with a scan of its own
-H3 signoff's start state does not reach the div2    hazard   The div2 deck sets its own initial state with .ic       div2 bench: not run yet, the divider is not built
+H2 A CML latch's D to Q delay shrinks as D nears    hazard   Setup and hold are the last offset at which the right  signoff arcs on the latch and flip-flop at tt and ss,
+   the edge, and the hold glitch sits within 2 to 9          value is stored and held, found by bisection; the      setup and hold included (signoff run at b98f30e):
+   % of the 50 % that signoff disturbs with                  chains run ss first                                    every item passes. tests/clocked.test compares the ss
+                                                                                                                    hold and the tt setup with a scan of its own
+H3 signoff's start state does not reach the div2    hazard   The div2 deck sets its own initial state with .ic      div2 bench: not run yet, the divider is not built
    deck
 == ================================================ ======== ====================================================== ======================================================

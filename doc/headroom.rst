@@ -65,8 +65,8 @@ at tt, 2.94 V). The buffers alone gave 1057, 2000, 396 and -440 mV at commit 675
 The stretch row at -40 C (``vbc_cold_stretch``, printed and not gating) gave 394 mV
 at tt and 377 mV at ss, both at 2.94 V, on the driver's pair.
 
-With the latch and the flip-flop on the chain, ``signoff sim`` on the extracted
-netlists (before the two cells were committed) gives:
+With the latch and the flip-flop on the chain, signoff's headroom rows on the
+extracted netlists give (``signoff run`` at commit b98f30e):
 
 ============================ ======== ============ ================= ================================
 figure                       limit    tt           ss                worst set by
@@ -165,5 +165,8 @@ the rppd that sets the currents (see Resistor corners in the design document). I
 figures hold DC states only, so they come out under the bench's, which takes the
 largest value while the chain toggles: the ECL buffer's off input device 1.236 V
 against 1.577 V from the bench at ss, its cascode's Vbc 0.385 V against 0.474 V, and
-the ZGL driver's pair 0.366 V against 0.428 V in our own run above. The bench is the
-judge; the check refuses stacks before any layout exists.
+the ZGL driver's pair 0.366 V against 0.428 V in our own run above. The clocked cells
+show the same: the check gives their clock pairs a Vbc of 0.048 V against 0.188 V on the
+bench and their upper pairs 0.385 V against 0.409 V, because the clock devices' bases
+and collectors move apart while the clock switches. The bench is the judge; the check
+refuses stacks before any layout exists.

@@ -477,15 +477,15 @@ proc odcml::layout::latch_core {description instance plan inputs outputs} {
     set feed [expr {max([lindex $load_low 2] - [lindex $load_low 0] + 0.04, $metal1) / 2.0}]
     set load_y [expr {$upper_y + $p_y2 + 0.35 - $l_y1}]
     lassign $output_run run_y1 run_y2
-    foreach {centre bottom} [list $middle $q1y1 \
-            [expr {([lindex [moved $collector {*}[dict get $at Q2]] 0] + [lindex [moved $collector {*}[dict get $at Q2]] 2]) / 2.0}] $q1y1] {
+    lassign [moved $collector {*}[dict get $at Q2]] q2x1 q2y1 q2x2 q2y2
+    set q_load [expr {($q2x1 + $q2x2) / 2.0}]
+    foreach centre [list $middle $q_load] {
         set load_x [expr {$centre - ([lindex $load_low 0] + [lindex $load_low 2]) / 2.0}]
         place $load $load_x $load_y
         lassign [moved $load_low $load_x $load_y] lx1 ly1 lx2 ly2
         lassign [moved $load_high $load_x $load_y] hx1 hy1 hx2 hy2
-        rect metal1 [expr {$centre - $feed}] $bottom [expr {$centre + $feed}] $ly2
+        rect metal1 [expr {$centre - $feed}] $q1y1 [expr {$centre + $feed}] $ly2
         rect metal1 [expr {$centre - $feed}] $hy1 [expr {$centre + $feed}] [expr {$height - 1.0}]
-        set q_load $centre
     }
     lassign [moved $collector {*}[dict get $at Q4]] q4x1 q4y1 q4x2 q4y2
     set q4 [expr {($q4x1 + $q4x2) / 2.0}]
