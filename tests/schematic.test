@@ -117,6 +117,33 @@ foreach cell {odcml_buf_1 odcml_buf_2} {
     } -result {1 1 1}
 }
 
+test schematic-core-files "the flip-flop writes its core's schematic and symbol beside its own" -body {
+    lmap path [odcml::schematic::write odcml_dff_1 $directory] {file tail $path}
+} -result {odcml_dff_1.sch odcml_dff_1.sym odcml_dff_1_core.sch odcml_dff_1_core.sym}
+
+test schematic-core-netlist "the flip-flop's netlist has one subcircuit line per latch and the core's .subckt, with no machine path" -body {
+    set output [file join $directory odcml_dff_1.spice]
+    odcml::schematic::netlist odcml_dff_1 $directory $output
+    set text [read_text $output]
+    list [regexp -all -line {^x(master|slave) .* odcml_dff_1_core$} $text] \
+        [regexp -all -line {^\.subckt odcml_dff_1_core D D_N CK CK_N Q Q_N VB VCC VEE$} $text] \
+        [regexp -all {sym_path|sch_path} $text]
+} -result {2 1 0}
+
+test schematic-core-devices "the cell's schematic draws only its own devices beside the instances" -body {
+    set text [read_text [file join $directory odcml_dff_1.sch]]
+    list [regexp -all {\nC \{sg13g2_pr/} $text] [regexp -all {\nC \{odcml_dff_1_core\.sym\}} $text]
+} -result {6 2}
+
+test schematic-core-nets "an instance whose nets miss a pin of the core is refused" -body {
+    set description [odcml::describe odcml_dff_1]
+    set instances [dict get $description instances]
+    lset instances 0 [dict remove [lindex $instances 0] nets]
+    lset instances 0 [dict merge [lindex $instances 0] [dict create nets {D D}]]
+    dict set description instances $instances
+    odcml::schematic::emit $description [file join $directory core_nets]
+} -returnCodes error -match glob -result {odcml: odcml_dff_1: xmaster: nets D do not match the pins * of odcml_dff_1_core}
+
 test schematic-nokit "a model without a kit symbol is refused" -body {
     set description [odcml::describe odcml_buf_1]
     dict set description devices [lmap device [dict get $description devices] {

@@ -78,7 +78,15 @@ proc odcml::topology::flatten {instance core connections} {
     return $devices
 }
 
-proc odcml::topology::clocked_cell {name topology parameters instances pins storage} {
+proc odcml::topology::clocked_cell {name topology parameters instances storage} {
+    set pins {
+        D {direction input level L1 pair D_N}
+        D_N {direction input level L1 pair D}
+        CLK {direction input level L1 pair CLK_N clock 1}
+        CLK_N {direction input level L1 pair CLK clock 1}
+        Q {direction output level L1 pair Q_N function IQ}
+        Q_N {direction output level L1 pair Q function IQN}
+    }
     set core [latch_core ${name}_core $parameters]
     set devices [clock_followers $parameters]
     foreach {instance connections} $instances {
@@ -108,14 +116,8 @@ proc odcml::topology::clocked_cell {name topology parameters instances pins stor
 proc odcml::topology::latch {name parameters} {
     set supplies {VB VB VCC VCC VEE VEE}
     clocked_cell $name latch $parameters [list \
-        xcore [dict create D D D_N D_N CK CK CK_N CK_N Q Q Q_N Q_N {*}$supplies]] {
-        D {direction input level L1 pair D_N}
-        D_N {direction input level L1 pair D}
-        CLK {direction input level L1 pair CLK_N clock 1}
-        CLK_N {direction input level L1 pair CLK clock 1}
-        Q {direction output level L1 pair Q_N function IQ}
-        Q_N {direction output level L1 pair Q function IQN}
-    } {kind latch enable CLK data_in D}
+        xcore [dict create D D D_N D_N CK CK CK_N CK_N Q Q Q_N Q_N {*}$supplies]] \
+        {kind latch enable CLK data_in D}
 }
 
 # The master is transparent while CLK is low, so its clock pair takes the
@@ -124,14 +126,8 @@ proc odcml::topology::flip_flop {name parameters} {
     set supplies {VB VB VCC VCC VEE VEE}
     clocked_cell $name flip_flop $parameters [list \
         xmaster [dict create D D D_N D_N CK CK_N CK_N CK Q M Q_N M_N {*}$supplies] \
-        xslave [dict create D M D_N M_N CK CK CK_N CK_N Q Q Q_N Q_N {*}$supplies]] {
-        D {direction input level L1 pair D_N}
-        D_N {direction input level L1 pair D}
-        CLK {direction input level L1 pair CLK_N clock 1}
-        CLK_N {direction input level L1 pair CLK clock 1}
-        Q {direction output level L1 pair Q_N function IQ}
-        Q_N {direction output level L1 pair Q function IQN}
-    } {kind ff clocked_on CLK next_state D}
+        xslave [dict create D M D_N M_N CK CK CK_N CK_N Q Q Q_N Q_N {*}$supplies]] \
+        {kind ff clocked_on CLK next_state D}
 }
 
 # Parameters
