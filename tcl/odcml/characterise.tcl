@@ -1121,6 +1121,27 @@ proc odcml::characterise::toggles {low high start times ramp} {
     return "pwl([join [lmap value $values {format %g $value}]])"
 }
 
+# The sources of a complementary input pair of a role (clock or data) at
+# one instance, starting at the given level of the true pin
+proc odcml::characterise::pair_sources {storage role instance low high start times ramp} {
+    set true [node [dict get $storage $role] $instance]
+    set complement [node [dict get $storage ${role}_complement] $instance]
+    list "v$true $true 0 [toggles $low $high $start $times $ramp]" \
+        "v$complement $complement 0 [toggles $low $high [expr {!$start}] $times $ramp]"
+}
+
+# The outputs' loads at one instance, and their .ic at the stored state
+proc odcml::characterise::stored_outputs {storage instance load state low high} {
+    set lines {}
+    set initial {}
+    foreach {output polarity} [dict get $storage outputs] {
+        set out [node $output $instance]
+        lappend lines "c$out $out 0 ${load}f"
+        lappend initial "v($out)=[expr {$polarity == $state ? $high : $low}]"
+    }
+    lappend lines ".ic [join $initial]"
+}
+
 # One deck holds the clocked cell's grid: at each point both inputs take
 # their turns through the events, with the point's slew, and the outputs
 # carry the point's load. It gives every delay, slew, energy, pin charge and
@@ -1162,23 +1183,14 @@ proc odcml::characterise::clocked_deck {description netlist corner_name} {
                     lappend times [expr {($index + 1) * $event_spacing}]
                 }
             }
-            set true [node [dict get $storage $role] $point]
-            set complement [node [dict get $storage ${role}_complement] $point]
-            lappend lines "v$true $true 0 [toggles $low $high [dict get $start $role] $times $ramp]" \
-                "v$complement $complement 0 [toggles $low $high [expr {![dict get $start $role]}] $times $ramp]"
+            lappend lines {*}[pair_sources $storage $role $point $low $high [dict get $start $role] $times $ramp]
         }
         lappend lines [point_instance $ports $point]
 
         # The outputs start from the stored value through .ic. The
         # flip-flop's slave holds at the start, and with a .nodeset alone the
         # operating point at ss settled in the other state.
-        set initial {}
-        foreach {output polarity} [dict get $storage outputs] {
-            set out [node $output $point]
-            lappend lines "c$out $out 0 ${load}f"
-            lappend initial "v($out)=[expr {$polarity == $state ? $high : $low}]"
-        }
-        lappend lines ".ic [join $initial]"
+        lappend lines {*}[stored_outputs $storage $point $load $state $low $high]
 
         foreach event $events index [range [llength $events]] {
             set at [expr {($index + 1) * $event_spacing}]
@@ -1626,24 +1638,17 @@ proc odcml::characterise::search_deck {description netlist corner_name instances
             $edge $data_slew $clock_slew $delay] "v$supply $supply 0 $vdd"
         foreach role {clock data} start [list $clock_start $old] at [list $clock_at $data_at] \
                 ramp [list $clock_ramp $data_ramp] {
-            set true [node [dict get $storage $role] $instance]
-            set complement [node [dict get $storage ${role}_complement] $instance]
-            set times [list [expr {$at - $ramp / 2}]]
-            lappend lines "v$true $true 0 [toggles $low $high $start $times $ramp]" \
-                "v$complement $complement 0 [toggles $low $high [expr {!$start}] $times $ramp]"
+            lappend lines {*}[pair_sources $storage $role $instance $low $high $start [list [expr {$at - $ramp / 2}]] $ramp]
         }
         lappend lines [point_instance $ports $instance]
-        set initial {}
+        lappend lines {*}[stored_outputs $storage $instance $search_load_ff $old $low $high]
         foreach {output polarity} [dict get $storage outputs] {
             set out [node $output $instance]
-            lappend lines "c$out $out 0 ${search_load_ff}f"
-            lappend initial "v($out)=[expr {$polarity == $old ? $high : $low}]"
             set name [string tolower $output]
             lappend measures \
                 [format "window_%s_min_%s min v(%s) from=%g to=%g" $name $instance $out $check_at $stop] \
                 [format "window_%s_max_%s max v(%s) from=%g to=%g" $name $instance $out $check_at $stop]
         }
-        lappend lines ".ic [join $initial]"
 
         # meas takes no v(a,b), so the stored value Q - Q_N is a vector of
         # its own
