@@ -80,62 +80,81 @@ make_tracks
 make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 
-# Cells that draw TopMetal1 (the bias cells' MIM) are placed between two
-# strap groups, so no VCC or VB strap crosses them
-proc draws_top_metal {master} {
+# Cells with a MIM draw TopMetal1 and Metal5 inside the row, so no strap may
+# cross that part of them: it is placed between two strap groups. The span
+# is the x extent of those shapes off the rails, widened by half the
+# TopMetal1 space, as a cell edge would be.
+set rail_half 1.5
+set top_metal_space 1.64
+proc top_metal_span {master} {
+    global units row_height rail_half top_metal_space
+    set boxes {}
     foreach mterm [$master getMTerms] {
         foreach mpin [$mterm getMPins] {
-            foreach box [$mpin getGeometry] {
-                if {[[$box getTechLayer] getName] eq "TopMetal1"} {
-                    return 1
-                }
+            lappend boxes {*}[$mpin getGeometry]
+        }
+    }
+    lappend boxes {*}[$master getObstructions]
+    set span {}
+    foreach box $boxes {
+        set layer [[$box getTechLayer] getName]
+        set y1 [expr {[$box yMin] / double($units)}]
+        set y2 [expr {[$box yMax] / double($units)}]
+        set on_rail [expr {$y2 <= $rail_half + 1e-6 || $y1 >= $row_height - $rail_half - 1e-6}]
+        if {$layer eq "TopMetal1" || ($layer eq "Metal5" && !$on_rail)} {
+            set x1 [expr {[$box xMin] / double($units) - $top_metal_space / 2.0}]
+            set x2 [expr {[$box xMax] / double($units) + $top_metal_space / 2.0}]
+            if {$span eq ""} {
+                set span [list $x1 $x2]
+            } else {
+                set span [list [expr {min([lindex $span 0], $x1)}] [expr {max([lindex $span 1], $x2)}]]
             }
         }
     }
-    foreach box [$master getObstructions] {
-        if {[[$box getTechLayer] getName] eq "TopMetal1"} {
-            return 1
-        }
-    }
-    return 0
+    return $span
 }
 
 set tall {}
 set widest 0.0
 foreach inst [$block getInsts] {
-    set master [$inst getMaster]
-    if {[draws_top_metal $master]} {
-        lappend tall $inst
-        set widest [expr {max($widest, [$master getWidth] / double($units))}]
+    set span [top_metal_span [$inst getMaster]]
+    if {$span ne ""} {
+        lappend tall $inst $span
+        set widest [expr {max($widest, [lindex $span 1] - [lindex $span 0])}]
     }
 }
 
-# Every strap gap that the widest of them fits, column by column and in
-# each column row by row
+# Every strap gap that the widest span fits, column by column and in each
+# column row by row
 set group_width [expr {3 * $strap_width + 2 * $strap_spacing}]
 set gap_width [expr {$strap_pitch - $group_width - 2 * $strap_clearance}]
 set core_right [expr {$margin + $core_width}]
 set gaps {}
 for {set column 0} {1} {incr column} {
     set start [expr {$margin + $strap_offset - $strap_width / 2.0 + $group_width + $strap_clearance + $column * $strap_pitch}]
-    set x [expr {ceil(($start - $margin) / $site_width - 1e-9) * $site_width + $margin}]
-    if {$x + $widest > min($start + $gap_width, $core_right) + 1e-6} {
+    if {$start + $widest > min($start + $gap_width, $core_right) + 1e-6} {
         break
     }
     for {set row 0} {$row < $rows} {incr row} {
-        lappend gaps [list $x $row]
+        lappend gaps [list $start $row]
     }
 }
 
 # The cells are spread evenly over the gaps from the first one, so that a
-# single one keeps the first gap of the bottom row
-if {[llength $tall] > [llength $gaps]} {
-    error "odcml: block: [llength $tall] cells draw TopMetal1, and the core has [llength $gaps] strap gaps that fit [format %.2f $widest] um"
+# single one keeps the first gap of the bottom row. Each lands on the first
+# site that puts its span inside the gap.
+set count [expr {[llength $tall] / 2}]
+if {$count > [llength $gaps]} {
+    error "odcml: block: $count cells draw TopMetal1, and the core has [llength $gaps] strap gaps that fit [format %.2f $widest] um"
 }
-set count [llength $tall]
 for {set number 0} {$number < $count} {incr number} {
-    set inst [lindex $tall $number]
-    lassign [lindex $gaps [expr {$number * [llength $gaps] / $count}]] x row
+    lassign [lrange $tall [expr {2 * $number}] [expr {2 * $number + 1}]] inst span
+    lassign [lindex $gaps [expr {$number * [llength $gaps] / $count}]] start row
+    set x [expr {ceil(($start - [lindex $span 0] - $margin) / $site_width - 1e-9) * $site_width + $margin}]
+    set width [expr {[[$inst getMaster] getWidth] / double($units)}]
+    if {$x < $margin - 1e-6 || $x + $width > $core_right + 1e-6 || $x + [lindex $span 1] > $start + $gap_width + 1e-6} {
+        error "odcml: block: [$inst getName] does not fit a strap gap at [format %.2f $start] um in row $row"
+    }
     set y [expr {$margin + $row * $row_height}]
     set orientation [expr {$row % 2 ? "MX" : "R0"}]
     place_inst -name [$inst getName] -location [list $x $y] -orientation $orientation -status FIRM

@@ -3,7 +3,7 @@ module odcml_block (a, a_n, clk, clk_n, a2, a2_n, y, y_n, y2, y2_n, div2_1_0_q, 
   input a, a_n, clk, clk_n, a2, a2_n;
   output y, y_n, y2, y2_n, div2_1_0_q, div2_1_0_q_n;
   inout bias_1_0_t, bias_1_0_t_n, bias_1_1_t, bias_1_1_t_n;
-  wire n1, n1_n, n2, n2_n, n3, n3_n, n4, n4_n, n5, n5_n, n7, n7_n;
+  wire n1, n1_n, n2, n2_n, n3, n3_n, n4, n4_n, n5, n5_n, n7, n7_n, n8, n8_n;
   odcml_buf_1 buf_1_0 (.A(a), .A_N(a_n), .Y(n1), .Y_N(n1_n));
   odcml_buf_2 buf_2_0 (.A(n1), .A_N(n1_n), .Y(n2), .Y_N(n2_n));
   odcml_dff_1 dff_1_0 (.D(n2), .D_N(n2_n), .CLK(clk), .CLK_N(clk_n), .Q(n3), .Q_N(n3_n));
@@ -11,7 +11,8 @@ module odcml_block (a, a_n, clk, clk_n, a2, a2_n, y, y_n, y2, y2_n, div2_1_0_q, 
   odcml_zgldrv_1 zgldrv_1_0 (.A(n4), .A_N(n4_n), .Z(n5), .Z_N(n5_n));
   odcml_zglrcv_1 zglrcv_1_0 (.Z(n5), .Z_N(n5_n), .Y(y), .Y_N(y_n));
   odcml_eclbuf_1 eclbuf_1_0 (.A(a2), .A_N(a2_n), .Y(n7), .Y_N(n7_n));
-  odcml_eclbuf_2 eclbuf_2_0 (.A(n7), .A_N(n7_n), .Y(y2), .Y_N(y2_n));
+  odcml_eclbuf_2 eclbuf_2_0 (.A(n7), .A_N(n7_n), .Y(n8), .Y_N(n8_n));
+  odcml_eclbuf_3 eclbuf_3_0 (.A(n8), .A_N(n8_n), .Y(y2), .Y_N(y2_n));
   odcml_div2_1 div2_1_0 (.CLK(clk), .CLK_N(clk_n), .Q(div2_1_0_q), .Q_N(div2_1_0_q_n));
   odcml_bias_1 bias_1_0 (.T(bias_1_0_t), .T_N(bias_1_0_t_n));
   odcml_bias_1 bias_1_1 (.T(bias_1_1_t), .T_N(bias_1_1_t_n));

@@ -3,4 +3,5 @@ odcml::cell odcml_zglrcv_1 zgl_receiver {
     tail_ma 2.0
     load rsil
     swing 0.3
+    base_ff 500
 }

@@ -216,10 +216,12 @@ nothing is written when:
 - tail_ma is not positive, is above ICMAX (3.5 mA per Nx, process specification
   section 3.1), or needs an npn13G2V tail above Nx = 4 (0.5 mA per Nx per um of El, El = 2.5 um);
 - follower_ma (ECL buffer) fails the same limits as tail_ma, the npn13G2V limit being
-  that of its pull-downs, or its pull-downs' emitter resistor does not fit the cell height;
+  that of its pull-downs, or its pull-downs' emitter resistor does not fit the cell
+  height, or R6 (0.15 V over both followers' current) is too short to draw;
 - load is neither rppd nor rsil, or its resistor does not fit the cell height;
 - swing is below 0.15 V (the pair does not switch fully) or above 0.5 V (the on device's
-  Vbc equals the swing; in the ECL buffer the on cascode's);
+  Vbc equals the swing; in the ECL buffer the on cascode's Vbc is the swing less R6's
+  0.15 V, so its limit is 0.65 V);
 - any device of the stack breaks its headroom: Vbc at the slow model, 2.66 V and 0 C,
   Vce at the fast model, 2.94 V and 125 C, and reverse Vbe, taken as the worst over the
   whole range.
@@ -372,16 +374,17 @@ down between the rows and in to the two tracks beside the centre line, where A a
 point down. The tail's collector rises between the pair's base bars onto their Metal2
 emitter bar. The bases of Q3, Q4 and Q7 climb on Metal3 to the VB rail.
 
-Z and Z_N carry the full tail current, so their wiring is sized for 2 mA. Each
-collector bar is covered over its whole 3.7 um by Metal1, which reaches a via array of
-18 Via1 cuts. From there a Metal2 wire 1.0 um high runs to a Metal2 pin 1.0 um wide,
-centred on the track 0.72 um from the centre line, and the pin runs up to 20.68 um. The
-two pins are 0.44 um apart. The other paths are sized at their own currents:
+Z and Z_N carry the full tail current, so their wiring is sized for the highest tail
+current in the operating range, 2.80 mA (see The ZGL line). Each collector bar is
+covered over its whole 3.7 um by Metal1, which reaches a via array of 24 Via1 cuts.
+From there a Metal2 wire 1.45 um high runs to a Metal2 pin 1.45 um wide, centred on the
+track 1.2 um from the centre line, and the pin runs up to 20.68 um. The two pins are
+0.95 um apart. The other paths are sized at their own design currents:
 
 ==================================== =============================== ==========
 path                                 wiring                          cuts
 ==================================== =============================== ==========
-Z, Z_N (2 mA)                        3.7 um Metal1, 1.0 um Metal2    18 Via1
+Z, Z_N (2.80 mA at the highest)      3.7 um Metal1, 1.45 um Metal2   24 Via1
 tail riser onto the emitter bar      2.0 um Metal1                   12 Via1
 pull-down collector to follower      0.5 um Metal1, 0.5 um Metal2    2 Via1
 R1, R2 upper heads (0.5 mA)          Metal1 over the head's outside  2 Via1
@@ -414,61 +417,88 @@ ECL buffer
 odcml_eclbuf_1 takes its inputs at L2 and gives its outputs at L2, so it can drive
 and be driven by ECL lines and the lower pairs of two-level cells. Its pair would see
 two Vbe from base to collector if its collectors went to the loads directly, so each
-collector is cascoded by an npn13G2 with its base at VCC, and emitter followers bring
-the cascode collectors X and X_N down a Vbe to Y and Y_N:
+collector is cascoded by an npn13G2, and emitter followers bring the cascode
+collectors X and X_N down a Vbe to Y and Y_N. The cascode bases and the followers'
+collectors share one node, cascode_base, which R6 holds 0.15 V under VCC
+(``ecl_cascode_drop``) with the followers' steady current:
 
 ====== ========== ================================ =====================================
 device model      nets                             size
 ====== ========== ================================ =====================================
 Q1, Q2 npn13G2    C CA, CB; B A, A_N; E tail       Nx = nx (the pair)
-Q3, Q4 npn13G2    C X_N, X; B VCC; E CA, CB        Nx = nx (the cascodes)
-Q5, Q6 npn13G2    C VCC; B X, X_N; E Y, Y_N        Nx = nx (the followers)
+Q3, Q4 npn13G2    C X_N, X; B cascode_base;        Nx = nx (the cascodes)
+                  E CA, CB
+Q5, Q6 npn13G2    C cascode_base; B X, X_N;        Nx = nx (the followers)
+                  E Y, Y_N
 Q7, Q8 npn13G2V   C Y, Y_N; B VB; E to R3, R4      Nx for follower_ma, El 2.5 um
 Q9     npn13G2V   C tail; B VB; E to R5            Nx for tail_ma, El 2.5 um (the tail)
 R1, R2 load       VCC to X_N, X                    swing / tail_ma, 300 ohm in odcml_eclbuf_1
 R3, R4 rppd       pull-down emitters to VEE        V_Re / follower_ma, 150 ohm
 R5     rppd       tail emitter to VEE              V_Re / tail_ma, 150 ohm
+R6     rppd       VCC to cascode_base              0.15 V / (2 x follower_ma), 75 ohm
 ====== ========== ================================ =====================================
+
+The followers draw their pull-downs' current whichever way the cell switches, so R6
+carries a steady 2 x follower_ma and its drop follows the bias cell's reference like
+every swing. The drop comes off the on cascode's Vbc (the swing less 0.15 V) and off
+the pair's Vce, and the pair's Vbc rises from about zero to about the drop. The first
+ECL buffers had their cascode bases and follower collectors on VCC, which held the
+swing to 0.3 V: the headroom bench read 474 mV of Vbc on the on cascode at 0.3 V, so
+0.38 V would have passed 0.5 V. With R6 the parameter check lets a swing up to 0.65 V
+through, and R6 must be drawable, which holds the followers to 3.75 mA.
 
 odcml_eclbuf_1 runs nx 1, a 1 mA tail, 1 mA followers and a 0.3 V swing with rppd
 loads. Its VB pin carries the bases of three npn13G2V, so it loads the bias cell
 like three 1 mA tails.
 
 odcml_eclbuf_2 is the same circuit sized to drive the 3 mm line into its 64 ohm
-termination: nx 2, a 2 mA tail, 1.6 mA followers (pull-downs of Nx 2) and 150 ohm loads.
-It is 52.80 x 22.68 um. Its followers are held to 1.6 mA because their emitter pads take
-four Via1 cuts; 2.5 mA stopped the layout build, which refuses a via with too few cuts.
+termination: nx 2, a 2 mA tail, 1.6 mA followers (pull-downs of Nx 2) and a 0.38 V
+swing (190 ohm loads). It is 52.80 x 22.68 um. Its followers are held to 1.6 mA because
+their emitter pads take four Via1 cuts; 2.5 mA stopped the layout build, which refuses
+a via with too few cuts.
+
+odcml_eclbuf_3 is odcml_eclbuf_1 with a 0.38 V swing (380 ohm loads), the gate that
+takes a terminated line. The far end of the 3 mm line carries under 100 mV per wire,
+and a pair switches that only partly, so the receiving gate's output is a fraction of
+its own swing. With odcml_eclbuf_1 in that place the line bench read 163 mV at ss
+(see the Line study). Its outputs sit lower than L2 when low, which every ECL input of
+the library takes (see Headroom).
 
 Headroom
 ~~~~~~~~
 
-The generator's model drives the pair from an ECL buffer like itself, so A high is
-VCC less a follower's Vbe and A low a swing lower. The pair's common emitter sits a
-Vbe under A high and the on cascode's emitter a Vbe under VCC, so the on pair device
-has Vbc of about zero. The off cascode carries the off device's current, which is
-exp(swing / VT) smaller, so its emitter sits a swing over the on one's. As in the
-CML buffer every current, V_Re and the swing follow the bias cell's reference. The
-worst figures over the range:
+The generator's model drives the pair from an ECL buffer of the library, so A high is
+VCC less a follower's Vbe and A low the library's largest ECL swing lower (0.38 V, from
+odcml_eclbuf_2 and odcml_eclbuf_3), whatever the cell's own swing. The pair's common
+emitter sits a Vbe under A high and the on cascode's emitter a Vbe under
+cascode_base. The off cascode carries the off device's current, which is
+exp(input swing / VT) smaller, so its emitter sits the input swing over the on one's.
+As in the CML buffer every current, V_Re, the swing and R6's drop follow the bias
+cell's reference. The worst figures over the range, for the 0.3 V cell and for the
+0.38 V ones where they differ:
 
-========== ========= ============ ========= ============================
-device     quantity  worst        limit     where
-========== ========= ============ ========= ============================
-Q1, Q2     Vce       1.236 V      1.6 V     hbt_wcs, 2.94 V, 0 C
-Q1, Q2     Vbc       0.000 V      0.5 V     every condition
-Q3, Q4     Vce       0.653 V      1.6 V     hbt_wcs, 2.66 V, 0 C
-Q3, Q4     Vbc       0.385 V      0.5 V     hbt_bcs, 2.94 V, 125 C
-Q5, Q6     Vce       1.236 V      1.6 V     hbt_wcs, 2.94 V, 0 C
-Q7, Q8     Vce       1.951 V      2.2 V     hbt_bcs, 2.94 V, 125 C
-Q9 (tail)  Vce       1.154 V      2.2 V     hbt_bcs, 2.94 V, 125 C
-Q9 (tail)  Vbc       0.130 V      0.5 V     hbt_wcs, 2.66 V, 0 C
-========== ========= ============ ========= ============================
+========== ========= ====================== ========= ============================
+device     quantity  worst                  limit     where
+========== ========= ====================== ========= ============================
+Q1, Q2     Vce       1.162 V                1.6 V     hbt_wcs, 2.94 V, 0 C
+Q1, Q2     Vbc       0.192 V (0.206 V in    0.5 V     hbt_bcs, 2.94 V, 125 C
+                     odcml_eclbuf_2)
+Q3, Q4     Vce       0.778 V (0.711 V)      1.6 V     hbt_wcs, 2.66 V, 0 C
+Q3, Q4     Vbc       0.192 V (0.295 V)      0.5 V     hbt_bcs, 2.94 V, 125 C
+Q5, Q6     Vce       1.077 V (1.162 V)      1.6 V     hbt_wcs, 2.94 V, 0 C
+Q5, Q6     Vbc       0.192 V                0.5 V     hbt_bcs, 2.94 V, 125 C
+Q7, Q8     Vce       1.951 V (1.965 V)      2.2 V     hbt_bcs, 2.94 V, 125 C
+Q9 (tail)  Vce       1.154 V (1.168 V)      2.2 V     hbt_bcs, 2.94 V, 125 C
+Q9 (tail)  Vbc       0.130 V                0.5 V     hbt_wcs, 2.66 V, 0 C
+========== ========= ====================== ========= ============================
 
-The reverse Vbe stays negative everywhere (-0.412 V at most, the pair and cascodes).
-The tail sits two Vbe under VCC here instead of one, so at the slow model, 2.66 V and
-0 C its collector is 0.13 V under its base and its Vce only 0.73 V. The off pair
-device's Vce (1.182 V) and the pull-downs' (1.951 V) were compared with an ngspice
-operating point of the whole stack at hbt_bcs, 2.94 V and 125 C with A high
-(tests/ecl_buffer.test, 5 % allowed), which gives 1.182 V and 1.941 V.
+The reverse Vbe stays negative everywhere (-0.309 V at most, the pair and cascodes).
+The followers' Vbc is the drop itself while their base is high. The tail sits two Vbe
+under VCC here instead of one, so at the slow model, 2.66 V and 0 C its collector is
+0.13 V under its base and its Vce only 0.73 V. The off pair device's Vce (1.092 V) and
+the pull-downs' (1.951 V) were compared with an ngspice operating point of the whole
+stack, R6 included, at hbt_bcs, 2.94 V and 125 C with A high (tests/ecl_buffer.test,
+5 % allowed), which gives 1.087 V and 1.939 V.
 
 Layout
 ~~~~~~
@@ -480,15 +510,18 @@ rail the six npn13G2 abut in one row, from the left: Q5, Q4, Q2, Q1, Q3, Q6. The
 pair's emitter bar, the tail riser and the inputs on the two centre tracks are those
 of the CML buffer.
 
-- Each cascode has its load over it, fed as in the CML buffer, and its base goes to
-  VCC on a 0.3 um Metal1 strap at its boundary with the pair; it carries base current
-  only.
+- Each cascode has its load over it, fed as in the CML buffer, and its base rises on
+  a 0.3 um Metal1 strap at its boundary with the pair to the cascode_base bus; it
+  carries base current only.
+- R6 stands on the centre line under the VCC rail, fed from the rail on Metal1. Under
+  its lower head runs the cascode_base bus, 0.8 um of Metal2 from one follower's
+  collector to the other, clear of the output pins below it.
 - The pair's collectors reach the cascode emitters on a 0.5 um Metal2 band through
   four Via1 cuts each. The band starts at the lower edge of the collector bar, because
   a band centred on the bar would come within 0.11 um of the pair's emitter pads.
 - X and X_N leave the outer end of each cascode's collector on Metal2, go down the
   boundary between cascode and follower and enter the inner end of the follower's base.
-- Each follower's collector rises to VCC on 1.0 um of Metal1. Its current leaves the
+- Each follower's collector rises to the bus on 1.0 um of Metal1. Its current leaves the
   emitter pad downward on 0.5 um Metal2, runs under the upper row and lands on the
   pull-down's collector through four Via1 cuts.
 - Y and Y_N go up from the emitter pads on 0.2 um Metal2 and along to the two centre
@@ -928,10 +961,11 @@ R1, R2 rsil       VCC to Y or Y_N                          150 ohm: 4 segments, 
 R3     rppd       VCC to RB                                600 ohm, straight, w 0.5 um
 R4     rppd       RB to VEE                                10.6 kohm: 3 segments, w 0.5 um
 R5, R6 rppd       keepalive(_n) to VEE                     500 ohm, w 0.5 um, l 0.70 um
+C1     cap_cmim   VCC (TopMetal1) to RB (Metal5)           500 fF, 20.35 x 16.38 um
 ====== ========== ======================================== ==========================================
 
-The description takes nx, tail_ma (the line current that the driver's tail sets), load
-and swing. Each keep-alive is 0.15 times the line current (``zgl_keepalive_share``), so
+The description takes nx, tail_ma (the line current that the driver's tail sets), load,
+swing and base_ff (the MIM on RB). Each keep-alive is 0.15 times the line current (``zgl_keepalive_share``), so
 each emitter carries 2.3 mA when its wire is on, and each load, R_L = swing / tail,
 carries that as DC. The generator refuses a description when:
 
@@ -944,7 +978,10 @@ carries that as DC. The generator refuses a description when:
   condition (swing x 1.15 - 0.15 V, so above 0.5652 V);
 - a resistor does not fit: the loads and R4 in at most eight segments of at most 14.0
   and 9.5 um, the keep-alive emitter resistors and R3 straight within 1.6 um, which
-  needs a line current of at least 1.04 mA.
+  needs a line current of at least 1.04 mA;
+- base_ff is not a number from 50 to 500 fF. The MIM is square up to the 16.38 um of
+  height that the cell leaves it and grows wider beyond that, so 500 fF is 20.35 um
+  wide and still fits the block's gap between two strap groups.
 
 Base bias
 ~~~~~~~~~
@@ -958,6 +995,24 @@ HBT and three resistor corners, 2.66 and 2.94 V, 0 and 125 C. RB stays between -
 and +1.74 mV of ``zgl_base``. The worst is at hbt_wcs, res_bcs, 2.94 V and 125 C, where
 the pair's base currents are largest and R3, whose heads are a larger share of it than
 of R4, falls least with the sheet resistance.
+
+The MIM on RB
+~~~~~~~~~~~~~
+
+The driver's tail node dips about 90 mV each time its pair hands over, and the
+charge of the capacitance on that node (the tail's collector, its wiring and the
+pair's base-emitter junctions) is drawn through both wires at once. That common-mode
+pulse reaches the far end about 27 ps after the differential edge. With RB on the bare
+divider (568 ohm to AC ground) the pulse moved RB and so both emitters, and each wire
+dipped 28 mV under its settled low at tt against a far-end swing of 84 mV: 37 % of
+ringing on one wire against the specification's 25 %. C1 holds RB to VCC. In probe
+runs of line_zgl on the extracted cells of 70ca05f with an ideal capacitor on RB (see
+case Z4 of the design review), the ringing at tt and 5 GHz fell from
+37.0 % to 13.2 % with 0.1 pF, 9.7 % with 0.3 pF and 8.9 % with 0.5 pF, and 7.7 % with
+RB held by 100 pF, which is as far as the receiver alone can take it. The MIM takes
+Metal5 and TopMetal1 over devices that use neither, so it costs the cell no area, and
+500 fF was chosen. The kit's cap_cmim model has no plate parasitic, and the figures did
+not change with the plates swapped.
 
 Headroom of the receiver
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1006,16 +1061,25 @@ divider stands at the left edge, with R4's three segments under the base bus and
 over it. The bus crosses the left load on Metal2, clear of any riser, and runs on
 Metal1 along both base bars.
 
+C1 covers the left of the cell, over the divider, the left load and part of Q1, with
+its Metal5 plate 0.6 um from the Metal5 rails. The plate takes the base bus through a
+Via2 to Via4 stack 1.2 um right of the divider's column, and the TopMetal1 plate rises
+in a 4 um band to a Metal5 tongue of the VCC rail, 0.82 um (half a TopMetal1 space)
+inside the cell edge, as in the bias cell.
+
 Every path of DC current is sized from its current at the limits of the process
-specification (section 2.15):
+specification (section 2.15). The Z wires are sized for the highest current in the
+operating range (see The ZGL line), the other paths still for their design current:
 
 ==================================== ==================================================
 path                                 drawn
 ==================================== ==================================================
-Z and Z_N, 2.3 mA                    Metal2 1.2 um wide from each pair emitter down to its
-                                     keep-alive collector, pin 1.2 um wide; Via1 at each
-                                     keep-alive collector 15 cuts (6 needed); the pair's
-                                     own emitter vias 16 cuts
+Z and Z_N, 3.22 mA at the highest    Metal2 1.68 um wide from each pair emitter down to
+reference                            its keep-alive collector, pin 1.68 um wide, and a
+                                     strip as wide from the wire to the nearer emitter
+                                     finger; Via1 at each keep-alive collector with the
+                                     9 cuts that 3.22 mA needs or more (the build
+                                     refuses fewer); the pair's own emitter vias 16 cuts
 loads, 2.3 mA                        Metal1 joins 2.3 um tall, VCC feed 2.3 um wide, strap
                                      to the collector 2.3 um tall over the collector bar
 keep-alive, 0.3 mA                   Metal2 0.3 um, one Via1 cut onto the emitter resistor
@@ -1024,8 +1088,8 @@ divider, 0.2 mA                      Metal1 0.3 um; the bus on Metal2 0.3 um wit
 ==================================== ==================================================
 
 Y and Y_N take the two tracks at the centre line and leave the collectors above the
-ends of the Z wires. Each Z wire covers the next two tracks on its own side, so Z and
-Z_N stand side by side, 0.72 um apart.
+ends of the Z wires. Each Z wire covers the four tracks nearest the centre line on its
+own side, under the Y tracks' ends, so Z and Z_N stand side by side, 0.24 um apart.
 
 =============== ============== =========== ============ ================
 cell            size           area        Nx (pair)    line current
@@ -1069,6 +1133,19 @@ The line's own swing is set by the receiver, not by the driver, which is why it 
 small and why the receiver's input is no matched termination. signoff judges the
 receiver with its inputs at the far-end levels and the driver with a receiver as its
 fixture, and both pass logic at tt and ss.
+
+The line's DC current is the driver's tail, which follows the bias cell's reference.
+``odcml::check::highest_scale`` takes the reference over the three HBT models, 2.66 and
+2.94 V and 0 and 125 C, against the rppd reference resistor at its three corners, and
+its largest value is 1.401 times the design current (hbt_bcs, 2.94 V, 125 C, res_bcs).
+The Z wiring of both cells is sized for that: 2.80 mA in the driver, 3.22 mA with the
+keep-alive in the receiver, at 2 mA/um of Metal2 (process specification, section
+2.15). Our own run of line_zgl on the extracted cells at that condition
+(tests/ladder.test, z-wiring-highest) measures 2.770 mA in the line, under the 2.80 mA
+that the wiring is sized for, and reads zgl_line_density 0.955. At the specification's
+corners the row reads about 0.68 at tt and 0.62 at ss. The earlier wiring, sized for
+the nominal 2 mA, read 1.385 at that condition, and 1.064 at 2.94 V and 0 C with the
+typical models.
 
 Latch, flip-flop and divider
 ----------------------------
@@ -1507,11 +1584,16 @@ and bias pins are left to the global connections. The netlist is committed
 50 % utilisation, 4.8 um in from the die on every side. initialize_floorplan puts rows
 on multiples of their height from the die's edge, which would cost a whole row of
 margin, so the script makes the rows again with odb. The Metal2 and Metal4 tracks are
-moved to x = 0.24 + k x 0.48 um, the pins' tracks. The cells that draw TopMetal1 (today
-only the bias cells, whose MIM plate is VEE) are placed first, fixed, each in a gap
-between two strap groups. The gaps that the widest of them fits are taken column by
-column and row by row, and the cells spread evenly over them from the first gap of the
-bottom row, so a single bias cell keeps that place. Each is checked to lie in its row
+moved to x = 0.24 + k x 0.48 um, the pins' tracks. The cells that draw a MIM (the bias
+cells, whose TopMetal1 plate is VEE, and the ZGL receiver, whose TopMetal1 plate is
+VCC) are placed first, fixed, so that no strap crosses their MIM. Each cell's span is
+the x extent of its TopMetal1 shapes and of its Metal5 shapes off the rails, read from
+its LEF and widened by half a TopMetal1 space (0.82 um) on each side, and the span must
+lie in a gap between two strap groups, 1 um clear of either group. The rest of the
+cell may run under the straps. The gaps that the widest span fits are taken column by
+column and row by row, the cells spread evenly over them from the first gap of the
+bottom row, so a single bias cell keeps that place, and each cell takes the first site
+that puts its span inside its gap. Each is checked to lie in its row
 and in the row's orientation, because check_placement lets a cell flipped against its
 row through. The script stops when they do not all fit. ``ODCML_BLOCK`` names another
 folder for the netlist and the results (``tclsh scripts/block.tcl -output`` writes
@@ -1580,6 +1662,15 @@ pin access along the divider's feedback wires, which were then part of its Q and
 pins; with the signal pins cut to their stubs (see LEF pins) the whole block flow took
 16 s on 8 cores. The rails bench on this block gives a VEE shift of 4.51 mV at tt and
 7.39 mV at ss at eclbuf_2_0, 0.11 mV under the limit.
+
+With the line receiver odcml_eclbuf_3 and the receiver's MIM (``make`` and ``signoff
+run`` on the tree of commit COMMIT) the library loads 29.8 tails and the block holds 10
+cells and two bias cells in 361.92 x 77.64 um. The ZGL receiver now draws TopMetal1, so
+it is placed between strap groups with the bias cells: the bias cells at 20.64 um in the
+bottom row and 100.80 um in the top row, the receiver at 220.80 um in the middle row.
+The router leaves no violation, signoff's routed check passes DRC and matches 168
+devices in LVS, and the rails bench gives a VEE shift of 3.77 mV at tt and 6.56 mV at
+ss at eclbuf_2_0.
 
 CI
 --

@@ -107,8 +107,12 @@ S1 A ZGL line carries the driver's tail current as  high     Inside cells every 
 S2 The termination has no stated line or value. A   medium   T and T_N terminate the far end of an ECL line only.   own row term_ohm on the bias bench (run at 675c513):
    matched 64 ohm across a ZGL receiver of about             A ZGL line is terminated by its receiver's low input   63.8 ohm at tt, 68.6 ohm at ss. line_ecl ends its line
    100 ohm input takes 61 % of the signal current,           impedance and gets no termination. line_ecl connects   on the bias cell's extracted termination (make test at
-   and the receiver swing falls to about 117 mV              the extracted termination, and a row bounds its value  db9a791): no errors, the receiving gate swings 205 mV
-                                                                                                                    at tt and 163 mV at ss, so ecl_rx_swing is open
+   and the receiver swing falls to about 117 mV              the extracted termination, and a row bounds its value  db9a791): no errors, the receiving gate swung 205 mV
+                                                                                                                    at tt and 163 mV at ss. With 0.38 V swings in the
+                                                                                                                    driver and the new receiving odcml_eclbuf_3, allowed by
+                                                                                                                    the cascode base drop, ecl_rx_swing reads 298 and
+                                                                                                                    248 mV at 5 GHz, 292 and 242 mV at 10 GHz (signoff run
+                                                                                                                    on the tree of COMMIT)
 S3 A yield threshold chosen for 99 % expected       medium   The threshold is the library's minimum swing, 200 mV,   own row swing_threshold (at least 200 mV) and the
    yield follows the spread: a cell at 205 mV with           fixed before any Monte Carlo. A low yield changes the    offset bench: not run yet
    10 mV sigma misses 200 mV in 31 % of parts and            design, never the threshold
@@ -148,6 +152,14 @@ Z3 signoff logic drives the receiver's inputs with  medium-  Per-corner line lev
    overlap                                                                                                          between VCC - 0.31 and VCC - 0.10 V (make test at
                                                                                                                     fcb7d0c); no 'tool:' row was needed. line_zgl has no
                                                                                                                     errors at either corner (make test at db9a791)
+Z4 The receiver's base RB sits on a bare divider    high     A MIM of 500 fF from RB to VCC inside                  zgl_ringing under signoff run on the tree of COMMIT:
+   (568 ohm to AC ground). The driver's tail node            odcml_zglrcv_1, over devices that use neither Metal5   9.09 % at tt and 2.96 % at ss at 5 GHz, 13.6 % and
+   dips about 90 mV at each hand-over, the charge            nor TopMetal1, so it takes no area; the block places   1.63 % at 10 GHz (limit 25 %, stretch row 10 % met).
+   of its capacitance is drawn through both wires,           the cell with its MIM between strap groups. The        Probe runs on the extracted cells of 70ca05f with an
+   and the pulse moves RB at the far end: both               driver's share of the pulse (7.7 % with RB held        ideal capacitor on RB gave 13.2 % at 0.1 pF, 9.7 % at
+   wires dip together, 37 % ringing per wire at tt           ideally) stays; 50 ohm in each pair emitter would      0.3 pF and 8.9 % at 0.5 pF at tt, and a MIM of 0.1 and
+   and 5 GHz against the specification's 25 %                take it to 7.3 % and is not built                      0.3 pF the same within 0.4 points. Line study, ZGL
+                                                                                                                    ringing, holds the table of the driver's probes
 == ================================================ ======== ====================================================== ======================================================
 
 Review of the clocked cells

@@ -156,6 +156,23 @@ mV (xslave_Q6, ss, 2.66 V, -40 C), and its clock devices' Vbc fell from 176 to 1
 (xmaster_Q6) and from 151 to 78 mV (xslave_Q6), because with the ``.nodeset`` it
 started balanced and flipped on the first edges.
 
+With the ECL buffers' cascode base drop, odcml_eclbuf_2 at 0.38 V and the new
+odcml_eclbuf_3 (``signoff run`` on the tree of commit COMMIT):
+
+============================ ======== ============ ================= ================================
+figure                       limit    tt           ss                worst set by
+============================ ======== ============ ================= ================================
+Vce of npn13G2               1600 mV  1372 mV      1407 mV           odcml_eclbuf_1 Q1, 125 C, 2.94 V
+Vce of npn13G2V              2200 mV  2001 mV      1998 mV           odcml_bias_1 Q2, 125 C, 2.94 V
+Vbc                          500 mV   440 mV       444 mV            odcml_zglrcv_1 Q2, 125 C, 2.94 V
+reverse Vbe                  1000 mV  -129 mV      -152 mV           odcml_dff_1 xmaster_Q1, 125 C
+============================ ======== ============ ================= ================================
+
+The ECL buffer's input device fell from 1585 to 1407 mV at ss, because R6 puts its
+collector 0.15 V (scaled) lower, and the ECL cascodes no longer set the library's
+Vbc: at 0.38 V their worst in our fast run below is 431 mV (odcml_eclbuf_2 Q4), where
+the 0.3 V cascode read 470 mV with its base on VCC. The receiver's pair now sets it.
+
 Our own run at the fast model
 -----------------------------
 
@@ -182,7 +199,11 @@ Q3 cascode    npn13G2    odcml_eclbuf_1 757 mV    478 mV    -268 mV      0.8 K
 With the divider and the 0.5 ps step (``make test`` at commit 1fc54c8) the fast run
 gives 1560 mV for the npn13G2 Vce (odcml_eclbuf_1 Q1), 2008 mV for the npn13G2V Vce
 (odcml_bias_1 Q2), 470 mV of Vbc (odcml_eclbuf_2 Q4) and a reverse Vbe of -104 mV
-(odcml_dff_1 xmaster_Q1); at 2 ps it had given 1555, 2008, 484 and -103 mV.
+(odcml_dff_1 xmaster_Q1); at 2 ps it had given 1555, 2008, 484 and -103 mV. With the
+cascode base drop (``make headroom`` on the tree of commit COMMIT) it gives 1373 mV
+(odcml_eclbuf_1 Q1), 2008 mV, 451 mV (odcml_zglrcv_1 Q2) and -104 mV. The new
+odcml_eclbuf_3 reads at most 1225 mV of Vce (Q1) and 404 mV of Vbc (Q4), and
+odcml_eclbuf_2 at most 1205 mV (Q6) and 431 mV (Q4).
 
 The clocked cells from the same run on the extracted netlists, each row the worst
 over the role's devices and over the fast run and signoff's four conditions at tt and
@@ -242,9 +263,11 @@ and the tail a Vce of 1.951 V, against 0.387 V and 1.951 V from the run above.
 The check also runs the three resistor corners, because an rsil load does not track
 the rppd that sets the currents (see Resistor corners in the design document). Its
 figures hold DC states only, so they come out under the bench's, which takes the
-largest value while the chain toggles: the ECL buffer's off input device 1.236 V
-against 1.577 V from the bench at ss, its cascode's Vbc 0.385 V against 0.474 V, and
-the ZGL driver's pair 0.366 V against 0.428 V in our own run above. The clocked cells
+largest value while the chain toggles: the ECL buffer's off input device 1.162 V
+against 1.407 V from the bench at ss, the 0.38 V cascodes' Vbc 0.295 V against
+0.431 V, and the ZGL driver's pair 0.366 V against 0.428 V in our own run above
+(before the cascode base drop the ECL figures were 1.236 against 1.577 V and 0.385
+against 0.474 V). The clocked cells
 show the same: the check gives their clock pairs a Vbc of 0.048 V against 0.188 V on the
 bench and their upper pairs 0.385 V against 0.409 V, because the clock devices' bases
 and collectors move apart while the clock switches. The bench is the judge; the check

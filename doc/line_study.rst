@@ -18,7 +18,7 @@ source       ideal, at L1            ideal, at L2            src_p, src_n
 gate 1       odcml_buf_1             odcml_eclbuf_1          a_p, a_n
 gate 2       odcml_zgldrv_1          odcml_eclbuf_2          z_p, z_n (near end)
 line         3 mm ladder             3 mm ladder             far_p, far_n (far end)
-gate 3       odcml_zglrcv_1          odcml_eclbuf_1          y_p, y_n
+gate 3       odcml_zglrcv_1          odcml_eclbuf_3          y_p, y_n
 gate 4       odcml_buf_1             odcml_eclbuf_1          q_p, q_n, 10 fF each
 ============ ======================= ======================= ======================
 
@@ -26,7 +26,9 @@ In line_ecl the bias cell sits at the far end, so its 64 ohm termination (pins T
 T_N) ends the line; in line_zgl the receiver ends it, and the termination is not
 connected. The ECL line is driven by odcml_eclbuf_2, whose 1.6 mA followers and 2 mA
 pair come after a first try with odcml_eclbuf_1 in every place, where the receiving
-gate swung only 173 mV at tt. Every gate has a supply source of its own, so the power
+gate swung only 173 mV at tt. Both odcml_eclbuf_2 and the receiving odcml_eclbuf_3 swing
+0.38 V, which the ECL buffer's cascode base drop allows (see ECL buffer in the design
+document); with 0.3 V in both the receiving gate swung 205 mV at tt and 163 mV at ss. Every gate has a supply source of its own, so the power
 of the four gates is read apart from the bias cell's and the sources'.
 
 The line is the paper's per mm of each wire: 20 ohm in series, 80 fF to ground, 68 fF
@@ -62,7 +64,7 @@ line_current_ma    the DC current in a wire of the line, after runs of equal bit
 Figures
 -------
 
-From ``make test`` at commit db9a791 (signoff's runs of the four benches):
+From ``signoff run`` on the tree of commit COMMIT (signoff's runs of the four benches):
 
 ================== ========== ========== ========== ========== ========== ========== ========== ==========
 figure             ZGL, tt    ZGL, ss    ECL, tt    ECL, ss    ZGL, tt    ZGL, ss    ECL, tt    ECL, ss
@@ -70,23 +72,23 @@ figure             ZGL, tt    ZGL, ss    ECL, tt    ECL, ss    ZGL, tt    ZGL, s
 ================== ========== ========== ========== ========== ========== ========== ========== ==========
 errors             0          0          0          0          0          0          0          0
 errors_load        0          0          0          0          0          0          0          0
-rx_swing_mv        291        396        205        163        284        360        201        160
-delay_ps           41.0       51.8       34.2       38.7       40.9       51.7       34.2       38.7
-ringing, wire %    37.0       21.7       113        80.5       41.8       28.6       150        91.6
-ringing, diff. %   0          0          0.28       0          0          0          0          0
+rx_swing_mv        291        396        298        248        281        353        292        242
+delay_ps           41.0       51.9       35.7       40.5       41.0       51.9       35.9       40.7
+ringing, wire %    9.09       2.96       145        103        13.6       1.63       178        122
+ringing, diff. %   0          0          0          0          0          0          0          0
 power_mw           17.1       15.2       40.0       35.3       17.1       15.2       40.0       35.3
-line swing, near   202        213        208        190        197        190        203        186
-line swing, far    84         103        71         68         81         97         62         66
-line current, mA   1.97       1.83       1.16       1.03       1.97       1.75       1.18       1.04
+line swing, near   203        213        256        235        189        181        252        228
+line swing, far    83         103        86         84         79         98         78         79
+line current, mA   1.97       1.83       1.42       1.26       1.98       1.79       1.43       1.29
 ================== ========== ========== ========== ========== ========== ========== ========== ==========
 
 Both pairs carry every bit at both corners and both rates. ECL draws 2.3 times ZGL's
-power at both corners (40.0 against 17.1 mW at tt), and rings 3.1 times as much on one
-wire at tt (113 against 37 %). Almost all of that is common mode: the difference of
-the two wires barely moves past its settled level in either pair, because 60 ohm of
+power at both corners (40.0 against 17.1 mW at tt), and rings 16 times as much on one
+wire at tt (145 against 9.1 %). Almost all of that is common mode: the difference of
+the two wires does not move past its settled level in either pair, because 60 ohm of
 series resistance per wire against 32 ohm of odd-mode impedance damps the odd mode.
-The ZGL pair's delay from the driver's input to the receiver's output is 7 ps longer
-than ECL's at tt and 13 ps at ss.
+The ZGL pair's delay from the driver's input to the receiver's output is 5 ps longer
+than ECL's at tt and 11 ps at ss.
 
 The specification's rows on this bench:
 
@@ -94,19 +96,67 @@ The specification's rows on this bench:
 row              limit                  ZGL                        ECL
 ================ ====================== ========================== =========================
 errors           0                      0 (pass)                   0 (pass)
-rx_swing_mv      at least 200 mV        291 and 396 mV (pass)      205 and 163 mV (open)
+rx_swing_mv      at least 200 mV        291 and 396 mV (pass)      298 and 248 mV (pass)
 delay_ps         at most 150 ps         41 and 52 ps (pass)        report only
-ringing_pct      at most 25 %           37 and 22 % (open)         report only
+ringing_pct      at most 25 %           9.1 and 3.0 % (pass)       report only
 power_mw         at most 40 mW          17.1 and 15.2 mW (pass)    report only
 ================ ====================== ========================== =========================
 
-Two rows are on the open list with their figures. The ZGL pair's ringing is a
-common-mode dip of both wires, about 10 ps long after an edge, 28 mV under their
-settled low at tt against a far-end swing of 84 mV; a run with 0.05 mm sections gave
-36.0 %, so the ladder's sections do not cause it. The ECL receiver's swing at ss is
-short because the line's resistance and the 64 ohm termination leave 68 mV per wire at
-the far end, which its 1 mA pair does not switch fully at 125 C. Of the stretch rows,
-ZGL's delay (at most 60 ps) is met and its power (15 mW) and ringing (10 %) are not.
+Of the stretch rows, ZGL's delay (at most 60 ps) and ringing (at most 10 %, 9.09 % at tt
+so 0.9 points to spare) are met and its power (15 mW) is not.
+
+ZGL ringing
+~~~~~~~~~~~
+
+Before the receiver had its MIM on RB, the ZGL pair rang 37.0 % at tt and 21.7 % at ss
+at 5 GHz (41.8 % and 28.6 % at 10 GHz), against the specification's 25 %: both wires
+dipped together for about 10 ps after an edge, 28 mV under their settled low at tt
+against a far-end swing of 84 mV. A run with 0.05 mm sections gave 36.0 %, so the
+ladder's sections did not cause it. The dip is a common-mode pulse from the driver.
+Its tail node falls about 90 mV each time the pair hands over, and the charge of that
+node's capacitance (the tail's collector, its wiring and the pair's base-emitter
+junctions) is drawn through both wires at once, 0.8 mA for about 15 ps and 10 fC an
+edge at tt. It reached RB, whose divider holds it through 568 ohm, and moved both of
+the receiver's emitters with it. In probe runs on the extracted cells of 70ca05f:
+
+================================================ ============ ============
+change, at tt                                    5 GHz        10 GHz
+================================================ ============ ============
+none                                             37.0 %       41.8 %
+tail Q7 as an ideal current source               17.1 %
+tail ideal and its wiring capacitance removed    5.5 %
+pair's base-emitter capacitance removed          13.0 %
+pair's base-collector capacitance removed        38.8 %
+a capacitor of 20 fF to 1 pF on the tail node    71 to 92 %
+50 ohm in each pair emitter                      7.3 %        11.7 %
+pair at nx 1                                     19.5 %       23.2 %
+RB held by 0.1, 0.3 and 0.5 pF                   13.2, 9.7,   18.0, 14.4,
+                                                 8.9 %        13.6 %
+RB held by 100 pF                                7.7 %        12.5 %
+================================================ ============ ============
+
+The receiver now holds RB with 500 fF of MIM (odcml_zglrcv_1, C1), which takes no area
+of its own, and rings 9.09 % at tt and 2.96 % at ss. Even with RB held ideally 7.7 %
+stays at tt, the driver's own share. The driver could make less of the pulse: 50 ohm
+in each pair emitter took the ringing to 7.3 % alone and to 4.8 % with 0.1 pF on RB,
+for 0.5 ps of delay and 2 to 8 mV of receiver swing, but it also takes 20 to 60 mV
+of the tail's Vbc margin. We have not built it.
+
+ECL receiving swing
+~~~~~~~~~~~~~~~~~~~
+
+With 0.3 V swings in every ECL buffer the receiving gate swung 205 mV at tt and only
+163 mV at ss, against the specification's 200 mV. The far end carries under 100 mV per
+wire, and a pair switches that only partly, so the receiving gate's output is a
+fraction of its own swing, and a larger swing was the one lever. Probe runs of the
+bench found that more follower current in the driver barely helps (177 mV at ss with
+3 mA) and that the receiver's current density does not matter, while 0.38 V in both
+the driver and the receiver gave 241 mV at ss and 10 GHz. With the cascode bases and
+follower collectors on VCC those swings broke the headroom bench's Vbc row (534 to 551
+mV for a 0.38 V receiver), so the ECL buffer now holds both 0.15 V under VCC through
+R6 (see ECL buffer in the design document). The line bench's rows pass with 48 mV to
+spare at ss and 5 GHz (42 mV at 10 GHz), and the headroom bench's largest npn13G2 Vce
+fell from 1585 to 1407 mV.
 
 Beside the paper
 ----------------
@@ -119,10 +169,10 @@ figure                         the paper                     this study, tt, 5 G
 clock                          5 GHz                         5 GHz, and 10 GHz
 power of ECL over ZGL          about three times             2.3 times
 power saved by ZGL             about 50 %                    57 %
-ringing                        substantially more in ECL     3.1 times per wire; none
+ringing                        substantially more in ECL     16 times per wire; none
                                                              differential in either
-line swing                     as small as 50 mV             84 mV per wire at the far end,
-                                                             202 mV at the near end
+line swing                     as small as 50 mV             83 mV per wire at the far end,
+                                                             203 mV at the near end
 ============================== ============================= =============================
 
 Our ECL is a differential pair with 1.6 mA followers on a terminated line, and our ZGL
@@ -150,11 +200,13 @@ each limit from both sides, rising and falling edges in both orders where the wo
 delay is picked, a synthetic step with a 12 mV overshoot on 100 mV for the ringing,
 a planted wrong bit, and garbled and missing waveforms, which fail.
 
-The line's DC current is the driver's tail: 1.97 mA at tt in the driver's 1.0 um of
-Z Metal2, 0.984 of what the process specification allows (own row zgl_line_density,
-which passes). The receiver's 1.2 um carries it with the keep-alive. The margin is thin,
-because the Z wiring is sized for the nominal 2 mA, and the bias cell sets the tail up
-to 1.28 times that at the fast model, 2.94 V and 125 C.
+The line's DC current is the driver's tail: 1.97 mA at tt in the driver's 1.45 um of Z
+Metal2, 0.678 of what the process specification allows (own row zgl_line_density). The
+receiver's 1.68 um carries it with the keep-alive. Both are sized for the highest tail
+in the operating range, 1.401 times its design value (see The ZGL line in the design
+document). Our own run at that condition (hbt_bcs, res_bcs, 2.94 V, 125 C, in
+tests/ladder.test) measures 2.770 mA and reads 0.955. Any rate from 2 to 12 GHz runs
+(see Decks).
 
 The eye
 -------

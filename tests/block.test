@@ -231,14 +231,18 @@ test divider-copies {each copy of the divider has outputs of its own} -body {
 # bias cell, and with the divider's two 2 mA cores and two 0.5 mA
 # followers 26.8 take two
 
-test bias-divider {the divider's 5 tails bring the library past one bias cell's 24} -body {
-    set without [lmap description $all {
+test bias-divider {the divider's 5 tails bring the library without the line receiver odcml_eclbuf_3 past one bias cell's 24} -body {
+    set before [lmap description $all {
+        if {[dict get $description name] eq "odcml_eclbuf_3"} continue
+        set description
+    }]
+    set without [lmap description $before {
         if {[dict get $description name] eq "odcml_div2_1"} continue
         set description
     }]
     list [format %.1f [odcml::rails::load_ma $divider]] [llength $without] \
-        [odcml::block::bias_cells $without] [odcml::block::bias_cells $all]
-} -result {5.0 9 1 2}
+        [odcml::block::bias_cells $without] [odcml::block::bias_cells $before] [odcml::block::bias_cells $all]
+} -result {5.0 9 1 2 2}
 
 # npn13G2V emitters of the committed block against the kit's recommended
 # 800 a chip. signoff's abutment array of every pair in every flip holds

@@ -286,7 +286,7 @@ test levels-config {the [[cell]] input levels of signoff/odcml.toml are the leve
         }
     }
     llength $checked
-} -result 18
+} -result 20
 
 # The fixtures in signoff/odcml.toml are the characteriser's
 test fixture-same {the library's fixture and each cell's own in signoff/odcml.toml are the characteriser's} -body {

@@ -520,6 +520,40 @@ test resistor-corner-reset {the headroom check leaves the resistor corner at res
     set odcml::check::resistor_corner
 } -result res_typ
 
+# Highest current over the operating range
+
+# highest_scale with a resistor table of our own for rppd, and its cache
+# cleared before and after
+proc highest_with {table} {
+    set saved $odcml::check::resistor_table
+    unset -nocomplain odcml::check::highest
+    dict set odcml::check::resistor_table rppd $table
+    try {
+        odcml::check::highest_scale
+    } finally {
+        set odcml::check::resistor_table $saved
+        unset -nocomplain odcml::check::highest
+    }
+}
+
+test highest-hand {the highest scale is the bias cell's reference at hbt_bcs, 2.94 V and 125 C over rppd at res_bcs, 125 C} -body {
+    unset -nocomplain odcml::check::highest
+    set hand [expr {[odcml::check::bias_scale hbt_bcs 2.94 125] / [dict get $odcml::check::resistor_table rppd res_bcs 125]}]
+    list [format %.3f [odcml::check::highest_scale]] [format %.3f $hand]
+} -result {1.401 1.401}
+
+test highest-either-order {the lowest rppd factor wins whichever resistor corner has it} -body {
+    set scale [odcml::check::bias_scale hbt_bcs 2.94 125]
+    set first [highest_with {res_typ {0 1.0 125 1.0} res_wcs {0 1.0 125 0.5} res_bcs {0 1.0 125 1.0}}]
+    set second [highest_with {res_typ {0 1.0 125 1.0} res_wcs {0 1.0 125 1.0} res_bcs {0 1.0 125 0.5}}]
+    list [format %.3f [expr {$first / $scale}]] [format %.3f [expr {$second / $scale}]]
+} -result {2.000 2.000}
+
+test highest-missing {a resistor table without a temperature of the range fails} -body {
+    catch {highest_with {res_typ {0 1.0} res_wcs {0 1.0 125 1.0} res_bcs {0 1.0 125 1.0}}} message
+    set message
+} -result {odcml: no resistor table for rppd at res_typ, 125 C}
+
 set failed [expr {$tcltest::numTests(Failed) > 0}]
 tcltest::cleanupTests
 exit $failed

@@ -115,9 +115,11 @@ test follower-over-icmax {a 3.6 mA follower per Nx is refused} -body {
     refusal [ecl follower_ma 3.6]
 } -match glob -result {odcml: ecl_test: parameter follower_ma = 3.6 mA is over the specification's ICMAX of 3.5 mA per Nx*}
 
-test follower-nx-4 {5 mA is the most an Nx 4 npn13G2v pull-down carries} -body {
-    refusal [ecl nx 2 follower_ma 5.0]
-} -result accepted
+# Both followers' current drops 0.15 V in R6, which at 3.8 mA is too short
+# to draw, before the pull-down's own limit of 5 mA
+test follower-cascode-base {3.75 mA gives a drawable R6 of 20 ohm, 3.8 mA is refused} -body {
+    list [refusal [ecl nx 2 follower_ma 3.75]] [refusal [ecl nx 2 follower_ma 3.8]]
+} -result {accepted {odcml: ecl_test: parameter follower_ma = 3.8: cascode base resistor load rppd of 19.7 ohm is too low to draw}}
 
 test follower-nx-5 {a follower current needing an Nx 5 pull-down is refused} -body {
     refusal [ecl nx 2 follower_ma 5.1]
@@ -161,9 +163,9 @@ test swing-at-vbc-limit {swing 0.5 V puts the on cascode's Vbc at the limit and 
     refusal [ecl swing 0.5]
 } -result accepted
 
-test swing-over-vbc-limit {swing 0.51 V saturates the on cascode} -body {
-    refusal [ecl swing 0.51]
-} -result {odcml: ecl_test: parameter swing = 0.51 V puts Vbc of the on cascode npn13G2 at 0.51 V, over the specification's 0.5 V}
+test swing-over-vbc-limit {swing 0.65 V, less the 0.15 V base drop, is the most the on cascode takes; 0.66 V is refused} -body {
+    list [refusal [ecl swing 0.65]] [refusal [ecl swing 0.66]]
+} -result {accepted {odcml: ecl_test: parameter swing = 0.66 V puts Vbc of the on cascode npn13G2 at 0.51 V, over the specification's 0.5 V}}
 
 test swing-minimum {swing 0.15 V passes} -body {
     refusal [ecl swing 0.15]
@@ -209,9 +211,10 @@ test headroom-eclbuf-1 {odcml_eclbuf_1 passes, with the pull-downs' Vce its wors
 
 # With the base at VCC the pair's collectors sit a Vbe under VCC, and with
 # the inputs at L2 the pair's Vbc is the difference of two Vbe at one current
-test headroom-pair-vbc {the pair's Vbc stays near zero and its Vce under two Vbe} -body {
+test headroom-pair-vbc {the pair's Vbc is about the cascode base drop and its Vce under two Vbe} -body {
     set figures [odcml::check::headroom odcml_eclbuf_1 $eclbuf_1]
-    list [expr {abs([dict get [find_figure $figures Q1 Vbc] value]) < 0.01}] \
+    set vbc [dict get [find_figure $figures Q1 Vbc] value]
+    list [expr {$vbc > 0.15 && $vbc < 0.25}] \
         [expr {[dict get [find_figure $figures Q1 Vce] value] < 1.6}] \
         [expr {[dict get [find_figure $figures Q3 Vce] value] < 1.0}]
 } -result {1 1 1}
@@ -222,14 +225,39 @@ test headroom-device-order {listing the devices in the other order gives the sam
     expr {[figure_keys [odcml::check::headroom ecl_test $eclbuf_1]] eq [figure_keys [odcml::check::headroom ecl_test $swapped]]}
 } -result 1
 
-# The on cascode's Vbc is the swing, scaled with the bias cell's current,
-# which is highest at the fast model, 2.94 V and 125 C
+# The on cascode's Vbc is the swing less the base drop, scaled with the
+# bias cell's current, which is highest at the fast model, 2.94 V and 125 C
 test headroom-cascode-vbc-limit {a swing that puts the cascode's Vbc at 0.5 V passes, 2 mV more fails} -body {
     set scale [odcml::check::bias_scale hbt_bcs 2.94 125]
-    set edge [expr {0.5 / $scale}]
+    set edge [expr {0.5 / $scale + $odcml::template::ecl_cascode_drop}]
     list [headroom_refusal [stack_of $eclbuf_1 swing [expr {$edge - 0.001}]]] \
         [headroom_refusal [stack_of $eclbuf_1 swing [expr {$edge + 0.001}]]]
 } -match glob -result {accepted {odcml: ecl_test: Vbc of Q* (npn13G2) 0.50* V over the specification's 0.5 V at hbt_bcs, 2.94 V, 125 C (2 limits fail)}}
+
+# The inputs' swing is the largest of the library's ECL buffers
+
+proc input_swing_with {swings swing} {
+    set saved $odcml::check::ecl_swings
+    set odcml::check::ecl_swings $swings
+    try {
+        odcml::check::ecl_input_swing $swing
+    } finally {
+        set odcml::check::ecl_swings $saved
+    }
+}
+
+test input-swing-library {the library's swings are 0.3 and 0.38 V, so every ECL input takes 0.38 V} -body {
+    list [odcml::check::ecl_input_swing 0.3] [lsort -unique $odcml::check::ecl_swings]
+} -result {0.38 {0.3 0.38}}
+
+test input-swing-order {the largest swing is taken in either order, and a cell's own larger swing wins} -body {
+    list [input_swing_with {0.3 0.38} 0.3] [input_swing_with {0.38 0.3} 0.3] [input_swing_with {0.3 0.38} 0.45]
+} -result {0.38 0.38 0.45}
+
+test input-swing-garbled {a swing that is no number fails} -body {
+    catch {input_swing_with {0.3 wide} 0.3} message
+    set message
+} -result {an ECL swing of 'wide' V is not a number}
 
 # Garbled descriptions
 
@@ -293,6 +321,7 @@ proc deck {} {
     dict with nodes {}
     set re_ohms [expr {$odcml::template::v_re / $tail_a}]
     set pulldown_ohms [expr {$odcml::template::v_re / $follower_a}]
+    set drop_ohms [expr {$odcml::template::ecl_cascode_drop / (2 * $follower_a)}]
     join [list \
         "* odcml_eclbuf_1 stack, A high, $corner, $vcc V, $temperature C" \
         ".lib cornerHBT.lib $corner" \
@@ -304,10 +333,11 @@ proc deck {} {
         "R2 vcc x $load_ohms" \
         "XQ1 ca a tail 0 npn13G2 Nx=$nx" \
         "XQ2 cb a_n tail 0 npn13G2 Nx=$nx" \
-        "XQ3 x_n vcc ca 0 npn13G2 Nx=$nx" \
-        "XQ4 x vcc cb 0 npn13G2 Nx=$nx" \
-        "XQ5 vcc x y 0 npn13G2 Nx=$nx" \
-        "XQ6 vcc x_n y_n 0 npn13G2 Nx=$nx" \
+        "R6 vcc cascode_base $drop_ohms" \
+        "XQ3 x_n cascode_base ca 0 npn13G2 Nx=$nx" \
+        "XQ4 x cascode_base cb 0 npn13G2 Nx=$nx" \
+        "XQ5 cascode_base x y 0 npn13G2 Nx=$nx" \
+        "XQ6 cascode_base x_n y_n 0 npn13G2 Nx=$nx" \
         "XQ7 y vb pulldown 0 npn13G2v Nx=$follower_nx le=2.5e-6" \
         "XQ8 y_n vb pulldown_n 0 npn13G2v Nx=$follower_nx le=2.5e-6" \
         "XQ9 tail vb degeneration 0 npn13G2v Nx=$tail_nx le=2.5e-6" \

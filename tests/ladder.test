@@ -112,4 +112,23 @@ test hand-zgl-power {the ZGL bench's power is VCC times its sources' currents wi
     list [format %.1f $hand] [expr {abs($power - $hand) / $hand < 0.10}]
 } -result {16.7 1}
 
+# The line's DC current where it is highest in the operating range: the
+# fast HBT and rppd models, 2.94 V and 125 C. It must stay under the current
+# that the Z wiring is sized for, and inside the wiring's density.
+test z-wiring-highest {at hbt_bcs, res_bcs, 2.94 V and 125 C the line's current is under the Z wiring's sizing current and its density share under 1} -body {
+    set sections {cornerMOSlv mos_tt cornerMOShv mos_tt cornerRES res_bcs cornerCAP cap_typ cornerHBT hbt_bcs cornerDIO dio_tt}
+    set netlists [lmap name [odcml::cell_names] {file join build extracted $name.spice}]
+    set folder [file join [tcltest::temporaryDirectory] odcml_line_zgl_highest]
+    set log [odcml::benches::run $sections 2.94 125 benches/line_zgl.sp $netlists $folder]
+    set waves [odcml::line::read_waves [file join $folder line.dat]]
+    set figures [odcml::benches::line_figures zgl 5e9 $waves $log 2.94]
+    file delete -force $folder
+    set sizing [odcml::layout::driver_line_current [dict get [odcml::describe odcml_zgldrv_1] stack]]
+    set current [expr {[dict get $figures line_current_ma] * 1e-3}]
+    set share [dict get $figures line_density_share]
+    puts [format "line at hbt_bcs, res_bcs, 2.94 V, 125 C: %.3f mA against %.3f mA sized, zgl_line_density %.3f" \
+        [expr {$current * 1e3}] [expr {$sizing * 1e3}] $share]
+    list [expr {$current <= $sizing}] [expr {$share < 1.0}] [dict get $figures errors]
+} -result {1 1 0}
+
 cleanupTests

@@ -463,4 +463,37 @@ test eye-late-start {a start after the waveform's end fails} -body {
     refusal {odcml::benches::eye_svg {0 1e-12 2e-12} {0.1 0.2 0.1} 100e-12 1e-9 test}
 } -match glob -result {odcml: line: no part of the waveform lies after *}
 
+# Z wiring against the line's current: the driver's 1.45 um of Metal2 and
+# the receiver's 1.68 um with its 15 % keep-alive, at 2 mA/um
+
+test z-share-hand {1.97 mA fills 0.679 of the driver's Z wiring, which is the narrower} -body {
+    set hand [expr {1.97e-3 / (1.45 * 2.0e-3)}]
+    list [format %.3f [odcml::benches::z_wiring_share zgl 1.97e-3]] [format %.3f $hand]
+} -result {0.679 0.679}
+
+test z-share-limit {2.9 mA fills the driver's wiring exactly, 2.91 mA is past it} -body {
+    list [format %.4f [odcml::benches::z_wiring_share zgl 2.9e-3]] \
+        [expr {[odcml::benches::z_wiring_share zgl 2.91e-3] > 1.0}]
+} -result {1.0000 1}
+
+test z-share-either-side {the narrower side sets the share, driver or receiver} -body {
+    set saved [info body odcml::layout::receiver_z_width]
+    try {
+        proc odcml::layout::receiver_z_width {stack} {return 0.96}
+        set receiver [odcml::benches::z_wiring_share zgl 1.97e-3]
+    } finally {
+        proc odcml::layout::receiver_z_width {stack} $saved
+    }
+    list [format %.3f $receiver] [format %.3f [expr {1.97e-3 * 1.15 / (0.96 * 2.0e-3)}]] \
+        [format %.3f [odcml::benches::z_wiring_share zgl 1.97e-3]]
+} -result {1.180 1.180 0.679}
+
+test z-share-ecl {an ECL line has no Z wiring} -body {
+    odcml::benches::z_wiring_share ecl 1.2e-3
+} -result 0.0
+
+test z-share-garbled {a line current that is no number fails} -body {
+    refusal {odcml::benches::z_wiring_share zgl lots}
+} -result {odcml: line: a line current of 'lots' A is not a number}
+
 cleanupTests

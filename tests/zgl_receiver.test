@@ -9,7 +9,7 @@ package require odcml
 source [file join $root tests ngspice.tcl]
 
 proc receiver {args} {
-    dict merge {nx 2 tail_ma 2.0 load rsil swing 0.3} $args
+    dict merge {nx 2 tail_ma 2.0 load rsil swing 0.3 base_ff 300} $args
 }
 
 # The error message, or "accepted"
@@ -129,16 +129,42 @@ test parameter-missing {a missing parameter is refused} -body {
 
 test parameter-unknown {an unknown parameter is refused} -body {
     refusal [receiver keepalive_ma 0.3]
-} -match glob -result {odcml: rcv_test: unknown parameter 'keepalive_ma' (zgl_receiver takes nx, tail_ma, load, swing)}
+} -match glob -result {odcml: rcv_test: unknown parameter 'keepalive_ma' (zgl_receiver takes nx, tail_ma, load, swing, base_ff)}
 
 test parameter-odd {a garbled parameter list is refused} -body {
     refusal {nx 2 tail_ma 2.0 load}
 } -result {odcml: rcv_test: parameters must be name and value pairs}
 
 test parameter-twice {a parameter given twice is refused when the cell is registered} -body {
-    catch {odcml::cell rcv_twice zgl_receiver {nx 2 tail_ma 2.0 load rsil swing 0.3 tail_ma 2.0}} message
+    catch {odcml::cell rcv_twice zgl_receiver {nx 2 tail_ma 2.0 load rsil swing 0.3 base_ff 300 tail_ma 2.0}} message
     list $message [dict exists $odcml::registered rcv_twice]
 } -result {{odcml: rcv_twice: parameter tail_ma is given twice} 0}
+
+# Base MIM
+
+test base-limits {the base MIM takes 50 to 500 fF, and just past either end is refused} -body {
+    list [refusal [receiver base_ff 50]] [refusal [receiver base_ff 500]] \
+        [refusal [receiver base_ff 49.9]] [refusal [receiver base_ff 500.1]]
+} -result {accepted accepted {odcml: rcv_test: parameter base_ff = '49.9' must be a number of fF from 50 to 500} {odcml: rcv_test: parameter base_ff = '500.1' must be a number of fF from 50 to 500}}
+
+test base-garbled {a base MIM that is no number, or missing, is refused} -body {
+    list [refusal [receiver base_ff large]] [refusal [dict remove [receiver] base_ff]]
+} -result {{odcml: rcv_test: parameter base_ff = 'large' must be a number of fF from 50 to 500} {odcml: rcv_test: parameter base_ff is missing}}
+
+test base-device {the library cell's 500 fF MIM holds RB to VCC, 20.35 by 16.38 um at 1.5 fF/um2} -body {
+    set mim [odcml::layout::device $rcv C1]
+    list [dict get $mim model] [dict get $mim nets] [dict get $mim parameters]
+} -result {cap_cmim {c0 VCC c1 RB} {w 2.035e-5 l 1.638e-5 m 1}}
+
+test base-square {300 fF fits the height as a 14.14 um square} -body {
+    dict get [odcml::receiver::base_capacitor 300e-15] parameters
+} -result {w 1.414e-5 l 1.414e-5 m 1}
+
+test base-tall {500 fF is held to the 16.38 um that the cell leaves and grows wider} -body {
+    set parameters [dict get [odcml::receiver::base_capacitor 500e-15] parameters]
+    list [format %.2f [expr {[dict get $parameters l] * 1e6}]] [format %.2f [expr {[dict get $parameters w] * 1e6}]] \
+        [format %.1f [expr {[dict get $parameters w] * [dict get $parameters l] * 1.5e-3 * 1e15}]]
+} -result {16.38 20.35 500.0}
 
 # Sizing
 
@@ -408,6 +434,7 @@ proc bench_deck {hbt res conditions} {
         "* odcml_zglrcv_1 with the tail on Z, $hbt, $res" \
         ".lib cornerHBT.lib $hbt" \
         ".lib cornerRES.lib $res" \
+        ".lib cornerCAP.lib cap_typ" \
         ".include [file join $root netlists odcml_zglrcv_1.spice]" \
         "Vcc vcc 0 2.8" \
         "Vb vb 0 0.9" \

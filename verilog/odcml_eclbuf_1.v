@@ -8,7 +8,7 @@ module odcml_eclbuf_1 (A, A_N, Y, Y_N);
   assign Y = A;
   assign Y_N = ~A;
   specify
-    (A => Y) = (4.31, 5.96);
-    (A => Y_N) = (3.81, 6.78);
+    (A => Y) = (4.35, 6.11);
+    (A => Y_N) = (3.90, 6.85);
   endspecify
 endmodule

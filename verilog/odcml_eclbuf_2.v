@@ -8,7 +8,7 @@ module odcml_eclbuf_2 (A, A_N, Y, Y_N);
   assign Y = A;
   assign Y_N = ~A;
   specify
-    (A => Y) = (4.15, 5.57);
-    (A => Y_N) = (3.63, 6.42);
+    (A => Y) = (4.53, 6.11);
+    (A => Y_N) = (4.06, 6.86);
   endspecify
 endmodule

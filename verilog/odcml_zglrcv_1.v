@@ -8,7 +8,7 @@ module odcml_zglrcv_1 (Z, Z_N, Y, Y_N);
   assign Y = Z;
   assign Y_N = ~Z;
   specify
-    (Z => Y) = (2.95, 4.46);
-    (Z => Y_N) = (2.50, 4.29);
+    (Z => Y) = (2.07, 5.19);
+    (Z => Y_N) = (1.82, 5.26);
   endspecify
 endmodule

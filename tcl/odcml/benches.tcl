@@ -215,7 +215,7 @@ namespace eval odcml::benches {
     variable line_start 200e-12
     variable chains {
         zgl {gates {odcml_buf_1 odcml_zgldrv_1 odcml_zglrcv_1 odcml_buf_1} level L1 termination 0}
-        ecl {gates {odcml_eclbuf_1 odcml_eclbuf_2 odcml_eclbuf_1 odcml_eclbuf_1} level L2 termination 1}
+        ecl {gates {odcml_eclbuf_1 odcml_eclbuf_2 odcml_eclbuf_3 odcml_eclbuf_1} level L2 termination 1}
     }
     # Waveforms the post-processing reads, in order, and the line's current
     # at its near end (i(vwire_p), i(vwire_n))
@@ -374,21 +374,21 @@ proc odcml::benches::line_figures {kind rate_hz waves log vdd} {
 }
 
 # The line's DC current against the Z wiring of the ZGL pair, as the layout
-# sizes it: the driver's Metal2 for its tail, the receiver's (on half tracks)
-# for its line current and keep-alive. An ECL line has no Z wiring: 0.
+# sizes it: the driver's Metal2 for its tail, the receiver's for the line
+# current and its keep-alive. An ECL line has no Z wiring: 0.
 proc odcml::benches::z_wiring_share {kind current} {
+    if {![string is double -strict $current] || $current < 0} {
+        error "odcml: line: a line current of '$current' A is not a number"
+    }
     if {$kind ne "zgl"} {
         return 0.0
     }
     set limit [dict get $odcml::layout::density metal2]
     set driver [dict get [odcml::describe [odcml::library_cell zgl_driver]] stack]
     set receiver [dict get [odcml::describe [odcml::library_cell zgl_receiver]] stack]
-    set driver_width [odcml::layout::wire_width metal2 [dict get $driver tail_a]]
     set keepalive [expr {$current * [dict get $receiver keepalive_a] / [dict get $receiver tail_a]}]
-    set half [expr {$odcml::template::site_width / 2.0}]
-    set receiver_width [expr {ceil([odcml::layout::wire_width metal2 \
-        [expr {[dict get $receiver tail_a] + [dict get $receiver keepalive_a]}]] / $half - 1e-9) * $half}]
-    expr {max($current / ($driver_width * $limit), ($current + $keepalive) / ($receiver_width * $limit))}
+    expr {max($current / ([odcml::layout::driver_z_width $driver] * $limit),
+        ($current + $keepalive) / ([odcml::layout::receiver_z_width $receiver] * $limit))}
 }
 
 # An eye diagram of a waveform as SVG: the waveform cut into windows of two

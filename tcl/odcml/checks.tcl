@@ -115,7 +115,7 @@ proc odcml::check::load_kind {name load} {
 
 # A swing that switches the pair fully and keeps the device whose base sits
 # the swing over its collector out of saturation
-proc odcml::check::swing_range {name swing device} {
+proc odcml::check::swing_range {name swing device {base_drop 0.0}} {
     variable vbc_max
     variable swing_min
     variable slack
@@ -125,9 +125,9 @@ proc odcml::check::swing_range {name swing device} {
     if {$swing < $swing_min - $slack} {
         fail $name [format "parameter swing = %g V is below %g V, so the pair does not switch fully" $swing $swing_min]
     }
-    if {$swing > $vbc_max + $slack} {
+    if {$swing - $base_drop > $vbc_max + $slack} {
         fail $name [format "parameter swing = %g V puts Vbc of the %s at %g V, over the specification's %g V" \
-            $swing $device $swing $vbc_max]
+            $swing $device [expr {$swing - $base_drop}] $vbc_max]
     }
 }
 
@@ -244,6 +244,37 @@ proc odcml::check::bias_scale {corner vcc temperature} {
     }
     set nodes [odcml::bias::solve $bias_stack $corner $vcc $temperature]
     expr {[dict get $nodes current] / [dict get $bias_stack reference_a]}
+}
+
+# The largest factor over its design value that a current reaches in the
+# operating range: the bias cell's reference at each HBT corner, supply and
+# temperature, over its rppd reference resistor at each resistor corner.
+# Wires that carry DC are sized with it.
+proc odcml::check::highest_scale {} {
+    variable highest
+    variable corners
+    variable supply
+    variable temperatures
+    variable resistor_corners
+    variable resistor_table
+    if {[info exists highest]} {
+        return $highest
+    }
+    set largest 0.0
+    foreach corner $corners {
+        foreach vcc $supply {
+            foreach temperature $temperatures {
+                set scale [bias_scale $corner $vcc $temperature]
+                foreach resistor $resistor_corners {
+                    if {![dict exists $resistor_table rppd $resistor $temperature]} {
+                        error "odcml: no resistor table for rppd at $resistor, $temperature C"
+                    }
+                    set largest [expr {max($largest, $scale / [dict get $resistor_table rppd $resistor $temperature])}]
+                }
+            }
+        }
+    }
+    set highest $largest
 }
 
 # Each named key of a stack must hold a positive number

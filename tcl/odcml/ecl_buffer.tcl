@@ -1,12 +1,16 @@
 # ECL buffer: a cascoded npn13G2 pair with resistor loads over an npn13G2V
-# tail, and emitter followers that bring the outputs down to L2
+# tail, and emitter followers that bring the outputs down to L2. The
+# cascode bases and follower collectors share a node a little under VCC.
 
 dict set odcml::check::required ecl_buffer {nx tail_ma load swing follower_ma}
 
 # The pair takes its inputs at L2. Its collectors are cascoded, because an
 # npn13G2 with its base at L2 and its collector at VCC or at an L1 node
-# would see two Vbe across it, over its 1.6 V. The cascode bases sit at VCC.
-# Y follows A, so A's device pulls X_N and with it Y_N down.
+# would see two Vbe across it, over its 1.6 V. The cascode bases sit at
+# cascode_base, which R6 drops under VCC by the followers' steady current:
+# that takes the drop off the cascodes' Vbc and the pair's Vce, so the
+# swing can pass 0.3 V. Y follows A, so A's device pulls X_N and with it
+# Y_N down.
 proc odcml::topology::ecl_buffer {name parameters} {
     set nx [dict get $parameters nx]
     set tail [expr {[dict get $parameters tail_ma] * 1e-3}]
@@ -16,16 +20,17 @@ proc odcml::topology::ecl_buffer {name parameters} {
     set load_ohms [expr {$swing / $tail}]
     set re_ohms [expr {$odcml::template::v_re / $tail}]
     set pulldown_ohms [expr {$odcml::template::v_re / $follower}]
+    set drop_ohms [expr {$odcml::template::ecl_cascode_drop / (2 * $follower)}]
     set tail_nx [odcml::check::tail_nx $tail]
     set follower_nx [odcml::check::tail_nx $follower]
 
     set devices [list \
         [hbt Q1 npn13G2 CA A tail $nx] \
         [hbt Q2 npn13G2 CB A_N tail $nx] \
-        [hbt Q3 npn13G2 X_N VCC CA $nx] \
-        [hbt Q4 npn13G2 X VCC CB $nx] \
-        [hbt Q5 npn13G2 VCC X Y $nx] \
-        [hbt Q6 npn13G2 VCC X_N Y_N $nx] \
+        [hbt Q3 npn13G2 X_N cascode_base CA $nx] \
+        [hbt Q4 npn13G2 X cascode_base CB $nx] \
+        [hbt Q5 npn13G2 cascode_base X Y $nx] \
+        [hbt Q6 npn13G2 cascode_base X_N Y_N $nx] \
         [hbt Q7 npn13G2v Y VB pulldown $follower_nx 2.5] \
         [hbt Q8 npn13G2v Y_N VB pulldown_n $follower_nx 2.5] \
         [hbt Q9 npn13G2v tail VB degeneration $tail_nx 2.5]]
@@ -35,6 +40,7 @@ proc odcml::topology::ecl_buffer {name parameters} {
     lappend devices {*}[resistor R3 rppd pulldown VEE $pulldown_ohms $follower $max_length]
     lappend devices {*}[resistor R4 rppd pulldown_n VEE $pulldown_ohms $follower $max_length]
     lappend devices {*}[resistor R5 rppd degeneration VEE $re_ohms $tail $max_length]
+    lappend devices {*}[resistor R6 rppd VCC cascode_base $drop_ohms [expr {2 * $follower}] $max_length]
 
     dict create name $name topology ecl_buffer parameters $parameters \
         ports {A A_N Y Y_N VB VCC VEE} \
@@ -61,8 +67,9 @@ proc odcml::check::parameters_ecl_buffer {name parameters} {
     stack_current $name follower_ma $follower_ma $nx pull-down
     load_kind $name $load
 
-    # The on cascode's base sits a swing above its collector
-    swing_range $name $swing "on cascode npn13G2"
+    # The on cascode's base sits a swing less the base drop above its
+    # collector
+    swing_range $name $swing "on cascode npn13G2" $odcml::template::ecl_cascode_drop
 
     # Resistors must be drawable in the cell height
     set max_length $odcml::template::load_length_max
@@ -79,14 +86,40 @@ proc odcml::check::parameters_ecl_buffer {name parameters} {
     if {[catch {odcml::devices::size_resistor rppd $pulldown_ohms $follower_a $max_length} message]} {
         fail $name "parameter follower_ma = $follower_ma: pull-down emitter resistor $message"
     }
+    set drop_ohms [expr {$odcml::template::ecl_cascode_drop / (2 * $follower_a)}]
+    if {[catch {odcml::devices::size_resistor rppd $drop_ohms [expr {2 * $follower_a}] $max_length} message]} {
+        fail $name "parameter follower_ma = $follower_ma: cascode base resistor $message"
+    }
 }
 
 # Headroom
 
+# The largest swing of any ECL buffer of the library, or the given one if
+# it is larger: the swing that an ECL input can take
+proc odcml::check::ecl_input_swing {swing} {
+    variable ecl_swings
+    if {![info exists ecl_swings]} {
+        set ecl_swings {}
+        foreach name [odcml::cell_names] {
+            set entry [odcml::load_cell $name]
+            if {[dict get $entry topology] eq "ecl_buffer"} {
+                lappend ecl_swings [dict get $entry parameters swing]
+            }
+        }
+    }
+    foreach value [list $swing {*}$ecl_swings] {
+        if {![is_number $value]} {
+            error "an ECL swing of '$value' V is not a number"
+        }
+    }
+    tcl::mathfunc::max $swing {*}$ecl_swings
+}
+
 # Node voltages of the ECL stack at one condition. The inputs come from an
-# ECL driver like this one, so they sit a follower's Vbe under the L1 levels.
-# The off cascode carries the off pair device's current, exp(swing / VT)
-# below the on one's, so its emitter sits a swing over the on cascode's.
+# ECL driver of the library, so they sit a follower's Vbe under VCC when
+# high and the largest ECL swing lower when low. The off cascode carries the
+# off pair device's current, exp(input swing / VT) below the on one's, so
+# its emitter sits that swing over the on cascode's.
 proc odcml::check::nodes_ecl_buffer {stack corner vcc temperature} {
     dict with stack {}
     set scale [bias_scale $corner $vcc $temperature]
@@ -97,15 +130,18 @@ proc odcml::check::nodes_ecl_buffer {stack corner vcc temperature} {
     set vbe_tail [vbe npn13G2v $corner $temperature [expr {$tail_current / $tail_nx}]]
     set v_re [expr {$odcml::template::v_re * $scale}]
     set drop [expr {$swing * $scale * [load_scale $load $temperature]}]
+    set input_drop [expr {[ecl_input_swing $swing] * $scale * [load_scale $load $temperature]}]
+    set base [expr {$vcc - $odcml::template::ecl_cascode_drop * $scale}]
     set input_high [expr {$vcc - $vbe_follower}]
-    set cascode_on [expr {$vcc - $vbe_pair}]
+    set cascode_on [expr {$base - $vbe_pair}]
     dict create \
         scale $scale \
+        base $base \
         input_high $input_high \
-        input_low [expr {$input_high - $drop}] \
+        input_low [expr {$input_high - $input_drop}] \
         common_emitter [expr {$input_high - $vbe_pair}] \
         cascode_on $cascode_on \
-        cascode_off [expr {$cascode_on + $drop}] \
+        cascode_off [expr {$cascode_on + $input_drop}] \
         collector_high $vcc \
         collector_low [expr {$vcc - $drop}] \
         output_high [expr {$vcc - $vbe_follower}] \
@@ -181,13 +217,13 @@ proc odcml::check::biases_ecl_buffer {description stack corner vcc temperature} 
     }
     foreach device [dict get $roles cascode] {
         set name [dict get $device name]
-        lappend biases [list $name npn13G2 $collector_low $vcc $cascode_on]
-        lappend biases [list $name npn13G2 $collector_high $vcc $cascode_off]
+        lappend biases [list $name npn13G2 $collector_low $base $cascode_on]
+        lappend biases [list $name npn13G2 $collector_high $base $cascode_off]
     }
     foreach device [dict get $roles follower] {
         set name [dict get $device name]
-        lappend biases [list $name npn13G2 $vcc $collector_high $output_high]
-        lappend biases [list $name npn13G2 $vcc $collector_low $output_low]
+        lappend biases [list $name npn13G2 $base $collector_high $output_high]
+        lappend biases [list $name npn13G2 $base $collector_low $output_low]
     }
     foreach device [dict get $roles pulldown] {
         set name [dict get $device name]
@@ -325,9 +361,32 @@ proc odcml::layout::ecl_buffer {description} {
         label_pin $pin metal2 [expr {$track - 0.1}] [expr {$y - 1.4}] [expr {$track + 0.1}] [expr {$y - 0.3}] $index signal input
     }
 
-    # Cascodes: loads over them, bases to VCC beside the pair, emitters from
-    # the pair's collectors on a Metal2 band that clears the pair's emitter
-    # pads
+    # cascode_base: R6 on the centre line under the VCC rail, fed from it,
+    # and a Metal2 bus under R6 that takes both followers' collectors and
+    # both cascode bases
+    set drop_resistor [device_key [device $description R6]]
+    lassign [heads $drop_resistor] drop_low drop_high
+    lassign [dict get [device_geometry $drop_resistor] box] r6_x1 r6_y1 r6_x2 r6_y2
+    set r6_x [expr {$centre - ($r6_x1 + $r6_x2) / 2.0}]
+    set r6_y [expr {$height - 1.5 - 0.1 - $r6_y2}]
+    place $drop_resistor $r6_x $r6_y
+    lassign [moved $drop_low $r6_x $r6_y] dx1 dy1 dx2 dy2
+    lassign [moved $drop_high $r6_x $r6_y] ux1 uy1 ux2 uy2
+    set bus [wire_width metal2 $follower_current]
+    set bus_y2 $dy2
+    set bus_y1 [expr {$bus_y2 - max($bus, $dy2 - $dy1, 0.8)}]
+    set output_top [expr {[lindex [moved $collector 0 $top] 3] + 0.9 + 1.3}]
+    if {$bus_y1 < $output_top + 0.4} {
+        error "odcml: $name: the cascode base bus under $drop_resistor reaches the output pins"
+    }
+    rect metal1 $ux1 $uy1 $ux2 [expr {$height - 1.0}]
+    rect metal1 $dx1 $bus_y1 $dx2 $dy2
+    via1_row "$name R6 lower head" $centre [expr {($bus_y1 + $dy2) / 2.0}] [expr {$dx2 - $dx1 - 0.1}] [expr {$dy2 - $bus_y1}] \
+        [expr {2 * $follower_current}]
+
+    # Cascodes: loads over them, bases to cascode_base beside the pair,
+    # emitters from the pair's collectors on a Metal2 band that clears the
+    # pair's emitter pads
     lassign [heads $load] load_low load_high
     lassign [dict get [device_geometry $load] box] load_x1 load_y1 load_x2 load_y2
     set load_width [expr {[lindex $load_low 2] - [lindex $load_low 0]}]
@@ -352,7 +411,8 @@ proc odcml::layout::ecl_buffer {description} {
         } else {
             rect metal1 [expr {$boundary - 0.15}] $by1 [expr {$bx1 + 0.1}] $by2
         }
-        rect metal1 [expr {$boundary - 0.15}] $by1 [expr {$boundary + 0.15}] [expr {$height - 1.0}]
+        rect metal1 [expr {$boundary - 0.15}] $by1 [expr {$boundary + 0.15}] $bus_y2
+        via_at via1 $boundary [expr {($bus_y1 + $bus_y2) / 2.0}] 0.3 [expr {$bus_y2 - $bus_y1}]
 
         lassign [moved $collector [dict get $upper $pair] $top] px1 py1 px2 py2
         via1_row "$name $pair collector" [expr {($px1 + $px2) / 2.0}] [expr {($py1 + $py2) / 2.0}] \
@@ -368,7 +428,7 @@ proc odcml::layout::ecl_buffer {description} {
     }
 
     # Followers: X from the cascode's outer collector end round to the
-    # follower's inner base end, collector straight up to VCC
+    # follower's inner base end, collector straight up to the bus
     set riser [expr {[wire_width metal1 $follower_current] / 2.0}]
     set drop [wire_width metal2 $follower_current]
     set output_y [expr {[lindex [moved $collector 0 $top] 3] + 0.9}]
@@ -390,7 +450,10 @@ proc odcml::layout::ecl_buffer {description} {
 
         lassign [moved $collector $x $top] fx1 fy1 fx2 fy2
         set middle [expr {($fx1 + $fx2) / 2.0}]
-        rect metal1 [expr {$middle - $riser}] $fy1 [expr {$middle + $riser}] [expr {$height - 1.0}]
+        rect metal1 [expr {$middle - $riser}] $fy1 [expr {$middle + $riser}] $bus_y2
+        via1_row "$name $follower collector" $middle [expr {($bus_y1 + $bus_y2) / 2.0}] [expr {2 * $riser - 0.1}] \
+            [expr {$bus_y2 - $bus_y1}] $follower_current
+        rect metal2 [expr {min($middle - $riser, $dx1)}] $bus_y1 [expr {max($middle + $riser, $dx2)}] $bus_y2
 
         # Output: up from the emitter pad to the track beside the centre line
         lassign [moved $pad $x $top] ex1 ey1 ex2 ey2

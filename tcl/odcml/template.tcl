@@ -23,6 +23,10 @@ namespace eval odcml::template {
     # Emitter degeneration drop of every tail and follower pull-down
     variable v_re 0.15
 
+    # An ECL buffer's cascode bases and follower collectors sit this far
+    # under VCC, dropped by the followers' current in one resistor
+    variable ecl_cascode_drop 0.15
+
     # ZGL line. The receiver's common-base pair has its bases this far below
     # VCC at 2.8 V, from a divider on VCC, so the drop scales with VCC. Each
     # receiver emitter carries this share of the line current as keep-alive.

@@ -298,6 +298,16 @@ proc odcml::layout::collector_riser {key x y wanted top current} {
     return $centre
 }
 
+# The line's highest DC current, the tail at the highest reference, and
+# the Metal2 of the Z wires that carries it
+proc odcml::layout::driver_line_current {stack} {
+    expr {[dict get $stack tail_a] * [odcml::check::highest_scale]}
+}
+
+proc odcml::layout::driver_z_width {stack} {
+    wire_width metal2 [driver_line_current $stack]
+}
+
 proc odcml::layout::zgl_driver {description} {
     set height $odcml::template::height
     set width [cell_width $description]
@@ -364,7 +374,8 @@ proc odcml::layout::zgl_driver {description} {
 
     # Line wires: each collector bar up on Metal1, into Metal2 and across to
     # a pin as wide as the wire, the two pins side by side about the centre
-    set wire [wire_width metal2 $tail_current]
+    set line_current [driver_line_current $stack]
+    set wire [driver_z_width $stack]
     set steps [expr {int(ceil(($wire + 0.3 - $site) / (2 * $site) - 1e-9))}]
     set offset [expr {$site / 2.0 + $steps * $site}]
     foreach {x pin index side} [list $q5_x Z_N 4 -1 $q6_x Z 3 1] {
@@ -373,7 +384,7 @@ proc odcml::layout::zgl_driver {description} {
         set wire_y1 [expr {$cy2 + 0.6}]
         set wire_y2 [expr {$wire_y1 + $wire}]
         rect metal1 $cx1 $cy1 $cx2 [expr {$wire_y2 + 0.05}]
-        current_via via1 [expr {$cx1 + 0.05}] $wire_y1 [expr {$cx2 - 0.05}] $wire_y2 $tail_current
+        current_via via1 [expr {$cx1 + 0.05}] $wire_y1 [expr {$cx2 - 0.05}] $wire_y2 $line_current
         rect metal2 [expr {min($cx1, $pin_x - $wire / 2.0)}] $wire_y1 [expr {max($cx2, $pin_x + $wire / 2.0)}] $wire_y2
         rect metal2 [expr {$pin_x - $wire / 2.0}] $wire_y1 [expr {$pin_x + $wire / 2.0}] [expr {$height - 2.0}]
         label_pin $pin metal2 [expr {$pin_x - $wire / 2.0}] $wire_y2 [expr {$pin_x + $wire / 2.0}] [expr {$height - 2.0}] $index signal output

@@ -1,6 +1,6 @@
 # ZGL receiver: a common-base npn13G2 pair on the line wires Z and Z_N, with
 # npn13G2V keep-alive sources on both emitters, its base bias from a divider
-# on VCC and resistor loads to VCC
+# on VCC held by a MIM to VCC, and resistor loads to VCC
 
 namespace eval odcml::receiver {
     # Current of the base divider at 2.8 V
@@ -24,9 +24,30 @@ namespace eval odcml::receiver {
 
     # Metal1 kept clear of the rails' Metal1
     variable rail_clearance 0.3
+
+    # The base MIM. Its Metal5 plate keeps 0.6 um from the Metal5 rails and
+    # from the VCC tongue that its TopMetal1 plate lands on, which leaves
+    # 16.38 um of height for the MIM itself. The largest MIM still fits the
+    # block's gap between two strap groups.
+    variable base_range {50 500}
+    variable mim_height_max 16.38e-6
+    variable mim_density 1.5e-3
 }
 
-dict set odcml::check::required zgl_receiver {nx tail_ma load swing}
+dict set odcml::check::required zgl_receiver {nx tail_ma load swing base_ff}
+
+# The base MIM from VCC (TopMetal1 plate) to RB (Metal5 plate): square up
+# to the height that the cell leaves it, wider beyond that
+proc odcml::receiver::base_capacitor {farads} {
+    variable mim_height_max
+    variable mim_density
+    set area [expr {$farads / $mim_density}]
+    set height [expr {min(sqrt($area), $mim_height_max)}]
+    set height [expr {round($height * 1e8) * 1e-8}]
+    set width [expr {round($area / $height * 1e8) * 1e-8}]
+    dict create name C1 model cap_cmim nets [list c0 VCC c1 RB] \
+        parameters [dict create w $width l $height m 1]
+}
 
 # Currents and resistor values of a receiver from its checked parameters
 proc odcml::receiver::values {parameters} {
@@ -65,6 +86,7 @@ proc odcml::topology::zgl_receiver {name parameters} {
     lappend devices {*}[resistor R4 rppd RB VEE $lower_ohms $divider $odcml::receiver::divider_length]
     lappend devices {*}[resistor R5 rppd keepalive VEE $re_ohms $keepalive_a $odcml::receiver::straight_length]
     lappend devices {*}[resistor R6 rppd keepalive_n VEE $re_ohms $keepalive_a $odcml::receiver::straight_length]
+    lappend devices [odcml::receiver::base_capacitor [expr {[dict get $parameters base_ff] * 1e-15}]]
 
     dict create name $name topology zgl_receiver parameters $parameters \
         ports {Z Z_N Y Y_N VB VCC VEE} \
@@ -117,6 +139,11 @@ proc odcml::check::parameters_zgl_receiver {name parameters} {
     }
 
     load_kind $name $load
+
+    lassign $odcml::receiver::base_range low high
+    if {![is_number $base_ff] || $base_ff < $low || $base_ff > $high} {
+        fail $name "parameter base_ff = '$base_ff' must be a number of fF from $low to $high"
+    }
 
     # Swing. The on device's collector sits the swing and its keep-alive
     # share below VCC, its base the divider's drop.
@@ -293,6 +320,17 @@ proc odcml::layout::receiver_plan {description} {
     return $plan
 }
 
+# Each Z wire's highest DC current, the line's and its keep-alive at the
+# highest reference, and its Metal2, rounded up to half a track pitch
+proc odcml::layout::receiver_line_current {stack} {
+    expr {([dict get $stack tail_a] + [dict get $stack keepalive_a]) * [odcml::check::highest_scale]}
+}
+
+proc odcml::layout::receiver_z_width {stack} {
+    set half [expr {$odcml::template::site_width / 2.0}]
+    expr {ceil([wire_width metal2 [receiver_line_current $stack]] / $half - 1e-9) * $half}
+}
+
 proc odcml::layout::width_zgl_receiver {description} {
     dict get [receiver_plan $description] width
 }
@@ -333,9 +371,10 @@ proc odcml::layout::zgl_receiver {description} {
     place $pair $q2_x $pair_y
 
     # Z and Z_N: from each pair emitter down to its keep-alive collector on
-    # Metal2 as wide as the emitter current, rounded up to half a track
-    # pitch, pins beside the centre line
-    set z_width [expr {ceil([wire_width metal2 $load_current] / ($site / 2.0) - 1e-9) * $site / 2.0}]
+    # Metal2 as wide as the highest emitter current, pins beside the centre
+    # line
+    set line_current [receiver_line_current [dict get $description stack]]
+    set z_width [receiver_z_width [dict get $description stack]]
     set z_offset [expr {2.0 * $site}]
     foreach {name index pair_x source_x side} [list Z 1 $q1_x $q3_x -1 Z_N 2 $q2_x $q4_x 1] {
         set z_middle [expr {$centre + $side * $z_offset}]
@@ -346,16 +385,21 @@ proc odcml::layout::zgl_receiver {description} {
         set stub_y1 [expr {$cy2 - $z_width / 2.0 - 0.05}]
         set stub_y2 [expr {$stub_y1 + $z_width}]
         rect metal1 $cx1 $stub_y1 $cx2 [expr {$stub_y2 + 0.05}]
-        current_via via1 [expr {$cx1 + 0.05}] [expr {$stub_y1 + 0.05}] [expr {$cx2 - 0.05}] [expr {$stub_y2 - 0.05}] $load_current
+        current_via via1 [expr {$cx1 + 0.05}] [expr {$stub_y1 + 0.05}] [expr {$cx2 - 0.05}] [expr {$stub_y2 - 0.05}] $line_current
         rect metal2 [expr {min($cx1, $zx1)}] $stub_y1 [expr {max($cx2, $zx2)}] $stub_y2
 
+        # The emitter pad shares the current between its two fingers, so only
+        # the strip from the wire to the nearer finger carries all of it, and
+        # that strip is as wide as the wire
         lassign [moved [terminal $pair E] $pair_x $pair_y] ex1 ey1 ex2 ey2
-        if {$ey2 - $ey1 < $z_width - 1e-9} {
-            error "odcml: [dict get $description name]: the emitter pad of $pair is narrower than the Z wire"
-        }
+        set middle_y [expr {($ey1 + $ey2) / 2.0}]
+        set strip_y1 [expr {min($ey1, $middle_y - $z_width / 2.0)}]
+        set strip_y2 [expr {max($ey2, $middle_y + $z_width / 2.0)}]
+        set pad_middle [expr {($ex1 + $ex2) / 2.0}]
         rect metal2 [expr {min($ex1, $zx1)}] $ey1 [expr {max($ex2, $zx2)}] $ey2
-        rect metal2 $zx1 $stub_y1 $zx2 $ey2
-        label_pin $name metal2 $zx1 [expr {$stub_y2 + 0.4}] $zx2 [expr {$ey1 - 0.4}] $index signal input
+        rect metal2 [expr {min($pad_middle, $zx1)}] $strip_y1 [expr {max($pad_middle, $zx2)}] $strip_y2
+        rect metal2 $zx1 $stub_y1 $zx2 $strip_y2
+        label_pin $name metal2 $zx1 [expr {$stub_y2 + 0.4}] $zx2 [expr {$strip_y1 - 0.4}] $index signal input
     }
 
     # Loads: the first segment fed from VCC, the last one strapped to its
@@ -438,6 +482,30 @@ proc odcml::layout::zgl_receiver {description} {
     }
     rect metal2 [expr {$column_x - 0.15}] $bus_y1 [expr {$landing_x + 0.15}] $gy2
     rect metal1 $gx1 $bus_y1 [expr {($hx1 + $hx2) / 2.0}] $gy2
+
+    # Base MIM over the left of the cell. Its Metal5 plate takes the base bus
+    # through a via stack beside the divider, and its TopMetal1 plate rises
+    # to a Metal5 tongue of the VCC rail, half a TopMetal1 space inside the
+    # cell edge as in the bias cell.
+    set mim [device_key [device $description C1]]
+    lassign [dict get [device_geometry $mim] box] cap_x1 cap_y1 cap_x2 cap_y2
+    lassign [lindex [dict get [device_geometry $mim] topmetal1] 0] top_x1 top_y1 top_x2 top_y2
+    set cap_x [expr {1.0 - $cap_x1}]
+    set cap_y [expr {$rail_top + 0.6 - $cap_y1}]
+    if {$cap_x + $cap_x2 > $width - 1.0 || $cap_y + $cap_y2 > $height - 3.0 + 1e-6} {
+        error "odcml: [dict get $description name]: the base MIM $mim does not fit the cell"
+    }
+    place $mim $cap_x $cap_y
+    set stack_x [expr {$column_x + 1.2}]
+    if {$stack_x + 0.3 > $cap_x + $cap_x2 - 0.3 || $stack_x + 0.3 > $landing_x - 0.3} {
+        error "odcml: [dict get $description name]: the base MIM $mim does not cover the base bus"
+    }
+    via_at {via2 via3 via4} $stack_x $bus_y 0.6 0.6
+
+    set band_x [expr {$cap_x + ($top_x1 + $top_x2) / 2.0}]
+    rect metal5 [expr {$band_x - 2.0}] [expr {$height - 2.4}] [expr {$band_x + 2.0}] [expr {$height - 0.5}]
+    rect metal6 [expr {$band_x - 2.0}] [expr {$cap_y + $top_y2 - 0.5}] [expr {$band_x + 2.0}] [expr {$height - 0.82}]
+    via via5 [expr {$band_x - 1.5}] [expr {$height - 2.2}] [expr {$band_x + 1.5}] [expr {$height - 1.3}]
 
     set vb [odcml::template::vb_y]
     label_pin VB metal3 [expr {$centre - 1.0}] [expr {$vb - 0.4}] [expr {$centre + 1.0}] [expr {$vb + 0.4}] 5 signal input

@@ -23,9 +23,10 @@ device's headroom, doc/line_study.rst compares the ZGL pair with ECL on the pape
 | odcml_buf_1 | CML buffer, Nx = 1, 1 mA | layout, LVS and DRC clean; Liberty at tt and ss |
 | odcml_buf_2 | CML buffer, Nx = 2, 2 mA | layout, LVS and DRC clean; Liberty at tt and ss |
 | odcml_eclbuf_1 | ECL buffer, L2 in and out, cascoded Nx = 1 pair, 1 mA followers | layout, LVS and DRC clean; Liberty of its own at tt and ss |
-| odcml_eclbuf_2 | ECL line driver, cascoded Nx = 2 pair, 2 mA tail, 1.6 mA followers | layout, LVS and DRC clean; Liberty of its own at tt and ss |
+| odcml_eclbuf_2 | ECL line driver, cascoded Nx = 2 pair, 2 mA tail, 1.6 mA followers, 0.38 V swing | layout, LVS and DRC clean; Liberty of its own at tt and ss |
+| odcml_eclbuf_3 | ECL line receiver, odcml_eclbuf_1 with a 0.38 V swing | layout, LVS and DRC clean; Liberty of its own at tt and ss |
 | odcml_zgldrv_1 | ZGL driver, L1 in, 2 mA steered onto the line | layout, LVS and DRC clean; logic at tt and ss; Liberty without a timing arc |
-| odcml_zglrcv_1 | ZGL receiver, common-base Nx = 2 pair on a 2 mA line, rsil loads | layout, LVS and DRC clean; Liberty at tt and ss |
+| odcml_zglrcv_1 | ZGL receiver, common-base Nx = 2 pair on a 2 mA line, rsil loads, 500 fF MIM on the base | layout, LVS and DRC clean; Liberty at tt and ss |
 | odcml_latch_1 | CML D-latch, transparent while CLK is high, 1 mA core, 0.5 mA clock followers | layout, LVS and DRC clean; Liberty with setup and hold at tt and ss |
 | odcml_dff_1 | master-slave flip-flop on the rising CLK edge, two latch cores on one pair of clock followers | layout, LVS and DRC clean; Liberty with setup and hold at tt and ss |
 | odcml_div2_1 | divide-by-2: the flip-flop with Q_N fed back to D inside the cell | layout, LVS and DRC clean; Liberty at tt and ss; div2 bench at 25 GHz and its maximum rate at tt and ss |
