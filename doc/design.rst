@@ -639,6 +639,25 @@ odcml_zgldrv_1 ss                                              4.35 fF      2.92
 odcml_zglrcv_1 ss     4.86 ps   5.79 ps   11.41 ps  11.03 ps   4.77 fF      7.27 mW
 ============== ====== ========= ========= ========= ========== ============ ============
 
+With the ECL buffers' cascode base drop and the receiver's MIM, the changed cells read
+(``make`` on the tree of commit 7afba60, same conditions):
+
+============== ====== ========= ========= ========= ========== ============ ============
+cell           corner rise      fall      rise slew fall slew  input cap    static power
+============== ====== ========= ========= ========= ========== ============ ============
+odcml_eclbuf_1 tt     4.35 ps   6.11 ps   8.75 ps   3.28 ps    8.60 fF      8.40 mW
+odcml_eclbuf_2 tt     4.53 ps   6.11 ps   8.23 ps   3.45 ps    15.87 fF     14.82 mW
+odcml_eclbuf_3 tt     4.70 ps   6.56 ps   8.79 ps   3.75 ps    8.61 fF      8.40 mW
+odcml_zglrcv_1 tt     2.07 ps   5.19 ps   10.21 ps  9.91 ps    6.58 fF      8.17 mW
+odcml_eclbuf_1 ss     5.43 ps   8.15 ps   9.40 ps   4.15 ps    9.92 fF      7.42 mW
+odcml_eclbuf_2 ss     5.70 ps   8.13 ps   9.08 ps   4.39 ps    18.50 fF     13.18 mW
+odcml_eclbuf_3 ss     5.99 ps   8.68 ps   9.54 ps   4.71 ps    9.92 fF      7.42 mW
+odcml_zglrcv_1 ss     3.78 ps   6.84 ps   11.05 ps  11.14 ps   6.58 fF      7.28 mW
+============== ====== ========= ========= ========= ========== ============ ============
+
+The drop costs odcml_eclbuf_1 under 0.2 ps at tt. The receiver's input capacitance is
+the wider Z wiring's, and its 0.5 pF MIM is on RB, not on a pin.
+
 The driver's static power is its two followers only: its tail current comes through
 the line from the receiver's supply, so the receiver's static power carries it (with
 its keep-alives and divider). The CML buffers' output swing is 301 mV at tt and 299 mV
@@ -1664,7 +1683,7 @@ pins; with the signal pins cut to their stubs (see LEF pins) the whole block flo
 7.39 mV at ss at eclbuf_2_0, 0.11 mV under the limit.
 
 With the line receiver odcml_eclbuf_3 and the receiver's MIM (``make`` and ``signoff
-run`` on the tree of commit COMMIT) the library loads 29.8 tails and the block holds 10
+run`` on the tree of commit 7afba60) the library loads 29.8 tails and the block holds 10
 cells and two bias cells in 361.92 x 77.64 um. The ZGL receiver now draws TopMetal1, so
 it is placed between strap groups with the bias cells: the bias cells at 20.64 um in the
 bottom row and 100.80 um in the top row, the receiver at 220.80 um in the middle row.

@@ -112,7 +112,7 @@ S2 The termination has no stated line or value. A   medium   T and T_N terminate
                                                                                                                     driver and the new receiving odcml_eclbuf_3, allowed by
                                                                                                                     the cascode base drop, ecl_rx_swing reads 298 and
                                                                                                                     248 mV at 5 GHz, 292 and 242 mV at 10 GHz (signoff run
-                                                                                                                    on the tree of COMMIT)
+                                                                                                                    on the tree of 7afba60)
 S3 A yield threshold chosen for 99 % expected       medium   The threshold is the library's minimum swing, 200 mV,   own row swing_threshold (at least 200 mV) and the
    yield follows the spread: a cell at 205 mV with           fixed before any Monte Carlo. A low yield changes the    offset bench: not run yet
    10 mV sigma misses 200 mV in 31 % of parts and            design, never the threshold
@@ -152,7 +152,7 @@ Z3 signoff logic drives the receiver's inputs with  medium-  Per-corner line lev
    overlap                                                                                                          between VCC - 0.31 and VCC - 0.10 V (make test at
                                                                                                                     fcb7d0c); no 'tool:' row was needed. line_zgl has no
                                                                                                                     errors at either corner (make test at db9a791)
-Z4 The receiver's base RB sits on a bare divider    high     A MIM of 500 fF from RB to VCC inside                  zgl_ringing under signoff run on the tree of COMMIT:
+Z4 The receiver's base RB sits on a bare divider    high     A MIM of 500 fF from RB to VCC inside                  zgl_ringing under signoff run on the tree of 7afba60:
    (568 ohm to AC ground). The driver's tail node            odcml_zglrcv_1, over devices that use neither Metal5   9.09 % at tt and 2.96 % at ss at 5 GHz, 13.6 % and
    dips about 90 mV at each hand-over, the charge            nor TopMetal1, so it takes no area; the block places   1.63 % at 10 GHz (limit 25 %, stretch row 10 % met).
    of its capacitance is drawn through both wires,           the cell with its MIM between strap groups. The        Probe runs on the extracted cells of 70ca05f with an

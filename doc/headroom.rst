@@ -157,7 +157,7 @@ mV (xslave_Q6, ss, 2.66 V, -40 C), and its clock devices' Vbc fell from 176 to 1
 started balanced and flipped on the first edges.
 
 With the ECL buffers' cascode base drop, odcml_eclbuf_2 at 0.38 V and the new
-odcml_eclbuf_3 (``signoff run`` on the tree of commit COMMIT):
+odcml_eclbuf_3 (``signoff run`` on the tree of commit 7afba60):
 
 ============================ ======== ============ ================= ================================
 figure                       limit    tt           ss                worst set by
@@ -200,7 +200,7 @@ With the divider and the 0.5 ps step (``make test`` at commit 1fc54c8) the fast 
 gives 1560 mV for the npn13G2 Vce (odcml_eclbuf_1 Q1), 2008 mV for the npn13G2V Vce
 (odcml_bias_1 Q2), 470 mV of Vbc (odcml_eclbuf_2 Q4) and a reverse Vbe of -104 mV
 (odcml_dff_1 xmaster_Q1); at 2 ps it had given 1555, 2008, 484 and -103 mV. With the
-cascode base drop (``make headroom`` on the tree of commit COMMIT) it gives 1373 mV
+cascode base drop (``make headroom`` on the tree of commit 7afba60) it gives 1373 mV
 (odcml_eclbuf_1 Q1), 2008 mV, 451 mV (odcml_zglrcv_1 Q2) and -104 mV. The new
 odcml_eclbuf_3 reads at most 1225 mV of Vce (Q1) and 404 mV of Vbc (Q4), and
 odcml_eclbuf_2 at most 1205 mV (Q6) and 431 mV (Q4).

@@ -64,7 +64,7 @@ line_current_ma    the DC current in a wire of the line, after runs of equal bit
 Figures
 -------
 
-From ``signoff run`` on the tree of commit COMMIT (signoff's runs of the four benches):
+From ``signoff run`` on the tree of commit 7afba60 (signoff's runs of the four benches):
 
 ================== ========== ========== ========== ========== ========== ========== ========== ==========
 figure             ZGL, tt    ZGL, ss    ECL, tt    ECL, ss    ZGL, tt    ZGL, ss    ECL, tt    ECL, ss
@@ -207,6 +207,28 @@ in the operating range, 1.401 times its design value (see The ZGL line in the de
 document). Our own run at that condition (hbt_bcs, res_bcs, 2.94 V, 125 C, in
 tests/ladder.test) measures 2.770 mA and reads 0.955. Any rate from 2 to 12 GHz runs
 (see Decks).
+
+Decks
+-----
+
+Between edges ngspice takes whole 1 ps steps, but its time drifts by rounding, and
+when a source corner sat a hair (about 1e-22 s) past a time it reached, it crept up to
+the corner in tiny steps. At 8 GHz (62.5 ps bits, so corners on half picoseconds)
+line_zgl then wrote one time five times into line.dat at tt, which the
+post-processing refuses, and stopped with "timestep too small" at ss. So the deck
+writer puts every source corner on the 1 ps step grid and rounds the stop up to a whole
+step. At rates whose bit is not a whole picosecond an edge may sit up to 0.5 ps off the
+ideal clock, which moved ECL's ringing at 9 GHz from 143 to 126 % at tt and nothing
+else by more than 2 %. The 5 and 10 GHz decks did not change. ``.options interp`` was
+not taken: it hid the repeated times but not the stop at ss, and its output grid took
+up to 5 % off ZGL's ringing.
+
+A sweep on the extracted cells of 70ca05f, before the receiver's MIM and the ECL
+changes, ran both benches at tt and ss at 2, 3, 4, 4.44, 5, 5.71, 6, 7, 7.3, 8, 9,
+10, 11 and 12 GHz: the old decks failed at 8, 4.44 and 5.71 GHz, and the new ones ran
+all 56 runs with no errors. ``tests/line_rates.test`` checks the deck at 7.3 and 8 GHz and
+runs line_zgl at ss and 8 GHz on the extracted cells, in steps of at most 1 ps and
+with no errors.
 
 The eye
 -------

@@ -247,6 +247,22 @@ proc odcml::benches::pwl {bits bit_s start low high} {
     join $points " "
 }
 
+# PWL points with each time moved to the nearest whole step; the line
+# decks' stop is rounded up to one too. A corner a hair (about 1e-22 s)
+# past a time the solver reaches in whole steps makes ngspice creep up to
+# it in tiny steps, which repeats times in line.dat or ends in "timestep
+# too small" (8 GHz, 62.5 ps bits). On the grid the solver lands on a
+# corner exactly or well clear of it. We do not use .options interp
+# instead: it hides the repeated times but not the failure at ss, and its
+# 1 ps grid shaves up to 5 % off ZGL's ringing at 5 and 10 GHz.
+proc odcml::benches::on_step_grid {points step} {
+    set moved {}
+    foreach {time level} $points {
+        lappend moved [format %.6g [expr {round($time / $step) * $step}]] $level
+    }
+    return $moved
+}
+
 proc odcml::benches::line {kind rate_hz} {
     variable chains
     variable load_f
@@ -265,6 +281,7 @@ proc odcml::benches::line {kind rate_hz} {
     set start $odcml::benches::line_start
     set bits [line_bits]
     set stop [expr {$start + ([llength $bits] + 4) * $bit_s}]
+    set stop [expr {ceil($stop / $step_s - 1e-6) * $step_s}]
     set low "{[odcml::characterise::level_expression $level 0.0]}"
     set high "{[odcml::characterise::level_expression $level 1.0]}"
     set inverted [lmap bit $bits {expr {1 - $bit}}]
@@ -278,8 +295,8 @@ proc odcml::benches::line {kind rate_hz} {
     } else {
         lappend lines "xbias 0 0 vb bias_vcc 0 [odcml::library_cell bias_cell]"
     }
-    lappend lines "vsrc_p src_p 0 pwl([pwl $bits $bit_s $start $low $high])" \
-        "vsrc_n src_n 0 pwl([pwl $inverted $bit_s $start $low $high])"
+    lappend lines "vsrc_p src_p 0 pwl([on_step_grid [pwl $bits $bit_s $start $low $high] $step_s])" \
+        "vsrc_n src_n 0 pwl([on_step_grid [pwl $inverted $bit_s $start $low $high] $step_s])"
     foreach gate $gates index {1 2 3 4} in {src a far y} out {a z y q} {
         set description [odcml::describe $gate]
         set connections [lmap port [dict get $description ports] {
