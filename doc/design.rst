@@ -1697,28 +1697,36 @@ CI
 ``.ci/run`` installs its Debian packages, checks that the machine's EDA tools and the
 PDK are there, runs ``make test`` and prints ``signoff/pending``. Each stage prints its
 wall time. The stages of ``.ci/run`` on fresh clones measured on 2 cores (``taskset -c
-0,1``): commit 1fc54c8 (ten cells with the divider, its bench and the 0.5 ps headroom
-deck), commit b98f30e (nine cells, the line benches and the clocked cells' setup and
-hold) and commit eae260f (seven cells):
+0,1``): commit 05164a3 (eleven cells with the line receiver, the receiver's MIM and the
+deck at 8 GHz in the unit tests), commit 1fc54c8 (ten cells with the divider, its bench
+and the 0.5 ps headroom deck), commit b98f30e (nine cells, the line benches and the
+clocked cells' setup and hold) and commit eae260f (seven cells):
 
-================ ========= ========= ========= ==================
-stage            1fc54c8   b98f30e   eae260f   budget on 2 cores
-================ ========= ========= ========= ==================
-install          4 s       6 s       4 s
-devices          9 s       9 s       8 s
-layout           3 s       2 s       1 s
-schematic        1 s       1 s       0 s
-extract          9 s       5 s       5 s
-build, in all    26 s      23 s      18 s      5 min
-characterise     936 s     853 s     309 s     20 min
-verilog, tables  2 s       2 s       1 s
-routed block     14 s      89 s      52 s      5 min
-eyes             63 s      64 s      61 s
-unit tests       77 s      56 s      34 s
-headroom         49 s      21 s      9 s
-signoff run      955 s     511 s     272 s     25 min
-whole run        2123 s    1619 s    757 s     60 min
-================ ========= ========= ========= ==================
+================ ========= ========= ========= ========= ==================
+stage            05164a3   1fc54c8   b98f30e   eae260f   budget on 2 cores
+================ ========= ========= ========= ========= ==================
+install          2 s       4 s       6 s       4 s
+devices          5 s       9 s       9 s       8 s
+layout           1 s       3 s       2 s       1 s
+schematic        0 s       1 s       1 s       0 s
+extract          4 s       9 s       5 s       5 s
+build, in all    10 s      26 s      23 s      18 s      5 min
+characterise     403 s     936 s     853 s     309 s     20 min
+verilog, tables  1 s       2 s       2 s       1 s
+routed block     9 s       14 s      89 s      52 s      5 min
+eyes             33 s      63 s      64 s      61 s
+unit tests       85 s      77 s      56 s      34 s
+headroom         37 s      49 s      21 s      9 s
+signoff run      677 s     955 s     511 s     272 s     25 min
+whole run        1257 s    2123 s    1619 s    757 s     60 min
+================ ========= ========= ========= ========= ==================
+
+At commit 05164a3 signoff's spec check took 600 s, arcs 400 s, logic 185 s, lvs and
+pex 111 s, routed 109 s, abutment 97 s and the four faults 76 s. That run shared the
+machine for its first 8 minutes with a second fresh clone run on the other six cores
+(468 s in all, characterisation 142 s). It took 1257 s against 2123 s at 1fc54c8 with
+one more cell; we have not found what slowed the earlier run, whose characterisation
+stage alone took 936 s.
 
 At commit 1fc54c8 signoff's spec check took 854 s, arcs 643 s, logic 516 s, abutment
 224 s, lvs and pex 171 s and the four faults 99 s. The spec check grew by 422 s: the
