@@ -31,12 +31,12 @@ design condition (2.8 V, 25 C, typical models). A cell sets its current by its r
 and device size, never by its own VB. The bias cell's reference current moves with VCC
 and temperature, so every tail current and swing moves with it (see Bias cell).
 
-===== ================================================== =========== ===============
-level used by                                            high        low
-===== ================================================== =========== ===============
-L1    every logic pin, CML buffer, ZGL driver input       VCC         VCC - 0.3 V
-L2    ECL buffer, lower pairs of two-level cells          L1 - Vbe    L1 low - Vbe
-===== ================================================== =========== ===============
+===== ============================================================================= =========== ===============
+level used by                                                                       high        low
+===== ============================================================================= =========== ===============
+L1    every logic pin but the ZGL receiver's outputs, CML buffer, ZGL driver input  VCC         VCC - 0.3 V
+L2    ECL buffer, lower pairs of two-level cells                                    L1 - Vbe    L1 low - Vbe
+===== ============================================================================= =========== ===============
 
 Headroom of the buffers
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1122,11 +1122,16 @@ Its pins:
 pin    direction level  function
 ====== ========= ====== =====================================================
 Z, Z_N input     line   the emitters; each takes its wire's current
-Y, Y_N output    L1     Y = Z, VCC less the keep-alive drop when high
+Y, Y_N output    own    Y = Z, see below
 VB     inout     bias   from the bias cell
 VCC    inout     supply loads and divider, and through them the driver's tail
 VEE    inout     ground
 ====== ========= ====== =====================================================
+
+Y and Y_N are not at L1. A high output sits the keep-alive's drop under VCC. The rsil
+loads swing 291 mV at tt and 396 mV at ss (rx_swing_mv in the line study, from signoff
+run on the tree of 7afba60), and more wherever rsil runs high against rppd (see Resistor
+corners).
 
 The ZGL line
 ------------

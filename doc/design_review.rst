@@ -160,6 +160,8 @@ Z4 The receiver's base RB sits on a bare divider    high     A MIM of 500 fF fro
    wires dip together, 37 % ringing per wire at tt           ideally) stays; 50 ohm in each pair emitter would      0.3 pF and 8.9 % at 0.5 pF at tt, and a MIM of 0.1 and
    and 5 GHz against the specification's 25 %                take it to 7.3 % and is not built                      0.3 pF the same within 0.4 points. Line study, ZGL
                                                                                                                     ringing, holds the table of the driver's probes
+Z5 Documents put the receiver's outputs at L1,      low      README, level table and pin table except them          rx_swing_mv 291 mV at tt, 396 mV at ss (signoff run
+   which its rsil loads leave away from tt                                                                          on the tree of 7afba60)
 == ================================================ ======== ====================================================== ======================================================
 
 Review of the clocked cells

@@ -9,7 +9,8 @@ own ngspice runs on the extracted netlists, and the Verilog model. Long wires us
 Brewer's transimpedance-transconductance logic (ZGL).
 
 The library runs from one supply, VCC = 2.8 V +/- 5 % (2.66 to 2.94 V), with VEE = 0 V
-on the substrate. Logic pins are at CML levels, high at VCC and low at VCC - 0.3 V.
+on the substrate. Logic pins are at CML levels, high at VCC and low at VCC - 0.3 V,
+except the ZGL receiver's outputs (see its pins in the design document).
 Switching devices are npn13G2 and current sources are npn13G2V, biased from a shared
 rail VB. doc/design.rst explains the supply, the levels, the slice template, the
 characterisation, the bias cell, the benches and the routed block, doc/headroom.rst reports every
